@@ -1,14 +1,17 @@
 * pohsib bench fixture
 
-.include ../ip/pohsib.sp
+.include ../ip/bias_enable.sp
 .include ../ip/pohsib_core.sp
 
 * battery with its source resistance
 Rbat vbat vdd 0.5
 Vipin vdd vdd_ip 0
 
-Xdut vdd_ip 0 en range oesnk0 oesnk1 oesnk2 oesnk3 oesrc0 oesrc1
-+ snk0 snk1 snk2 snk3 src0 src1 pohsib
+* the two instances of pohsib, written out here so that probes such as xcore.xloop.x
+* still reach their nets once the core is replaced by its extracted netlist
+Xenable vdd_ip 0 en enb bias_enable
+Xcore vdd_ip 0 en enb range oesnk0 oesnk1 oesnk2 oesnk3 oesrc0 oesrc1
++ snk0 snk1 snk2 snk3 src0 src1 pohsib_core
 
 * control pins through 1 kOhm
 Ren en_drv en 1k

@@ -9,9 +9,7 @@ Ven en_drv 0 pwl(0 0 {tstep} 0 {tstep+10n} {vdd})
 
 .control
 save i(vipin) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1)
-+ @n.xdut.xcore.xstartup.xminj.nsg13_hv_nmos[ids]
 tran 20n 26u
 wrdata supply.txt i(vipin) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1)
-+ @n.xdut.xcore.xstartup.xminj.nsg13_hv_nmos[ids]
 .endc
 .end

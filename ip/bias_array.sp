@@ -241,8 +241,8 @@ XINQ0_P OESRCB0 OESRC0 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.6
 XINQ1_N OESRCB1 OESRC1 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINQ1_P OESRCB1 OESRC1 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* power-down clamp of NGD, minimum size
-XCLNGD NGD ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* power-down clamp of NGD, weak for the same reason as the PG clamp
+XCLNGD NGD ENB VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * edge dummies, one unit of each kind at each end, tied off
 XDN0a VSS VSS DN0_1 VSS sg13_hv_nmos w=1u l=9u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -255,12 +255,13 @@ XDP0 VDD VDD VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDP1 VDD VDD VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads, estimated until the core is drawn
-XWPG PG VSS cparasitic c=0.5p
+* PG and the sink pins are routed over the n-well, so their wiring goes to VDD, which they follow
+XWPG PG VDD cparasitic c=0.5p
 XWNGD NGD VSS cparasitic c=0.5p
-XWSNK0 SNK0 VSS cparasitic c=0.2p
-XWSNK1 SNK1 VSS cparasitic c=0.2p
-XWSNK2 SNK2 VSS cparasitic c=0.2p
-XWSNK3 SNK3 VSS cparasitic c=0.2p
+XWSNK0 SNK0 VDD cparasitic c=0.2p
+XWSNK1 SNK1 VDD cparasitic c=0.2p
+XWSNK2 SNK2 VDD cparasitic c=0.2p
+XWSNK3 SNK3 VDD cparasitic c=0.2p
 XWSRC0 SRC0 VSS cparasitic c=0.2p
 XWSRC1 SRC1 VSS cparasitic c=0.2p
 .ends bias_array

@@ -45,8 +45,10 @@ XR7 R7 VSS VSS rppd w=1u l=43u
 * dominant pole at X, 10x10 um MIM for about 70 degrees of phase margin
 XCX X VSS cap_cmim w=10u l=10u
 
-* power-down clamps, minimum size since leakage in power-down is what counts
-XCLPG PG EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* power-down clamps, small since leakage in power-down is what counts
+* the PG clamp is a weak 0.3/4, because a fast rise of PG pushed the channel charge of the
+* source units into the pins, 130 % for 20 ns as EN fell
+XCLPG PG EN VDD VDD sg13_hv_pmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XCLNG NG ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCLX X ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends bias_loop

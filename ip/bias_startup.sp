@@ -14,9 +14,9 @@ XMOFF S NG VSS VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * power-down clamp of S
 XMCL S ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* injector and its series device, both at VGS = 0 once S is low
-* the series device is 0.5/10 so that the injector sinks a few uA and never pulls PG below NG,
-* which would leave MN2 without drain voltage and the loop stuck at ss_cold
-XMINJ PG S T VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSER T S VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* injector, one 0.5/10 device at VGS = 0 once S is low
+* it is long so that it sinks a few uA and never pulls PG below NG, which would leave MN2
+* without drain voltage and the loop stuck at ss_cold
+* one device replaces a 1/1 over 0.5/10 stack, whose middle node floated near -0.3 V after S fell
+XMINJ PG S VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends bias_startup

@@ -17,18 +17,53 @@ MODES = {
     "off": {"range_level": 1, "oe_level": 0},
 }
 
-CORE = "i(v.xdut.xcore.xloop.vcore)"
-NETS = {
-    "pg": "xdut.xcore.pg",
-    "ng": "xdut.xcore.ng",
-    "x": "xdut.xcore.xloop.x",
-    "ngd": "xdut.xcore.xarray.ngd",
-}
-PROBE_SOURCE = "v.xdut.xcore.xloop.vprobe"
-INJECTION = "i.xdut.xcore.xloop.iprobe"
-PROBE_VOLTAGE = "v(xdut.xcore.xloop.x)"
-PROBE_CURRENT = f"i({PROBE_SOURCE})"
-RETURNED = "v(xdut.xcore.pg)"
+
+
+@dataclass(frozen=True)
+class Places:
+    """Where the probes go in one kind of netlist: the block that holds MN2, its nets, and their paths."""
+
+    block: str
+    pg: str
+    ng: str
+    x: str
+    prefix: str
+    nets: dict
+
+    @property
+    def core(self):
+        return f"i(v.{self.prefix}vcore)"
+
+    @property
+    def probe_source(self):
+        return f"v.{self.prefix}vprobe"
+
+    @property
+    def injection(self):
+        return f"i.{self.prefix}iprobe"
+
+    @property
+    def probe_voltage(self):
+        return f"v({self.nets['x']})"
+
+    @property
+    def probe_current(self):
+        return f"i({self.probe_source})"
+
+    @property
+    def returned(self):
+        return f"v({self.nets['pg']})"
+
+
+# the schematic keeps the hierarchy, and extraction flattens the core with joined names
+SCHEMATIC = Places("bias_loop", "pg", "ng", "x", "xcore.xloop.",
+                   {"pg": "xcore.pg", "ng": "xcore.ng", "x": "xcore.xloop.x", "ngd": "xcore.xarray.ngd"})
+EXTRACTED = Places("pohsib_core", "pg", "ng", "xloop_x", "xcore.",
+                   {"pg": "xcore.pg", "ng": "xcore.ng", "x": "xcore.xloop_x", "ngd": "xcore.xarray_ngd"})
+
+CORE = SCHEMATIC.core
+PROBE_VOLTAGE = SCHEMATIC.probe_voltage
+PROBE_CURRENT = SCHEMATIC.probe_current
 
 NOMINAL_CURRENT = 5.0e-6
 TOLERANCE = 0.2
@@ -36,7 +71,7 @@ SETTLED = 0.01
 SWEEP = "dec 20 1 10g"
 TIMEOUT = 600
 
-LEVELS = ("ip/pohsib_core.sp", "ip/pohsib.sp")
+LEVELS = {"pohsib_core": "ip/pohsib_core.sp"}
 
 FAILURE = re.compile(
     r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -175,42 +210,69 @@ def _logical(lines):
     return joined
 
 
-def _split_loop(netlist):
+def defined(netlist, name):
+    return len(re.findall(rf"(?im)^\s*\.subckt\s+{re.escape(name)}(\s|$)", netlist))
+
+
+def places(netlist):
+    """The probe places for a schematic (bias_loop present) or an extracted core (pohsib_core flat)."""
+    if defined(netlist, "bias_loop"):
+        return SCHEMATIC
+    if defined(netlist, "pohsib_core"):
+        return EXTRACTED
+    raise LoopgainError("the netlist defines neither bias_loop nor pohsib_core")
+
+
+def _split_block(netlist, name):
     lines = netlist.split("\n")
-    starts = [n for n, line in enumerate(lines) if re.match(r"\s*\.subckt\s+bias_loop(\s|$)", line, re.I)]
+    starts = [n for n, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{name}(\s|$)", line, re.I)]
     if len(starts) != 1:
-        raise LoopgainError(f"the netlist defines bias_loop {len(starts)} times, expected exactly once")
+        raise LoopgainError(f"the netlist defines {name} {len(starts)} times, expected exactly once")
     start = starts[0]
     ends = [n for n in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[n], re.I)]
     if not ends:
-        raise LoopgainError("bias_loop has no .ends")
+        raise LoopgainError(f"{name} has no .ends")
     block = _logical(lines[start:ends[0]])
     return lines[:start], block[0], block[1:], lines[ends[0]:]
 
 
-def _find_devices(body):
+def _mos(line, model):
+    """(drain, gate, source) of a MOS instance of the model, or None."""
+    words = line.split()
+    if len(words) < 6 or not words[0].lower().startswith("x") or words[5].lower() != model:
+        return None
+    return tuple(word.lower() for word in words[1:4])
+
+
+def _find_devices(body, where):
+    """Lines of MN2 (gate X between PG and NG) and of the MP2 units (gate PG, drain X)."""
     mn2, mp2 = [], []
     for n, line in enumerate(body):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == "xmn2":
+        nmos, pmos = _mos(line, "sg13_hv_nmos"), _mos(line, "sg13_hv_pmos")
+        if nmos and nmos[1] == where.x and {nmos[0], nmos[2]} == {where.pg, where.ng}:
             mn2.append(n)
-        elif re.fullmatch(r"xmp2_\d+", words[0], re.I):
+        if pmos and pmos[1] == where.pg and where.x in (pmos[0], pmos[2]):
             mp2.append(n)
-    if len(mn2) != 1:
-        raise LoopgainError(f"bias_loop holds {len(mn2)} instances named XMN2, expected exactly one")
-    if len(mp2) != 10:
-        raise LoopgainError(f"bias_loop holds {len(mp2)} MP2 units named XMP2_<n>, expected exactly ten")
-    for n in [*mn2, *mp2]:
-        if len(body[n].split()) < 6:
-            raise LoopgainError(f"too few terminals on the bias_loop line {body[n].strip()!r}")
-    return mn2[0], mp2
+    if not mn2:
+        raise LoopgainError(f"{where.block} holds no NMOS with its gate on {where.x} between {where.pg} and {where.ng} (MN2)")
+    if not mp2:
+        raise LoopgainError(f"{where.block} holds no PMOS with its gate on {where.pg} and a drain on {where.x} (MP2)")
+    return mn2, mp2
 
 
-def _reconnect(line, terminal, node):
+def _reconnect(line, net, node):
+    """The line with the terminal on net moved to node; extraction may list drain and source either way."""
     words = line.split()
-    words[terminal] = node
+    terminals = [k for k in (1, 3) if words[k].lower() == net]
+    if len(terminals) != 1:
+        raise LoopgainError(f"the line {line.strip()!r} has {len(terminals)} drain or source terminals on {net}")
+    words[terminals[0]] = node
+    return " ".join(words)
+
+
+def _regate(line, node):
+    words = line.split()
+    words[2] = node
     return " ".join(words)
 
 
@@ -220,40 +282,36 @@ def probe_lines(node, gate):
 
 
 def probe_loop(netlist, kind):
-    """The netlist with bias_loop opened for one run.
+    """The netlist with the core loop opened for one run.
 
     Every kind puts the ammeter Vcore in series with MN2's drain. "tian" moves
     MN2's gate to mn2_gate and joins it to X through the probe, and "mirror"
     moves the gates of the MP2 units to mp2_gate, driven from the parameter
-    mirror_volts.
+    mirror_volts. MN2 and MP2 are found by their nets, since extraction
+    renumbers the devices and may split MN2 into its fingers.
     """
     if kind not in ("running", "tian", "mirror"):
         raise LoopgainError(f"unknown probe kind {kind!r}")
-    before, header, body, after = _split_loop(netlist)
-    mn2, mp2 = _find_devices(body)
+    where = places(netlist)
+    before, header, body, after = _split_block(netlist, where.block)
+    mn2, mp2 = _find_devices(body, where)
 
-    # topology the probes rely on
-    drain, gate = body[mn2].split()[1:3]
-    mp2_drains = {body[n].split()[1].lower() for n in mp2}
-    mp2_gates = {body[n].split()[2].lower() for n in mp2}
-    if mp2_drains != {gate.lower()}:
-        raise LoopgainError(f"MP2 drains {sorted(mp2_drains)} are not MN2's gate net {gate}")
-    if mp2_gates != {drain.lower()}:
-        raise LoopgainError(f"MP2 gates {sorted(mp2_gates)} are not MN2's drain net {drain}")
     words = {word.lower() for line in body for word in re.split(r"[\s=]+", line)}
     for name in ("mn2_drain", "mn2_gate", "mp2_gate", "vcore", "vprobe", "iprobe", "vmirror"):
         if name in words:
-            raise LoopgainError(f"bias_loop already uses the name {name}")
+            raise LoopgainError(f"{where.block} already uses the name {name}")
 
     body = list(body)
-    body[mn2] = _reconnect(body[mn2], 1, "mn2_drain")
-    added = [f"Vcore {drain} mn2_drain 0"]
+    for n in mn2:
+        body[n] = _reconnect(body[n], where.pg, "mn2_drain")
+    added = [f"Vcore {where.pg} mn2_drain 0"]
     if kind == "tian":
-        body[mn2] = _reconnect(body[mn2], 2, "mn2_gate")
-        added += probe_lines(gate, "mn2_gate")
+        for n in mn2:
+            body[n] = _regate(body[n], "mn2_gate")
+        added += probe_lines(where.x, "mn2_gate")
     elif kind == "mirror":
         for n in mp2:
-            body[n] = _reconnect(body[n], 2, "mp2_gate")
+            body[n] = _regate(body[n], "mp2_gate")
         added += ["Vmirror mp2_gate 0 dc {mirror_volts} ac 1"]
     return "\n".join([*before, header, *body, *added, *after])
 
@@ -325,16 +383,18 @@ class Setup:
     body: str
     tran: str
     netlists: dict
+    where: Places = SCHEMATIC
 
 
 def deck(setup, kind, body, control, nodeset=""):
-    levels = "\n".join(f".include {setup.root / level}" for level in LEVELS)
-    return (f"{setup.title}\n.include {setup.header}\n{setup.netlists[kind]}\n{levels}\n{body}\n{nodeset}\n"
+    netlist = setup.netlists[kind]
+    levels = "\n".join(f".include {setup.root / level}" for name, level in LEVELS.items() if not defined(netlist, name))
+    return (f"{setup.title}\n.include {setup.header}\n{netlist}\n{levels}\n{body}\n{nodeset}\n"
             f".control\n{control}\n.endc\n.end\n")
 
 
-def nodeset_card(point):
-    return ".nodeset " + " ".join(f"v({NETS[name]})={point[name]:.9g}" for name in NETS)
+def nodeset_card(point, where=SCHEMATIC):
+    return ".nodeset " + " ".join(f"v({net})={point[name]:.9g}" for name, net in where.nets.items())
 
 
 # ngspice
@@ -390,7 +450,8 @@ def read_ac(path, names):
 # one mode
 
 def running_point(setup, mode, body):
-    vectors = [CORE] + [f"v({net})" for net in NETS.values()]
+    where = setup.where
+    vectors = [where.core] + [f"v({net})" for net in where.nets.values()]
     control = "\n".join([
         f"save {' '.join(vectors)}",
         f"tran {setup.tran}",
@@ -399,59 +460,63 @@ def running_point(setup, mode, body):
     run_ngspice(setup.folder, f"{mode}_running", deck(setup, "running", body, control))
 
     t, columns = measure.read_table(setup.folder / f"{mode}_running.txt", vectors)
-    point = {name: measure.final_value(t, columns[f"v({net})"], t[0]) for name, net in NETS.items()}
-    point["core"] = measure.final_value(t, columns[CORE], t[0])
-    point["spread"] = spread(t, columns[CORE])
+    point = {name: measure.final_value(t, columns[f"v({net})"], t[0]) for name, net in where.nets.items()}
+    point["core"] = measure.final_value(t, columns[where.core], t[0])
+    point["spread"] = spread(t, columns[where.core])
     return point
 
 
-def tian_control(mode):
+def tian_control(mode, where=SCHEMATIC):
+    voltage, current = where.probe_voltage, where.probe_current
     return "\n".join([
-        f"save {CORE} {PROBE_VOLTAGE} {PROBE_CURRENT}",
+        f"save {where.core} {voltage} {current}",
         "op",
-        f"print {CORE} > {mode}_tian_op.txt",
+        f"print {where.core} > {mode}_tian_op.txt",
         f"ac {SWEEP}",
-        f"wrdata {mode}_tian_voltage.txt {PROBE_VOLTAGE} {PROBE_CURRENT}",
-        f"alter @{PROBE_SOURCE}[acmag]=0",
-        f"alter @{INJECTION}[acmag]=1",
+        f"wrdata {mode}_tian_voltage.txt {voltage} {current}",
+        f"alter @{where.probe_source}[acmag]=0",
+        f"alter @{where.injection}[acmag]=1",
         f"ac {SWEEP}",
-        f"wrdata {mode}_tian_current.txt {PROBE_VOLTAGE} {PROBE_CURRENT}",
+        f"wrdata {mode}_tian_current.txt {voltage} {current}",
     ])
 
 
-def tian_result(folder, mode):
+def tian_result(folder, mode, where=SCHEMATIC):
     """(core current at the operating point, frequency, loop gain) from the files of tian_control."""
-    current = read_printed(folder / f"{mode}_tian_op.txt", CORE)
-    freq, voltage_run = read_ac(folder / f"{mode}_tian_voltage.txt", [PROBE_VOLTAGE, PROBE_CURRENT])
-    freq_current, current_run = read_ac(folder / f"{mode}_tian_current.txt", [PROBE_VOLTAGE, PROBE_CURRENT])
+    voltage, current = where.probe_voltage, where.probe_current
+    core = read_printed(folder / f"{mode}_tian_op.txt", where.core)
+    freq, voltage_run = read_ac(folder / f"{mode}_tian_voltage.txt", [voltage, current])
+    freq_current, current_run = read_ac(folder / f"{mode}_tian_current.txt", [voltage, current])
     if not np.array_equal(freq, freq_current):
         raise LoopgainError(f"{mode}: the two probe runs have different frequencies")
-    loop = tian_loop_gain(voltage_run[PROBE_VOLTAGE], voltage_run[PROBE_CURRENT],
-                          current_run[PROBE_VOLTAGE], current_run[PROBE_CURRENT])
-    return current, freq, loop
+    loop = tian_loop_gain(voltage_run[voltage], voltage_run[current], current_run[voltage], current_run[current])
+    return core, freq, loop
 
 
 def tian_run(setup, mode, body, point):
-    log = run_ngspice(setup.folder, f"{mode}_tian", deck(setup, "tian", body, tian_control(mode), nodeset_card(point)))
-    return (*tian_result(setup.folder, mode), "transient op" in log.lower())
+    where = setup.where
+    text = deck(setup, "tian", body, tian_control(mode, where), nodeset_card(point, where))
+    log = run_ngspice(setup.folder, f"{mode}_tian", text)
+    return (*tian_result(setup.folder, mode, where), "transient op" in log.lower())
 
 
 def mirror_run(setup, mode, body, point):
+    where = setup.where
     control = "\n".join([
-        f"save {CORE} {RETURNED}",
+        f"save {where.core} {where.returned}",
         "op",
-        f"print {CORE} > {mode}_mirror_op.txt",
+        f"print {where.core} > {mode}_mirror_op.txt",
         "ac lin 1 1 1",
-        f"wrdata {mode}_mirror_ac.txt {RETURNED}",
+        f"wrdata {mode}_mirror_ac.txt {where.returned}",
     ])
     body = f"{body}\n.param mirror_volts={point['pg']:.9g}"
-    log = run_ngspice(setup.folder, f"{mode}_mirror", deck(setup, "mirror", body, control, nodeset_card(point)))
+    log = run_ngspice(setup.folder, f"{mode}_mirror", deck(setup, "mirror", body, control, nodeset_card(point, where)))
 
-    current = read_printed(setup.folder / f"{mode}_mirror_op.txt", CORE)
-    freq, returned = read_ac(setup.folder / f"{mode}_mirror_ac.txt", [RETURNED])
+    current = read_printed(setup.folder / f"{mode}_mirror_op.txt", where.core)
+    freq, returned = read_ac(setup.folder / f"{mode}_mirror_ac.txt", [where.returned])
     if freq.size != 1:
         raise LoopgainError(f"{mode}: the mirror run has {freq.size} frequencies, expected one")
-    return current, returned[RETURNED][0], "transient op" in log.lower()
+    return current, returned[where.returned][0], "transient op" in log.lower()
 
 
 def emit(name, value):
@@ -502,7 +567,7 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         title, body, tran = split_template(template_path.read_text(), template_path, root)
         netlists = {kind: probe_loop(netlist, kind) for kind in ("running", "tian", "mirror")}
-        setup = Setup(root, folder, Path(os.environ["SIGNOFF_HEADER"]).resolve(), title, body, tran, netlists)
+        setup = Setup(root, folder, Path(os.environ["SIGNOFF_HEADER"]).resolve(), title, body, tran, netlists, places(netlist))
     except (LoopgainError, OSError) as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1

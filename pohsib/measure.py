@@ -212,6 +212,16 @@ def line_sensitivity(vdd, current, v_ref=3.3):
     return float(spread / abs(reference) / (vdd[-1] - vdd[0]) * 100)
 
 
+def peak_pct(t, y, start, reference=None):
+    """Largest value of y from start on, in % of reference (default: its final value)."""
+    t, y = _trace(t, y)
+    reference = final_value(t, y, start) if reference is None else _number(reference, "reference")
+    if reference == 0:
+        raise MeasureError("the reference value is zero")
+    times, values = _window(t, y, _start(t, start), t[-1])
+    return float(values.max() / reference * 100)
+
+
 def peak_to_peak_pct(t, y, start):
     """Peak-to-peak of y from start on, in % of its time-average."""
     t, y = _trace(t, y)

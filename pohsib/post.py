@@ -28,6 +28,12 @@ def settling(t, columns, start, mode):
         final = measure.final_value(t, columns[current], start)
         emit("iout_min_pct", 100 * final / NOMINAL[mode])
 
+    # an output that never started is measured against its nominal current
+    for current in CURRENTS:
+        final = measure.final_value(t, columns[current], start)
+        reference = final if abs(final) >= NOMINAL[mode] / 2 else NOMINAL[mode]
+        emit(f"peak_{mode}_pct", measure.peak_pct(t, columns[current], start, reference))
+
 
 def enable(folder, vdd):
     for mode in ("fast", "sleep"):
@@ -61,26 +67,31 @@ def line(folder, vdd):
 
 
 def ripple(folder, vdd):
-    t, columns = measure.read_table(folder / "ripple.txt", CURRENTS)
-    for current in CURRENTS:
-        emit("ripple_pct", measure.peak_to_peak_pct(t, columns[current], 22e-6))
+    for suffix, name in (("", "ripple_pct"), ("_10k", "ripple_10k_pct"), ("_1m", "ripple_1m_pct")):
+        t, columns = measure.read_table(folder / f"ripple{suffix}.txt", CURRENTS)
+        for current in CURRENTS:
+            emit(name, measure.peak_to_peak_pct(t, columns[current], 22e-6))
 
 
 def supply(folder, vdd):
-    residual = "@n.xdut.xcore.xstartup.xminj.nsg13_hv_nmos[ids]"
-    t, columns = measure.read_table(folder / "supply.txt", ["i(vipin)"] + CURRENTS + [residual])
+    t, columns = measure.read_table(folder / "supply.txt", ["i(vipin)"] + CURRENTS)
     emit("idd_off_na", measure.window_mean(t, columns["i(vipin)"], 2e-6, 6e-6) * 1e9)
 
     running = [measure.window_mean(t, columns[current], 24e-6, 26e-6) for current in CURRENTS]
     for current, value in zip(CURRENTS, running):
         emit("iout_running_ua", value * 1e6)
-    emit("startup_residual_na", measure.window_mean(t, columns[residual], 24e-6, 26e-6) * 1e9)
 
     # overhead only from a circuit whose every output runs
     if min(running) < NOMINAL["fast"] / 2:
         raise MeasureError(f"an output delivers {min(running) * 1e6:.3g} uA, below half its nominal current, so the overhead is not measured")
     delivered = columns["i(vsrc0)"] + columns["i(vsrc1)"]
     emit("overhead_ua", measure.window_mean(t, columns["i(vipin)"] - delivered, 24e-6, 26e-6) * 1e6)
+
+
+def residual(folder, vdd):
+    injector = "@n.xcore.xstartup.xminj.nsg13_hv_nmos[ids]"
+    t, columns = measure.read_table(folder / "residual.txt", [injector])
+    emit("startup_residual_na", measure.window_mean(t, columns[injector], 24e-6, 26e-6) * 1e9)
 
 
 def match(folder, vdd):
@@ -116,8 +127,16 @@ def match(folder, vdd):
 def switch(folder, vdd):
     t, columns = measure.read_table(folder / "switch.txt", CURRENTS)
     for event, mode in ((10e-6, "sleep"), (20e-6, "fast")):
+        before = t <= event + 10e-6
         for current in CURRENTS:
-            emit("range_settle_us", measure.settle_time(t[t <= event + 10e-6], columns[current][t <= event + 10e-6], event, NOMINAL[mode]) * 1e6)
+            emit("range_settle_us", measure.settle_time(t[before], columns[current][before], event, NOMINAL[mode]) * 1e6)
+
+    # overshoot of the sleep-to-fast step, as the fast group's drain buses join the pins
+    before = t <= 30e-6
+    for current in CURRENTS:
+        final = measure.final_value(t[before], columns[current][before], 20e-6)
+        reference = final if abs(final) >= NOMINAL["fast"] / 2 else NOMINAL["fast"]
+        emit("range_peak_pct", measure.peak_pct(t[before], columns[current][before], 20e-6, reference))
     for event, switched in ((30e-6, "i(vsnk0)"), (40e-6, "i(vsnk0)"), (50e-6, "i(vsrc1)"), (60e-6, "i(vsrc1)")):
         inside = (t >= event) & (t <= event + 10e-6)
         for current in CURRENTS:
@@ -128,7 +147,8 @@ def switch(folder, vdd):
             emit("oe_recovery_us", measure.settle_time(t[inside], columns[current][inside], event, NOMINAL["fast"]) * 1e6)
 
 
-BENCHES = {"enable": enable, "ramp": ramp, "line": line, "ripple": ripple, "supply": supply, "match": match, "switch": switch}
+BENCHES = {"enable": enable, "ramp": ramp, "line": line, "ripple": ripple, "supply": supply, "residual": residual,
+           "match": match, "switch": switch}
 
 
 def main(argv):

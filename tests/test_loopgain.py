@@ -7,6 +7,8 @@ import pytest
 from pohsib import loopgain
 from pohsib.loopgain import (
     CORE,
+    EXTRACTED,
+    SCHEMATIC,
     PROBE_CURRENT,
     PROBE_VOLTAGE,
     LoopgainError,
@@ -14,6 +16,7 @@ from pohsib.loopgain import (
     mirror_gain,
     phase_margin,
     probe_lines,
+    places,
     probe_loop,
     read_ac,
     read_printed,
@@ -62,6 +65,10 @@ def probe_results(y11, y12, y21, y22):
 
 def stand_in():
     return (CASES / "netlist.sp").read_text()
+
+
+def extracted():
+    return (CASES / "extracted.sp").read_text()
 
 
 # tian_loop_gain
@@ -242,31 +249,77 @@ def test_surgery_on_the_project_loop():
 
 
 def test_surgery_without_mn2():
-    with pytest.raises(LoopgainError, match="0 instances named XMN2"):
-        probe_loop(stand_in().replace("xmn2 pg x", "xmn3 pg x"), "tian")
+    with pytest.raises(LoopgainError, match="no NMOS with its gate on x"):
+        probe_loop(stand_in().replace("xmn2 pg x", "xmn2 pg ng"), "tian")
 
 
-def test_surgery_with_two_mn2():
-    text = stand_in().replace("xmn1 x ng", "xmn2 x ng")
-    with pytest.raises(LoopgainError, match="2 instances named XMN2"):
-        probe_loop(text, "running")
+def test_surgery_moves_every_mn2_finger():
+    text = stand_in().replace("xmn1 x ng vss", "xmn1 pg x ng")
+    loop = probe_loop(text, "tian")
+    assert "xmn1 mn2_drain mn2_gate ng" in loop
+    assert "xmn2 mn2_drain mn2_gate ng" in loop
 
 
 def test_surgery_with_nine_mp2_units():
     text = stand_in().replace("xmp2_9 x pg vdd vdd sg13_hv_pmos w=1u l=10u\n", "")
-    with pytest.raises(LoopgainError, match="9 MP2 units"):
+    loop = probe_loop(text, "mirror")
+    assert loop.count(" x mp2_gate vdd vdd") == 9
+
+
+def test_surgery_without_mp2():
+    text = stand_in()
+    for unit in range(10):
+        text = text.replace(f"xmp2_{unit} x pg", f"xmp2_{unit} x ng")
+    with pytest.raises(LoopgainError, match="no PMOS with its gate on pg"):
         probe_loop(text, "mirror")
 
 
-def test_surgery_with_a_stray_mp2_gate():
+# extracted core
+
+def test_places_by_netlist_kind():
+    assert places(stand_in()) is SCHEMATIC
+    assert places(extracted()) is EXTRACTED
+    with pytest.raises(LoopgainError, match="neither"):
+        places(".subckt bias_enable vdd vss en enb\n.ends bias_enable\n")
+
+
+def test_tian_surgery_on_the_extracted_core():
+    text = probe_loop(extracted(), "tian")
+    core = text[text.index(".subckt pohsib_core"):text.index(".ends pohsib_core")]
+    assert "X4 mn2_drain mn2_gate ng vss sg13_hv_nmos w=10u l=1u" in core
+    assert "X5 ng mn2_gate mn2_drain vss sg13_hv_nmos w=10u l=1u" in core
+    assert "Vcore pg mn2_drain 0" in core
+    assert "\n".join(probe_lines("xloop_x", "mn2_gate")) in core
+    assert "X3 xloop_x ng vss vss" in core
+    assert text.split(".subckt pohsib_core")[0] == extracted().split(".subckt pohsib_core")[0]
+
+
+def test_mirror_surgery_on_the_extracted_core():
+    text = probe_loop(extracted(), "mirror")
+    assert "X1 xloop_x mp2_gate vdd vdd" in text
+    assert "X2 vdd mp2_gate xloop_x vdd" in text
+    assert "X0 pg pg vdd vdd" in text
+    assert "X6 xarray_ngd pg vdd vdd" in text
+
+
+def test_extracted_probe_names():
+    assert EXTRACTED.core == "i(v.xcore.vcore)"
+    assert EXTRACTED.probe_voltage == "v(xcore.xloop_x)"
+    assert EXTRACTED.probe_current == "i(v.xcore.vprobe)"
+    assert SCHEMATIC.probe_voltage == "v(xcore.xloop.x)"
+    assert SCHEMATIC.nets["ngd"] == "xcore.xarray.ngd" and EXTRACTED.nets["ngd"] == "xcore.xarray_ngd"
+
+
+def test_surgery_leaves_a_unit_on_another_gate():
     text = stand_in().replace("xmp2_4 x pg", "xmp2_4 x ng")
-    with pytest.raises(LoopgainError, match="MP2 gates"):
-        probe_loop(text, "mirror")
+    loop = probe_loop(text, "mirror")
+    assert "xmp2_4 x ng vdd vdd" in loop
+    assert loop.count(" x mp2_gate vdd vdd") == 9
 
 
-def test_surgery_without_bias_loop():
-    text = stand_in().replace(".subckt bias_loop", ".subckt bias_lop")
-    with pytest.raises(LoopgainError, match="0 times"):
+def test_surgery_with_two_loops():
+    text = stand_in() + stand_in()[stand_in().index(".subckt bias_loop"):]
+    with pytest.raises(LoopgainError, match="2 times"):
         probe_loop(text, "tian")
 
 
@@ -283,7 +336,7 @@ def test_split_template_writes_out_the_fixture():
     title, body, tran = split_template(path.read_text(), path, ROOT)
     assert title == path.read_text().split("\n")[0]
     assert tran == "20n 24u"
-    assert "Xdut vdd_ip 0 en" in body
+    assert "Xcore vdd_ip 0 en" in body
     assert not any(line.lower().startswith((".include", ".tran", ".end")) for line in body.split("\n"))
 
 
@@ -309,8 +362,20 @@ def test_deck_defines_each_level_once(tmp_path):
     assert text.startswith(title + "\n")
     assert text.count(".subckt bias_loop") == 1
     includes = [line.split()[1] for line in text.split("\n") if line.startswith(".include")]
-    assert includes == [str(tmp_path / "header.spice"), str(ROOT / "ip" / "pohsib_core.sp"), str(ROOT / "ip" / "pohsib.sp")]
+    assert includes == [str(tmp_path / "header.spice"), str(ROOT / "ip" / "pohsib_core.sp")]
     assert text.rstrip().endswith(".endc\n.end")
+
+
+def test_deck_of_the_extracted_core_loads_no_level(tmp_path):
+    path = ROOT / "bench" / "loopgain.sp"
+    title, body, tran = split_template(path.read_text(), path, ROOT)
+    netlists = {"tian": probe_loop(extracted(), "tian")}
+    setup = loopgain.Setup(ROOT, tmp_path, tmp_path / "header.spice", title, body, tran, netlists, EXTRACTED)
+    text = loopgain.deck(setup, "tian", body, "op")
+    includes = [line.split()[1] for line in text.split("\n") if line.startswith(".include")]
+    assert includes == [str(tmp_path / "header.spice")]
+    assert loopgain.nodeset_card({"pg": 1.0, "ng": 0.5, "x": 1.5, "ngd": 1.1}, EXTRACTED) == (
+        ".nodeset v(xcore.pg)=1 v(xcore.ng)=0.5 v(xcore.xloop_x)=1.5 v(xcore.xarray_ngd)=1.1")
 
 
 def test_set_params():
@@ -376,10 +441,7 @@ PROBE
 .subckt pohsib_core ref
 Xloop ref bias_loop
 .ends pohsib_core
-.subckt pohsib ref
-Xcore ref pohsib_core
-.ends pohsib
-Xdut 0 pohsib
+Xcore 0 pohsib_core
 .param gm1=1m gm2=1m rn=100k cn=1.6n rx=10k cx=32p rg=10k cg=32p cc=CC
 """
 

@@ -10,6 +10,7 @@ from pohsib.measure import (
     final_value,
     line_sensitivity,
     pair_pct,
+    peak_pct,
     peak_to_peak_pct,
     read_table,
     settle_time,
@@ -272,3 +273,34 @@ def test_pair_pct():
 def test_pair_pct_rejects(a, b):
     with pytest.raises(MeasureError):
         pair_pct(a, b)
+
+
+# peak_pct
+
+def test_peak_pct_of_an_overshoot():
+    t, y = ringing([(2.0, 0.6)])
+    assert peak_pct(t, y, 0.0) == pytest.approx(160, rel=1e-9)
+
+
+def test_peak_pct_of_a_clean_step():
+    t, y = exponential_step()
+    assert peak_pct(t, y, 1e-6) == pytest.approx(100, rel=1e-3)
+
+
+def test_peak_pct_ignores_what_comes_before_start():
+    t, y = ringing([(2.0, 0.6), (6.0, 0.2)])
+    assert peak_pct(t, y, 4.0) == pytest.approx(120, rel=1e-9)
+    assert peak_pct(t, y, 0.0) == pytest.approx(160, rel=1e-9)
+
+
+def test_peak_pct_against_a_given_reference():
+    t, y = ringing([(2.0, 0.6)], base=2.0)
+    assert peak_pct(t, y, 0.0, reference=4.0) == pytest.approx(80, rel=1e-9)
+
+
+def test_peak_pct_of_a_dead_output_fails():
+    t = np.linspace(0, 10, 101)
+    with pytest.raises(MeasureError, match="zero"):
+        peak_pct(t, np.zeros_like(t), 0.0)
+    with pytest.raises(MeasureError, match="not a number"):
+        peak_pct(t, np.ones_like(t), 0.0, reference="garbled")

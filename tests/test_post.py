@@ -46,6 +46,22 @@ def test_enable_settles_at_known_time(tmp_path, capsys):
     assert min(found["iout_min_pct"]) == pytest.approx(100, rel=1e-3)
 
 
+def test_enable_peak_of_an_overshoot(tmp_path, capsys):
+    enable_files(tmp_path)
+    post.enable(tmp_path, VDD)
+    assert figures(capsys)["peak_fast_pct"] == pytest.approx([100] * 6, rel=1e-3)
+
+    t = np.linspace(0, 23e-6, 20001)
+    en = np.clip((t - 2e-6) / 10e-9, 0, 1) * VDD
+    bump = np.where((t > 6e-6) & (t < 6.2e-6), 2.5e-6, 0.0)
+    outputs = [settling_output(t, 2.005e-6, 5e-6, 0.3e-6) + bump * (index == 4) for index in range(6)]
+    write_table(tmp_path / "enable_fast.txt", t, [en] + outputs)
+    post.enable(tmp_path, VDD)
+    peaks = figures(capsys)["peak_fast_pct"]
+    assert peaks[4] == pytest.approx(150, rel=1e-3)
+    assert max(peaks[:4] + peaks[5:]) == pytest.approx(100, rel=1e-3)
+
+
 def test_enable_stuck_output_is_not_settled(tmp_path, capsys):
     enable_files(tmp_path, stuck=2)
     post.enable(tmp_path, VDD)
@@ -53,6 +69,7 @@ def test_enable_stuck_output_is_not_settled(tmp_path, capsys):
     assert found["settle_fast_us"][2] == pytest.approx(23 - 2.005, rel=1e-3)
     assert found["settle_sleep_us"][2] == pytest.approx(203 - 2.005, rel=1e-3)
     assert min(found["iout_min_pct"]) == 0
+    assert found["peak_fast_pct"][2] == 0
 
 
 def test_enable_short_window_fails(tmp_path):
@@ -71,8 +88,7 @@ def supply_file(folder, running):
     on = t > 6e-6
     outputs = [np.where(on, level, 0.0) for level in running]
     vipin = np.where(on, 20e-6 + outputs[4] + outputs[5], 2e-9)
-    residual = np.full_like(t, 1e-12)
-    write_table(folder / "supply.txt", t, [vipin] + outputs + [residual])
+    write_table(folder / "supply.txt", t, [vipin] + outputs)
 
 
 def test_supply_overhead_excludes_delivered_sources(tmp_path, capsys):
@@ -87,6 +103,43 @@ def test_supply_refuses_overhead_with_a_dead_output(tmp_path):
     supply_file(tmp_path, [5e-6, 5e-6, 1e-6, 5e-6, 5e-6, 5e-6])
     with pytest.raises(MeasureError, match="below half"):
         post.supply(tmp_path, VDD)
+
+
+def test_residual_reads_the_running_window(tmp_path, capsys):
+    t = np.linspace(0, 26e-6, 2601)
+    write_table(tmp_path / "residual.txt", t, [np.where(t < 20e-6, 3e-6, 1.5e-12)])
+    post.residual(tmp_path, VDD)
+    assert figures(capsys)["startup_residual_na"] == pytest.approx([1.5e-3], rel=1e-6)
+
+
+def test_residual_fails_without_its_file(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.residual(tmp_path, VDD)
+
+
+# ripple
+
+def ripple_files(folder, amplitudes):
+    for suffix, stop, frequency in (("", 42e-6, 100e3), ("_10k", 122e-6, 10e3), ("_1m", 26e-6, 1e6)):
+        t = np.linspace(0, stop, 40001)
+        outputs = [5e-6 * (1 + amplitudes[suffix] * np.sin(2 * np.pi * frequency * t)) for _ in post.CURRENTS]
+        write_table(folder / f"ripple{suffix}.txt", t, outputs)
+
+
+def test_ripple_known_amplitude_at_each_frequency(tmp_path, capsys):
+    ripple_files(tmp_path, {"": 0.004, "_10k": 0.001, "_1m": 0.02})
+    post.ripple(tmp_path, VDD)
+    found = figures(capsys)
+    assert found["ripple_pct"] == pytest.approx([0.8] * 6, rel=1e-3)
+    assert found["ripple_10k_pct"] == pytest.approx([0.2] * 6, rel=1e-3)
+    assert found["ripple_1m_pct"] == pytest.approx([4.0] * 6, rel=1e-3)
+
+
+def test_ripple_fails_on_a_missing_frequency(tmp_path):
+    ripple_files(tmp_path, {"": 0.004, "_10k": 0.001, "_1m": 0.02})
+    (tmp_path / "ripple_1m.txt").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.ripple(tmp_path, VDD)
 
 
 # match
@@ -124,6 +177,27 @@ def test_match_catches_an_output_that_follows_another_enable(tmp_path, capsys, f
     assert max(found["iout_disabled_na"]) == pytest.approx(disabled, rel=1e-6)
     assert found["enabled_shift_pct"][leader] == pytest.approx(100, rel=1e-6)
     assert found["enabled_shift_pct"][follower] == pytest.approx(0, abs=1e-9)
+
+
+# switch
+
+def switch_file(folder, overshoot):
+    t = np.linspace(0, 70e-6, 70001)
+    outputs = []
+    for index in range(6):
+        level = np.where((t >= 10e-6) & (t < 20e-6), 0.5e-6, 5e-6)
+        level = level + np.where((t >= 20e-6) & (t < 20.1e-6), overshoot[index], 0.0)
+        outputs.append(np.where(t < 1e-6, 0.0, level))
+    write_table(folder / "switch.txt", t, outputs)
+
+
+def test_switch_range_peak_of_each_output(tmp_path, capsys):
+    overshoot = [3.2e-6, 0.0, 1e-6, 0.0, 6.4e-6, 0.0]
+    switch_file(tmp_path, overshoot)
+    post.switch(tmp_path, VDD)
+    found = figures(capsys)
+    assert found["range_peak_pct"] == pytest.approx([100 + 100 * step / 5e-6 for step in overshoot], rel=1e-3)
+    assert found["range_settle_us"][6:] == pytest.approx([0.1, 0, 0.1, 0, 0.1, 0], abs=2e-3)
 
 
 # line
