@@ -80,3 +80,62 @@ n-well sits at VDD while their sources sit near 1.5 V. The two in series with th
 group drop about 0.5 V at 4.5 uA (operating point at tt of the circuit of commit
 02d5f8c), which still leaves the source units more than
 1 V of drain-source voltage at 2.7 V.
+
+Supply ripple through PG
+------------------------
+
+An AC run at tt on the line bench's operating point, with 1 V of AC on the rail, gave
+7.8 %/V on the sinks and 5.1 %/V on the sources at 100 kHz, and 34 and 43 %/V at 1 MHz
+(circuit of commit 939ddf7). VDD - PG moved by 15 mV per volt of rail at 100 kHz. The
+0.5 pF wiring estimate of PG went to VSS and worked against the 1/gm of MP1, so PG lagged
+the rail and every PMOS on it saw the ripple as gate drive.
+
+PG is now routed over the n-well, so its wiring estimate goes to VDD. In the same AC run
+the sources fell to 0.29 %/V at 100 kHz and 2.4 %/V at 1 MHz. The sinks were then left
+with the charging current of their own 0.2 pF pin estimate, because a sink pin follows
+the rail about 1 V below it. The sink pins are routed over the n-well too, which brought
+the sinks to 0.60 %/V at 100 kHz. The ripple bench at tt (commit f433733) gives at most
+0.059 % at 100 kHz, 0.015 % at 10 kHz and 0.27 % at 1 MHz for 100 mV peak to peak, where
+it gave 0.78 % and 4.4 % before. The loop's small-signal circuit is unchanged, because
+VDD is an AC ground for it (loopgain bench at tt, 69.6 degrees).
+
+Floating node in the injector
+-----------------------------
+
+The injector was a 1/1 device over a 0.5/10 series device, both gated by S. When S fell
+after start-up, the node between them coupled down to -0.3 V and floated there through
+power-down, because both devices were off (enable bench at ss_cold with a 10 ns step cap,
+circuit of commit 939ddf7). With that cap the transient stopped with "timestep too
+small" at S. A keeper on the node gated by NG held it while running, but NG's fall at
+power-down pushed the node back to -0.3 V.
+
+The injector is now one 0.5/10 device, so there is no inner node. It limits the
+injected current as the series device did, S is pulled to within 20 mV of VSS as before,
+and the start-up residual is 0.0004 nA at ff_hot (residual bench, schematic, commit
+f433733). The enable bench at ss_cold settles within 2.0 us, as before.
+
+Output spike at power-down
+--------------------------
+
+As EN fell, the sources rose to 130 % of their current for about 20 ns and the sinks to
+106 % (enable step and fall at ss_cold, circuit of commit 939ddf7). Removing the NG clamp
+changed nothing, so the order of the EN and ENB clamps was not the cause. The 1/0.4 PG
+clamp raised PG to the rail within 50 ns, and the channel charge of the source units
+left through their drains into the pins. The NGD clamp did the same to the sinks.
+
+The PG clamp is now 0.3/4 and the NGD clamp 0.3/2. The spike is 104 % on the sources and
+101 % on the sinks, and every output is below 50 nA within 0.4 us of the EN edge, where it
+was 0.26 to 0.38 us.
+
+Overshoot after an enable or a range step
+-----------------------------------------
+
+After an enable step the sources reach 152 % of their final current for about 200 ns at
+ss_cold (peak_fast_pct, enable bench, commit f433733). The injector holds PG about 0.13 V
+below its running value until NG has risen and the shut-off device pulls S down. A
+weaker injector trades this for a slower start, so it is kept and printed for the
+datasheet. A sleep-to-fast range step gives up to 229 % on the sources and 162 % on the
+sinks at tt (range_peak_pct, switch bench). In the sleep range the drain buses of the
+fast groups rest at the rail, and their charge enters the pins when the range switches
+close. Holding them near the pin voltage would draw current in the sleep range, so this
+too is printed and not changed.

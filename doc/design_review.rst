@@ -7,7 +7,8 @@ the plan as first written, and the plan was changed for it. The last column name
 bench, row or run that now covers the case. Severity is serious where a binding row or
 the start-up of the core was at stake.
 
-A second reading of the revised plan added case S1.
+A second reading of the revised plan added case S1. A review of the layout, crossings
+and model plan added R12 to R17, and a review of the first circuit added C1 to C3.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +108,64 @@ A second reading of the revised plan added case S1.
        enabled.
      - iout_disabled, the project's row oe_isolation, and the planted crossed-enable
        fault
+   * - R12
+     - serious
+     - A model compared at one supply point per corner cannot see its supply term, and a
+       temperature term judged only where it was fitted extrapolates unchecked.
+     - The model bench compares over the supply sweep in both ranges, prints the error of
+       the model's line sensitivity, and checks temperature at a point that the fit did
+       not use.
+     - the model bench, which is not built yet (listed in signoff/pending)
+   * - R13
+     - serious
+     - Once the core is extracted, a fault patch to a drawn block's schematic changes
+       nothing that is simulated, so the planted circuit faults go uncaught.
+     - A circuit fault in a drawn block patches its schematic and the layout script's
+       table together, so that LVS still matches and the extraction carries the slip.
+     - the faults of both configurations, run against the drawn core
+   * - R14
+     - serious
+     - Probes through the top level (xdut.xcore.xloop.x) are not renamed for the
+       extracted core, so nodesets miss and a device current disappears.
+     - The fixture holds pohsib_core and bias_enable itself. The start-up residual comes
+       from its own bench on the schematic, and the loop-gain bench finds MN2 and MP2 by
+       their nets.
+     - every bench on the extracted core at three corners, and the loop-gain tests on a
+       schematic and an extracted stand-in
+   * - R15
+     - minor
+     - A slip in the common-centroid order keeps every connection, and the kit's mismatch
+       has no position term, so neither LVS nor a row can see it.
+     - The layout fault is aimed at LVS or at a row read on the ports.
+     - the planted layout fault
+   * - R16
+     - minor
+     - The overhead budget left out the sense current and the start-up pull-up.
+     - The budget is 19 uA with both terms, against the 40 uA limit.
+     - overhead at tt
+   * - R17
+     - minor
+     - The sink units' gate oxide alone spends the 6 pF budget of NGD, so wiring there
+       eats into the settling time at ss_cold.
+     - Oxide and wiring are budgeted apart, wiring at 0.5 pF or less, and NGD is routed
+       away from the switched drain buses.
+     - settle_fast at ss_cold on the extracted core, and the extracted wiring of NGD
+   * - C1
+     - serious
+     - Supply ripple reached the outputs through the wiring capacitance of PG to VSS,
+       0.8 % at 100 kHz and 4.4 % at 1 MHz for 100 mV on the rail at tt.
+     - PG and the sink pins are routed over the n-well, so their wiring goes to the rail
+       that they follow.
+     - ripple bench at 10 kHz, 100 kHz and 1 MHz, and the stretch row ripple
+   * - C2
+     - minor
+     - The node between the injector and its series device floated at -0.3 V after
+       start-up, and with a 10 ns step cap the enable transient stopped at ss_cold.
+     - The injector is one 0.5/10 device with no inner node.
+     - enable bench at every corner, and the residual bench
+   * - C3
+     - minor
+     - The outputs overshot with no row to hold them, 130 % on the sources as EN fell.
+     - Weak PG and NGD clamps remove the power-down spike. The peaks after an enable
+       and a range step are printed for the datasheet.
+     - peak_fast_pct and peak_sleep_pct (enable bench), range_peak_pct (switch bench)

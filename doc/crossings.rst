@@ -1,0 +1,101 @@
+Crossing corners
+================
+
+The locked corners pair the slow MOS with the cold, low supply and the slow passives
+(ss_cold), and the fast MOS with the hot, high supply and the fast passives (ff_hot).
+The ranges of the specification also allow the combinations in between, and three of
+them are simulated once before the corners are taken as closed (POHSIB architecture,
+section Crossings). The stand-in bench of every block runs at each of them: enable for
+bias_loop and bias_startup, line for bias_comp, match for bias_array and supply for
+bias_enable, together with the loop-gain bench of the core.
+
+=====================  =======  =======  ========  ===========
+Corner                 Process  VDD (V)  Temp (C)  res/cap/hbt
+=====================  =======  =======  ========  ===========
+ff_hot_low             ff       2.7      85        bcs/bcs/bcs
+ss_cold_fast_passives  ss       2.7      -40       bcs/bcs/bcs
+ff_hot_slow_passives   ff       3.6      85        wcs/wcs/wcs
+=====================  =======  =======  ========  ===========
+
+Configuration and run
+---------------------
+
+The configuration crossings/pohsib_crossings.toml includes signoff/pohsib.toml, so the
+circuit, the benches, the simulator options and the locked rows are exactly those of
+sign-off, and it adds the three corners under a name of its own. It lies outside
+signoff/, so CI never runs it. The runs are made by::
+
+   make crossings
+
+which calls ``signoff sim crossings/pohsib_crossings.toml BENCH --corner NAME
+--samples 0`` for each bench and corner, four at a time, with the logs and run folders in
+build/crossings/. ``--samples 0`` leaves out the mismatch rows, which are held at tt
+alone. The whole set takes about 2 minutes on 4 cores.
+
+The table is then written to build/crossings/table.rst by ``python3 -m
+pohsib.crossings``. It reads the figures that each run printed (post.log of a deck,
+command.log of the loop-gain bench) and judges the worst of them against the locked row.
+A lone maximum is judged on the magnitude of a negative figure, and a row with both
+bounds takes the figure nearest to either bound. A row that the specification limits to
+named corners is held at a crossing with the same supply and temperature, so idd_off is
+held at ff_hot_slow_passives alone and overhead and iout_typ at no crossing. Their
+figures are still printed. A run that exits with an error, leaves no figure log, prints
+a garbled figure, or does not print a row's figure counts as a miss, and so does a held
+row that signoff itself reports as missed or not measured. The target then exits
+non-zero.
+
+Note that ``signoff sim --corner`` judges every row at the named corner, also those held
+at tt or ff_hot alone. It therefore exits 1 for match at ss_cold_fast_passives and
+ff_hot_slow_passives (iout_typ) and for supply at ss_cold_fast_passives, where the
+powered-down current of 0.10 pA looks to signoff like a figure that lacks its unit
+prefix. The table script accepts exit status 1 only when the log names a missed row.
+
+Results
+-------
+
+The table below is from ``make crossings`` at 939ddf7-dirty. Only the Makefile target
+and the crossings files differed from the commit, and the block netlists in the run
+folders equal those of 939ddf7. Every figure is from the schematics of the five blocks.
+Each cell gives the worst figure and whether it meets the row.
+
+==============  =========================  ===========  ====  ==============  =====================  ====================
+Row             Figure                     Limit        Unit  ff_hot_low      ss_cold_fast_passives  ff_hot_slow_passives
+==============  =========================  ===========  ====  ==============  =====================  ====================
+line_fast       line.sens_pct_per_v        at most 1    %/V   0.153 met       0.1815 met             0.149 met
+settle_fast     enable.settle_fast_us      at most 5    us    2.46 met        1.795 met              2.478 met
+settle_sleep    enable.settle_sleep_us     at most 50   us    2.802 met       1.979 met              2.891 met
+enable_started  enable.iout_min_pct        at least 50  %     94.1 met        131.6 met              74.76 met
+loop_gain       loopgain.gain              at most 1          0.1131 met      0.07062 met            0.1102 met
+phase_margin    loopgain.phase_margin_deg  at least 45  deg   70.09 met       66.63 met              72.68 met
+ratio           match.ratio                9.7 to 10.3        9.994 met       9.994 met              9.993 met
+iout_typ        match.iout_fast_ua         4.5 to 5.5   uA    4.705 not held  6.589 not held         3.738 not held
+iout_corners    match.iout_fast_ua         2.5 to 7.5   uA    4.705 met       6.589 met              3.738 met
+iout_disabled   match.iout_disabled_na     at most 50   nA    3.969 met       2.508 met              4.891 met
+overhead        supply.overhead_ua         at most 40   uA    16.55 not held  23.17 not held         13.66 not held
+idd_off         supply.idd_off_na          at most 20   nA    1.172 not held  0.000102 not held      1.77 met
+oe_isolation    match.enabled_shift_pct    at most 1    %     0.009936 met    0.0007214 met          0.02504 met
+==============  =========================  ===========  ====  ==============  =====================  ====================
+
+Every block runs and every held row is met at the three crossings, so none of them is
+added to the sign-off configuration and signoff/pending gains no row.
+
+The crossings bound the output current. The core current is VGS(MN1)/R less the sense
+current, and here R sits at the end opposite to the MOS. The fast-range output spans
+3.74 to 6.59 uA over the crossings, against 4.70 to 5.30 uA over tt, ss_cold and ff_hot
+(match bench at the same commit). The margin of iout_corners is therefore 0.91 uA at the
+top (ss_cold_fast_passives) and 1.24 uA at the bottom (ff_hot_slow_passives), and the
+smallest started output of the enable bench (74.8 % of nominal) is also found at
+ff_hot_slow_passives. The line sensitivity, the settling, the loop gain and the phase
+margin move little from the locked corners.
+
+The SG13G2 MOS corner library states 3.3 V as the maximum drain-source voltage of
+sg13_hv (section High Voltage (hv) MOS Transistors). Every figure of
+ff_hot_slow_passives is taken at 3.6 V, and the line sweep reaches 3.6 V at every
+crossing, so these figures rest on the model above the voltage that it states.
+
+What was not run
+----------------
+
+Only the five benches above were run at the crossings. The ramp, ripple and switch
+benches and the mismatch samples were not. The core was simulated as schematics, because
+the configuration lists the five leaf blocks until the extracted core replaces them.
