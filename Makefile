@@ -1,14 +1,18 @@
 CONFIG := signoff/pohsib.toml
+CORE_CONFIG := signoff/pohsib_core.toml
 BENCHES := enable ramp line loopgain match supply ripple switch
+CORNERS := tt ss_cold ff_hot
 PYTHON := python3
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: install table pytest signoff check clean $(addprefix bench-,$(BENCHES)) crossings crossing-runs
+.PHONY: install table pytest signoff check clean $(addprefix bench-,$(BENCHES)) crossings crossing-runs \
+	layout layout-png wiring residual results
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # whole circuit at typical, one bench at a time, then one table
-table: $(addprefix bench-,$(BENCHES))
+table: layout $(addprefix bench-,$(BENCHES))
 	@mkdir -p build
 	@$(PYTHON) -m pohsib.table $(BENCHES) | tee build/table_tt.md
 
@@ -24,7 +28,7 @@ CROSSING_CORNERS := ff_hot_low ss_cold_fast_passives ff_hot_slow_passives
 CROSSING_BENCHES := enable line match supply loopgain
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).rc))
 
-crossings:
+crossings: layout
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
 	@git describe --always --dirty > build/crossings/revision.txt
@@ -41,10 +45,54 @@ $(CROSSING_RUNS): build/crossings/%.rc:
 		--out build/crossings/$* > build/crossings/$*.log 2>&1; echo $$? > $@
 	@echo "$* exit $$(cat $@)"
 
+# drawn core; a PCell that fails only prints its traceback, so the log is searched as well
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	@mkdir -p build/layout
+	@$(KLAYOUT) -r layout/pohsib_core.py > build/layout/pohsib_core.log 2>&1 \
+		|| { cat build/layout/pohsib_core.log; exit 1; }
+	@! grep -q -e "ERROR" -e "Traceback" build/layout/pohsib_core.log || { cat build/layout/pohsib_core.log; exit 1; }
+	@tail -n 1 build/layout/pohsib_core.log
+
+layout-png: layout
+	@mkdir -p doc
+	@$(KLAYOUT) -r layout/pohsib_core_png.py
+
+# extracted wiring of the heavy lines against their budgets
+wiring: layout
+	@signoff extract $(CORE_CONFIG) > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	@$(PYTHON) -m pohsib.wiring build/extracted/pohsib_core.spice | tee build/layout/wiring.md
+
+# start-up residual, a device current, so the schematic is simulated
+residual:
+	@mkdir -p build/residual
+	@for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) residual --corner $$corner --schematic > build/residual/$$corner.log 2>&1 \
+			|| { cat build/residual/$$corner.log; exit 1; }; \
+		grep "^residual $$corner:" build/residual/$$corner.log; \
+	done
+
+# every row at three corners, on the schematic and on the extracted core
+ROW_BENCHES := enable ramp line loopgain match supply ripple
+
+results: layout
+	@mkdir -p build/results
+	@git describe --always --dirty > build/results/revision.txt
+	@for netlist in schematic extracted; do \
+		signoff sim $(CONFIG) $(ROW_BENCHES) --out build/results/$$netlist $$([ $$netlist = schematic ] && echo --schematic) \
+			> build/results/$$netlist.log 2>&1; \
+		test -s build/results/$$netlist/spec/values.csv || { tail -n 20 build/results/$$netlist.log; exit 1; }; \
+	done
+	@$(PYTHON) -m pohsib.results $(CONFIG) build/results/schematic/spec/values.csv build/results/extracted/spec/values.csv \
+		| tee build/results/table.md
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn core first, since the whole circuit simulates its extraction
+signoff: layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 check: pytest signoff

@@ -253,15 +253,4 @@ XDN1b DN1_1 VSS DN1_2 VSS sg13_hv_nmos w=1u l=9u as=0.34p ad=0.34p ps=2.68u pd=2
 XDN1c DN1_2 VSS VSS VSS sg13_hv_nmos w=1u l=9u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDP0 VDD VDD VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDP1 VDD VDD VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* wire loads, estimated until the core is drawn
-* PG and the sink pins are routed over the n-well, so their wiring goes to VDD, which they follow
-XWPG PG VDD cparasitic c=0.5p
-XWNGD NGD VSS cparasitic c=0.5p
-XWSNK0 SNK0 VDD cparasitic c=0.2p
-XWSNK1 SNK1 VDD cparasitic c=0.2p
-XWSNK2 SNK2 VDD cparasitic c=0.2p
-XWSNK3 SNK3 VDD cparasitic c=0.2p
-XWSRC0 SRC0 VSS cparasitic c=0.2p
-XWSRC1 SRC1 VSS cparasitic c=0.2p
 .ends bias_array

@@ -1,0 +1,456 @@
+import math
+import os
+import sys
+
+import pya
+
+OUTPUT = "build/gds/pohsib_core.gds"
+
+# unit order along the arrays, left to right
+
+PMOS_DRAIN = {"MP1": "PG", "MP2": "X", "MP3": "NGD", "SRC0s": "QS0", "SRC0f": "QF0",
+              "SRC1s": "QS1", "SRC1f": "QF1", "DP": "VDD"}
+PMOS_ROW = """
+DP
+SRC1f SRC1f MP3   MP2   SRC0f MP1   MP3   SRC0f MP2   MP1   SRC0f MP3   MP2
+SRC0f MP1   MP3   SRC1f MP2   MP1   SRC1f MP3   MP2   SRC1f MP1   SRC0s
+SRC1s MP1   SRC0f MP2   MP3   SRC0f MP1   MP2   SRC0f MP3   MP1   SRC1f MP2
+MP3   SRC1f MP1   MP2   SRC1f MP3   MP1   SRC1f MP2   MP3   SRC0f SRC0f
+DP
+""".split()
+
+NMOS_DRAIN = {"MND": "NGD", "DN": "VSS"}
+NMOS_DRAIN.update({f"SNK{k}s": f"DS{k}" for k in range(4)})
+NMOS_DRAIN.update({f"SNK{k}f": f"DF{k}" for k in range(4)})
+NMOS_ROW = """
+DN
+MND   SNK3f SNK1f SNK2f SNK0f MND   SNK3f SNK1f SNK2f SNK0f MND   SNK3f SNK1f
+SNK2f SNK0f MND   SNK2f SNK0f SNK3f SNK1f MND   SNK0f SNK2f SNK2s SNK0s
+SNK1s SNK3s SNK3f SNK1f MND   SNK0f SNK2f SNK1f SNK3f MND   SNK1f SNK3f SNK0f
+SNK2f MND   SNK1f SNK3f SNK0f SNK2f MND   SNK1f SNK3f SNK0f SNK2f MND
+DN
+""".split()
+
+# Metal2 tracks, counted upwards from the one next to the NMOS array; two nets may share
+# a track where their extents stay apart
+TRACK = {
+    "NGD": 0, "VSS": 1, "DF3": 2, "DS3": 3, "DF2": 4, "DS2": 5, "DF1": 6, "DS1": 7,
+    "DF0": 8, "DS0": 9, "QF1": 10, "QS1": 11, "QF0": 12, "QS0": 13, "X": 15, "VDD": 16, "PG": 17,
+    "NG": 2, "S": 3, "EN": 4, "ENB": 5,
+    "QR0": 14, "QR1": 15, "SRC0": 16, "SRC1": 17, "OESRCB0": 18, "OESRCB1": 19,
+    "RANGEB": 20, "RANGE": 21, "OESRC0": 22, "OESRC1": 23,
+    "DR0": 1, "DR1": 0, "DR2": -1, "DR3": -2, "SNK0": -3, "SNK1": -4, "SNK2": -5, "SNK3": -6,
+    "OESNK0": -7, "OESNK1": -8, "OESNK2": -9, "OESNK3": -10,
+}
+PORTS_LEFT = ["SNK0", "SNK1", "SNK2", "SNK3", "SRC0", "SRC1", "OESNK0", "OESNK1", "OESNK2",
+              "OESNK3", "OESRC0", "OESRC1", "RANGE"]
+PORTS_RIGHT = ["EN", "ENB"]
+
+# devices beside the arrays: name, PCell, w, l, fingers, devices in series, column nets
+# from the left, gate; the top rows hang from the n-well tie, the bottom rows stand on a
+# substrate tie
+LOOP_TOP = [
+    ("XMPU", "pmosHV", 0.3, 10, 1, 4, ["VDD", "S1", "S2", "S3", "S"], "ENB"),
+    ("XCLPG", "pmosHV", 0.3, 4, 1, 1, ["VDD", "PG"], "EN"),
+    ("XMS", "pmosHV", 0.3, 1, 1, 1, ["VDD", "NG"], "PG"),
+]
+LOOP_BOTTOM = [
+    ("XCLNGD", "nmosHV", 0.3, 2, 1, 1, ["VSS", "NGD"], "ENB"),
+    ("XMN1", "nmosHV", 20, 1, 4, 1, ["VSS", "X", "VSS", "X", "VSS"], "NG"),
+    ("XMN2", "nmosHV", 20, 1, 4, 1, ["NG", "PG", "NG", "PG", "NG"], "X"),
+    ("XCLX", "nmosHV", 1, 0.45, 1, 1, ["VSS", "X"], "ENB"),
+    ("XCLNG", "nmosHV", 1, 0.45, 1, 1, ["VSS", "NG"], "ENB"),
+    ("XMOFF", "nmosHV", 10, 2, 2, 1, ["VSS", "S", "VSS"], "NG"),
+    ("XMCL", "nmosHV", 1, 0.45, 1, 1, ["VSS", "S"], "ENB"),
+    ("XMINJ", "nmosHV", 0.5, 10, 1, 1, ["VSS", "PG"], "S"),
+]
+RESISTOR_STRIPS = 8
+RESISTOR = {"w": "1u", "l": "43u", "b": 0}
+CAPACITOR = {"w": "10u", "l": "10u"}
+
+SWITCH_TOP = [
+    ("XSWQS0", "pmosHV", 1, 0.4, 1, 1, ["QS0", "SRC0"], "OESRCB0"),
+    ("XSWQR0", "pmosHV", 2, 0.4, 1, 1, ["QF0", "QR0"], "RANGEB"),
+    ("XSWQF0", "pmosHV", 2, 0.4, 1, 1, ["QR0", "SRC0"], "OESRCB0"),
+    ("XSWQS1", "pmosHV", 1, 0.4, 1, 1, ["QS1", "SRC1"], "OESRCB1"),
+    ("XSWQR1", "pmosHV", 2, 0.4, 1, 1, ["QF1", "QR1"], "RANGEB"),
+    ("XSWQF1", "pmosHV", 2, 0.4, 1, 1, ["QR1", "SRC1"], "OESRCB1"),
+
+    ("XINR_P", "pmosHV", 2, 0.4, 1, 1, ["VDD", "RANGEB"], "RANGE"),
+    ("XINQ0_P", "pmosHV", 2, 0.4, 1, 1, ["VDD", "OESRCB0"], "OESRC0"),
+    ("XINQ1_P", "pmosHV", 2, 0.4, 1, 1, ["VDD", "OESRCB1"], "OESRC1"),
+]
+SWITCH_BOTTOM = []
+for k in range(4):
+    SWITCH_BOTTOM += [
+        (f"XSWS{k}", "nmosHV", 1, 0.45, 1, 1, [f"DS{k}", f"SNK{k}"], f"OESNK{k}"),
+        (f"XSWR{k}", "nmosHV", 2, 0.45, 1, 1, [f"DF{k}", f"DR{k}"], "RANGE"),
+        (f"XSWF{k}", "nmosHV", 2, 0.45, 1, 1, [f"DR{k}", f"SNK{k}"], f"OESNK{k}"),
+    ]
+SWITCH_BOTTOM += [
+    ("XINR_N", "nmosHV", 1, 0.45, 1, 1, ["VSS", "RANGEB"], "RANGE"),
+    ("XINQ0_N", "nmosHV", 1, 0.45, 1, 1, ["VSS", "OESRCB0"], "OESRC0"),
+    ("XINQ1_N", "nmosHV", 1, 0.45, 1, 1, ["VSS", "OESRCB1"], "OESRC1"),
+]
+
+# floor plan, um
+PITCH = 2.6
+GATE_TAP_GAPS = range(3, 50, 6)
+RAIL_Y = 0.0
+NMOS_Y = 2.0
+NMOS_STACK = 3
+NMOS_L = 9.0
+PMOS_L = 10.0
+TRACK_PITCH = 0.7
+DEVICE_GAP = 1.2
+LOCAL_TAP_Y = 18.2
+RESISTOR_Y = 2.0
+RESISTOR_PITCH = 2.0
+
+LAYER = {"poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0),
+         1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), "tm1": (126, 0),
+         "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0)}
+SPACE = {1: 0.18, 2: 0.21, 3: 0.21}
+
+
+class Watch:
+    """passes a stream on and counts what went through it"""
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.written = 0
+
+    def write(self, text):
+        self.written += len(text)
+        return self.stream.write(text)
+
+    def flush(self):
+        self.stream.flush()
+
+
+def fail(message):
+    print(f"ERROR: {message}")
+    sys.exit(1)
+
+
+# a failing PCell prints its traceback and KLayout keeps the half-drawn cell, so the
+# script watches its own output after every PCell
+sys.stdout = Watch(sys.stdout)
+sys.stderr = Watch(sys.stderr)
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell("pohsib_core")
+wires = {1: [], 2: [], 3: []}
+landings = {}
+
+
+def place(name, params, x, y, rotation=0):
+    before = sys.stdout.written + sys.stderr.written
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if sys.stdout.written + sys.stderr.written != before:
+        fail(f"{name} {params} printed while drawn")
+    known = {p.name for p in cell.pcell_declaration().get_parameters()}
+    if not set(params) <= known:
+        fail(f"{name}: unknown {set(params) - known}")
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, pya.DVector(x, y))))
+
+
+def rect(layer, x1, y1, x2, y2, net=None):
+    box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    top.shapes(layout.layer(*LAYER[layer])).insert(box)
+    if layer in wires:
+        wires[layer].append((box, net))
+
+
+def square(layer, x, y, size, net=None):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
+
+
+def stack(x, y, low, high, net):
+    for metal in range(low, high + 1):
+        square(metal, x, y, 0.4, net)
+    for metal in range(low, high):
+        square(f"v{metal}", x, y, 0.19)
+
+
+def poly_contact(x, y, net):
+    square("poly", x, y, 0.36)
+    square("cont", x, y, 0.16)
+    square(1, x, y, 0.32, net)
+
+
+def port(metal, name, x, y):
+    top.shapes(layout.layer(LAYER[metal][0], 25)).insert(pya.DText(name, pya.DTrans(pya.DVector(x, y))))
+
+
+def track_y(net):
+    return track_base + TRACK_PITCH * TRACK[net]
+
+
+def drop(net, x, y, metal):
+    """runs a wire from (x, y) straight to the net's track and lands it there"""
+    yt = track_y(net)
+    end = yt - 0.16 if y > yt else yt + 0.16
+    width = 0.2 if metal == 1 else 0.3
+    rect(metal, x - width / 2, y, x + width / 2, end, net)
+    square(metal, x, yt, 0.32 if metal == 1 else 0.4, net)
+    square("v1" if metal == 1 else "v2", x, yt, 0.19)
+    landings.setdefault(net, []).append(x)
+
+
+def unit_x(index):
+    return index * PITCH
+
+
+def gap_x(index):
+    return unit_x(index) + 1.0 + (PITCH - 1.0) / 2
+
+
+# vertical plan
+NMOS_TOP = NMOS_Y + NMOS_STACK * (NMOS_L + 0.38) + 0.3
+TOP_TAP_Y = NMOS_TOP + 1.0
+track_base = TOP_TAP_Y + 1.9
+PMOS_Y = track_y("PG") + 1.5
+NTAP_Y = PMOS_Y + PMOS_L + 0.68 + 0.92
+
+# every group of ten centred on the row, sleep units in the middle
+for row, name in ((PMOS_ROW, "PMOS"), (NMOS_ROW, "NMOS")):
+    if len(row) != 52 or row[0][0] != "D" or row[-1][0] != "D":
+        fail(f"{name} row needs 50 units between two dummies")
+    groups = {}
+    for index, unit in enumerate(row[1:-1]):
+        groups.setdefault(unit.rstrip("sf"), []).append(index - 24.5)
+        if unit.endswith("s") and abs(index - 24.5) > 1.5:
+            fail(f"{name} sleep unit {unit} is off the centre")
+    for group, positions in groups.items():
+        if len(positions) != 10 or abs(sum(positions)) > 1e-9:
+            fail(f"{name} group {group} is off the centre: {positions}")
+
+# PMOS array
+pmos_unit = {"w": "1u", "l": f"{PMOS_L:g}u", "ng": 1}
+gate_mid = PMOS_Y + 0.34 + PMOS_L / 2
+for index, unit in enumerate(PMOS_ROW):
+    x = unit_x(index)
+    net = PMOS_DRAIN[unit]
+    place("pmosHV", pmos_unit, x + 1.0, PMOS_Y, 1)
+    rect(1, x, PMOS_Y + 0.07, x + 1.0, PMOS_Y + 0.23, net)
+    rect(1, x, PMOS_Y + PMOS_L + 0.45, x + 1.0, PMOS_Y + PMOS_L + 0.61, "VDD")
+    rect(1, x + 0.3, PMOS_Y + PMOS_L + 0.45, x + 0.7, NTAP_Y + 0.5, "VDD")
+    if unit != "DP":
+        drop(net, x + 0.5, PMOS_Y + 0.07, 1)
+        if index < 50:
+            rect("poly", x + 1.18, gate_mid - 0.25, x + PITCH - 0.18, gate_mid + 0.25)
+        continue
+    side = -1 if index == 0 else 1
+    spine = x + 0.5 + side * (0.5 + (PITCH - 1.0) / 2)
+    rect("poly", x + 0.5 + side * 0.68, gate_mid - 0.5, spine + side * 0.18, gate_mid + 0.5)
+    poly_contact(spine, gate_mid, "VDD")
+    rect(1, x + 0.5 - side * 0.5, PMOS_Y + 0.07, spine + side * 0.15, PMOS_Y + 0.23, "VDD")
+    rect(1, spine - 0.15, PMOS_Y + 0.07, spine + 0.15, NTAP_Y + 0.5, "VDD")
+    drop("VDD", spine, PMOS_Y + 0.07, 1)
+for gap in GATE_TAP_GAPS:
+    poly_contact(gap_x(gap), gate_mid, "PG")
+    drop("PG", gap_x(gap), gate_mid, 1)
+
+# NMOS array, drains and gates rise on Metal3 over the substrate tie
+nmos_unit = {"w": "1u", "l": f"{NMOS_L:g}u", "ng": 1}
+step = NMOS_L + 0.38
+gate_mids = [NMOS_Y + step * level + 0.34 + NMOS_L / 2 for level in range(NMOS_STACK)]
+drain_y = NMOS_Y + step * NMOS_STACK + 0.15
+for index, unit in enumerate(NMOS_ROW):
+    x = unit_x(index)
+    net = NMOS_DRAIN[unit]
+    for level in range(NMOS_STACK):
+        place("nmosHV", nmos_unit, x + 1.0, NMOS_Y + step * level, 1)
+    inner = [f"{unit}_{index}_{level}" for level in range(1, NMOS_STACK)]
+    for level, node in enumerate(["VSS"] + inner + [net]):
+        y = NMOS_Y + step * level + 0.15
+        rect(1, x, y - 0.08, x + 1.0, y + 0.08, node)
+    rect(1, x + 0.3, RAIL_Y + 0.5, x + 0.7, NMOS_Y + 0.23, "VSS")
+    if unit != "DN":
+        stack(x + 0.5, drain_y + 0.15, 1, 3, net)
+        rect(1, x + 0.3, drain_y - 0.08, x + 0.7, drain_y + 0.15, net)
+        drop(net, x + 0.5, drain_y + 0.15, 3)
+        if index < 50:
+            for y in gate_mids:
+                rect("poly", x + 1.18, y - 0.25, x + PITCH - 0.18, y + 0.25)
+        continue
+    side = -1 if index == 0 else 1
+    spine = x + 0.5 + side * (0.5 + (PITCH - 1.0) / 2)
+    for y in gate_mids:
+        rect("poly", x + 0.5 + side * 0.68, y - 0.5, spine + side * 0.18, y + 0.5)
+    rect("poly", spine - 0.15, gate_mids[0], spine + 0.15, gate_mids[-1])
+    poly_contact(spine, gate_mids[0], "VSS")
+    rect(1, spine - 0.15, RAIL_Y + 0.5, spine + 0.15, gate_mids[0], "VSS")
+    rect(1, x + 0.3, drain_y - 0.08, x + 0.7, TOP_TAP_Y + 0.5, "VSS")
+for gap in GATE_TAP_GAPS:
+    for y in gate_mids:
+        poly_contact(gap_x(gap), y, "NGD")
+        stack(gap_x(gap), y, 1, 3, "NGD")
+    drop("NGD", gap_x(gap), gate_mids[0], 3)
+
+# substrate ring of the NMOS array, and the grounded track beside NGD
+array_left = unit_x(0) - 2.6
+array_right = unit_x(51) + 3.6
+place("ptap1", {"w": f"{array_right - array_left:.2f}u", "l": "1u"}, array_left, TOP_TAP_Y)
+for x in (array_left, array_right - 1.0):
+    place("ptap1", {"w": "1u", "l": f"{TOP_TAP_Y - RAIL_Y - 2.2:.2f}u"}, x, RAIL_Y + 1.6)
+    rect(1, x + 0.2, RAIL_Y + 0.5, x + 0.8, TOP_TAP_Y + 0.5, "VSS")
+drop("VSS", array_right - 0.5, TOP_TAP_Y + 0.5, 1)
+landings["VSS"].append(array_left + 2.0)
+
+
+def side_width(entry):
+    l, columns = entry[3], entry[6]
+    return 0.8 + 0.3 + (len(columns) - 1) * (l + 0.38)
+
+
+def side_device(entry, x, row, metal, bottom=None, ground=None):
+    """draws one device with its Activ from x; columns that are not the row's supply go
+    to their tracks on the given metal, gates always on Metal3"""
+    name, kind, w, l, fingers, series, columns, gate = entry
+    if len(columns) != fingers * series + 1:
+        fail(f"{name} needs {fingers * series + 1} column nets")
+    finger = math.floor(w / fingers / 0.005 + 1e-6) * 0.005
+    pitch = l + 0.38
+    y = NTAP_Y - 0.92 - finger if row == "top" else bottom
+    for index in range(series):
+        place(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": fingers}, x + index * pitch, y)
+    supply, rail = ("VDD", NTAP_Y + 0.5) if row == "top" else ("VSS", ground)
+    edge, bar = (y, y - 0.38) if row == "top" else (y + finger, y + finger + 0.38)
+    for index, net in enumerate(columns):
+        xc = x + 0.15 + index * pitch
+        rect(1, xc - 0.08, y, xc + 0.08, y + finger, net)
+        if net == supply:
+            rect(1, xc - 0.08, y + finger / 2, xc + 0.08, rail, net)
+        elif net not in TRACK:
+            rect(1, xc - 0.08, y - 0.3, xc + 0.08, y + finger + 0.3, net)
+        elif metal == 1:
+            drop(net, xc, edge, 1)
+        else:
+            rect(1, xc - 0.08, edge, xc + 0.08, bar, net)
+            stack(xc, bar, 1, 3, net)
+            drop(net, xc, bar, 3)
+    rect("poly", x - 0.8, bar - 0.2, x + 0.34 + (len(columns) - 2) * pitch + l, bar + 0.2)
+    poly_contact(x - 0.55, bar, gate)
+    stack(x - 0.55, bar, 1, 3, gate)
+    drop(gate, x - 0.55, bar, 3)
+
+
+# loop region
+loop_left = array_right + 3.0
+x = loop_left + 1.5
+for entry in LOOP_BOTTOM:
+    side_device(entry, x + 0.8, "bottom", 1, LOCAL_TAP_Y + 1.8, LOCAL_TAP_Y + 0.5)
+    x += side_width(entry) + DEVICE_GAP
+loop_right = x
+place("ptap1", {"w": f"{loop_right - loop_left:.2f}u", "l": "1u"}, loop_left, LOCAL_TAP_Y)
+rect(1, loop_left + 0.2, RAIL_Y + 0.5, loop_left + 0.8, LOCAL_TAP_Y + 0.5, "VSS")
+
+# the top row drops on Metal3 to pass over the columns of the bottom row
+x = loop_left + 1.5
+for entry in LOOP_TOP:
+    side_device(entry, x + 0.8, "top", 3)
+    x += side_width(entry) + DEVICE_GAP
+loop_right = max(loop_right, x)
+landings["VDD"].append(loop_right)
+
+# R, strips joined at alternate ends, NG at the top one
+resistor_x = loop_left + 3.0
+length = float(RESISTOR["l"].rstrip("u"))
+ends = []
+for strip in range(RESISTOR_STRIPS):
+    y = RESISTOR_Y + (RESISTOR_STRIPS - 1 - strip) * RESISTOR_PITCH + 0.5
+    place("rppd", RESISTOR, resistor_x + length, y - 0.5, 1)
+    ends.append({"left": (resistor_x - 0.28, y), "right": (resistor_x + length + 0.28, y)})
+for strip in range(RESISTOR_STRIPS - 1):
+    (x, y), (_, y_next) = (end["left" if strip % 2 == 0 else "right"] for end in ends[strip:strip + 2])
+    rect(1, x - 0.15, y_next - 0.48, x + 0.15, y + 0.48, f"R{strip + 1}")
+x, y = ends[0]["right"]
+stack(x, y, 1, 3, "NG")
+drop("NG", x, y, 3)
+x, y = ends[-1]["right"]
+rect(1, x - 0.15, RAIL_Y + 0.5, x + 0.15, y, "VSS")
+
+# MIM at X over R, lower plate down to the rail, upper plate to the X track on TopMetal1
+cap_x = resistor_x + 4.0
+cap_y = RESISTOR_Y + 3.0
+place("cmim", CAPACITOR, cap_x, cap_y)
+rect(5, cap_x + 1.5, RAIL_Y + 0.5, cap_x + 2.5, cap_y - 0.6)
+stack(cap_x + 2.0, RAIL_Y + 0.5, 1, 5, "VSS")
+rect(1, cap_x + 1.8, RAIL_Y + 0.3, cap_x + 2.2, RAIL_Y + 0.7, "VSS")
+via_y = track_y("X")
+near = [box.center().x for box, net in wires[3] if box.bottom < via_y + 1.0 and box.top > via_y - 1.0]
+via_x = max((cap_x + 1.0 + 0.5 * offset for offset in range(17)),
+            key=lambda x: min(abs(x - other) for other in near))
+stack(via_x, via_y, 2, 5, "X")
+square(5, via_x, via_y, 0.8)
+square("tv1", via_x, via_y, 0.42)
+rect("tm1", via_x - 0.82, cap_y + 9.0, via_x + 0.82, via_y + 0.82)
+landings["X"].append(via_x)
+
+# switches, the PMOS ones beside the array and the NMOS ones beyond them
+x = array_left - 3.0
+for entry in SWITCH_TOP:
+    x -= side_width(entry) + DEVICE_GAP
+    side_device(entry, x + 0.8, "top", 1)
+x -= 3.0
+for entry in SWITCH_BOTTOM:
+    x -= side_width(entry) + DEVICE_GAP
+    side_device(entry, x + 0.8, "bottom", 1, NMOS_Y, RAIL_Y + 0.5)
+core_left = x - 2.0
+core_right = max(loop_right, resistor_x + length + 2.0, via_x + 2.0) + 1.0
+edge_left, edge_right = core_left - 1.0, core_right + 1.0
+
+# tracks and pins
+for net, xs in landings.items():
+    left = edge_left if net in PORTS_LEFT else min(xs) - 0.3
+    right = edge_right if net in PORTS_RIGHT else max(xs) + 0.3
+    y = track_y(net)
+    rect(2, left, y - 0.15, right, y + 0.15, net)
+    if net in PORTS_LEFT:
+        port(2, net, left + 0.15, y)
+    if net in PORTS_RIGHT:
+        port(2, net, right - 0.15, y)
+for net in PORTS_LEFT + PORTS_RIGHT:
+    if net not in landings:
+        fail(f"port {net} has no track")
+
+# rails, wells and oxide
+place("ptap1", {"w": f"{core_right - core_left:.2f}u", "l": "1u"}, core_left, RAIL_Y)
+place("ntap1", {"w": f"{core_right - core_left:.2f}u", "l": "1u"}, core_left, NTAP_Y)
+rect(1, edge_left, NTAP_Y + 0.16, edge_right, NTAP_Y + 0.84, "VDD")
+rect(1, edge_left, RAIL_Y + 0.16, edge_right, RAIL_Y + 0.84, "VSS")
+port(1, "VDD", edge_left + 0.15, NTAP_Y + 0.5)
+port(1, "VSS", edge_left + 0.15, RAIL_Y + 0.5)
+rect("nwell", core_left - 0.62, track_y("QF1") - 0.35, core_right + 0.62, NTAP_Y + 1.62)
+# the pin tracks of the sinks run over the n-well, as their schematic assumed
+rect("nwell", core_left - 0.62, track_y("OESNK3") - 1.0, array_left - 1.0, track_y("QF1"))
+rect("tgo", edge_left, RAIL_Y - 1.0, edge_right, NTAP_Y + 2.0)
+
+# shorts and spacing between nets on the routing metals
+errors = []
+for metal, shapes in wires.items():
+    shapes.sort(key=lambda item: item[0].left)
+    for first, (box, net) in enumerate(shapes):
+        grown = box.enlarged(SPACE[metal] - 0.001, SPACE[metal] - 0.001)
+        for other, other_net in shapes[first + 1:]:
+            if other.left > grown.right:
+                break
+            if net and other_net and net != other_net and grown.overlaps(other):
+                errors.append(f"Metal{metal} {net} {box} against {other_net} {other}")
+for net, xs in landings.items():
+    for other, other_xs in landings.items():
+        if net < other and TRACK[net] == TRACK[other]:
+            if min(xs) - 1.0 < max(other_xs) and min(other_xs) - 1.0 < max(xs):
+                errors.append(f"{net} and {other} meet on track {TRACK[net]}")
+for line in errors[:40]:
+    print(f"ERROR: {line}")
+if errors:
+    sys.exit(1)
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+box = top.dbbox()
+print(f"pohsib_core {box.width():.1f} x {box.height():.1f} um, {box.area() / 1e6:.4f} mm2")
