@@ -1,4 +1,5 @@
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -18,7 +19,7 @@ def read_values(path):
     for number, record in enumerate(records, start=2):
         try:
             value = float(record["value"])
-            corner = record["where"].split()[0]
+            corner = re.split(r"[,\s]", record["where"])[0]
         except (KeyError, ValueError, IndexError, AttributeError):
             raise CrossingError(f"{path}:{number}: cannot read {record}") from None
         found.setdefault((record["row"], corner), []).append(value)

@@ -17,10 +17,12 @@ def write_values(path, records):
 
 
 def test_read_values_groups_by_row_and_corner(tmp_path):
-    path = write_values(tmp_path / "values.csv", [("line_fast", "tt", 0.1), ("line_fast", "tt", 0.16), ("ratio", "ss_cold mismatch", 9.99)])
-    found = read_values(path)
+    records = [("line_fast", "tt", 0.1), ("line_fast", "tt", 0.16), ("ratio", "ss_cold mismatch", 9.99),
+               ("ratio_sigma_sink", '"tt, sigma/mean of 30 samples"', 0.0048)]
+    found = read_values(write_values(tmp_path / "values.csv", records))
     assert found[("line_fast", "tt")] == [0.1, 0.16]
     assert found[("ratio", "ss_cold")] == [9.99]
+    assert found[("ratio_sigma_sink", "tt")] == [0.0048]
 
 
 def test_read_values_refuses_garbled_and_missing_files(tmp_path):
