@@ -35,7 +35,7 @@ def seconds(bench):
 
 
 def main(benches):
-    print(f"Whole circuit at tt (3.3 V, 27 C), schematic, `make table` at {revision()}\n")
+    print(f"Whole circuit at tt (3.3 V, 27 C), extracted core, `make table` at {revision()}\n")
     print("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |")
     print("|---|---|---|---|---|---|---|---|")
     for bench in benches:
