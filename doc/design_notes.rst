@@ -144,3 +144,20 @@ sinks at tt (range_peak_pct, switch bench). In the sleep range the drain buses o
 fast groups rest at the rail, and their charge enters the pins when the range switches
 close. Holding them near the pin voltage would draw current in the sleep range, so this
 too is printed and not changed.
+
+Neighbouring drain buses on the extracted core
+----------------------------------------------
+
+The first drawn core ran the drain buses of all six outputs on adjacent Metal2 tracks,
+and buses of different outputs coupled by 9 to 15 fF. A disabled group's bus rests at a
+rail, so re-enabling an output swung its bus by about 2 V and kicked the bus of its
+neighbour, a high-impedance node. In the switch bench at tt on the extraction (commit
+2344071) re-enabling SRC1 took SRC0 from 10 % to 305 % of its current, and re-enabling
+SNK0 took SNK1 down to 43 %. A 1 pF capacitor from PG to VDD changed nothing, and twice
+the track pitch only reached 33 % and 65 %.
+
+Grounded shield tracks now separate the buses of different outputs, and on the switch
+side each output's pin and enable tracks sit between shields. The coupling between
+outputs is 1.5 fF or less, SRC0 stays within 75 to 111 % and SNK1 within 93 to 112 %
+(switch bench at tt on the extraction, commit LAYOUT_COMMIT), which is what the schematic
+shows for the sinks. The core grew from 61.3 to 64.8 um in height.

@@ -34,14 +34,29 @@ DN
 # Metal2 tracks, counted upwards from the one next to the NMOS array; two nets may share
 # a track where their extents stay apart
 TRACK = {
-    "NGD": 0, "VSS": 1, "DF3": 2, "DS3": 3, "DF2": 4, "DS2": 5, "DF1": 6, "DS1": 7,
-    "DF0": 8, "DS0": 9, "QF1": 10, "QS1": 11, "QF0": 12, "QS0": 13, "X": 15, "VDD": 16, "PG": 17,
+    "NGD": 0, "VSS": 1, "DF3": 2, "DS3": 3, "DF2": 5, "DS2": 6, "DF1": 8, "DS1": 9,
+    "DF0": 11, "DS0": 12, "QF1": 14, "QS1": 15, "QF0": 17, "QS0": 18, "X": 20, "VDD": 21, "PG": 22,
     "NG": 2, "S": 3, "EN": 4, "ENB": 5,
-    "QR0": 14, "QR1": 15, "SRC0": 16, "SRC1": 17, "OESRCB0": 18, "OESRCB1": 19,
-    "RANGEB": 20, "RANGE": 21, "OESRC0": 22, "OESRC1": 23,
-    "DR0": 1, "DR1": 0, "DR2": -1, "DR3": -2, "SNK0": -3, "SNK1": -4, "SNK2": -5, "SNK3": -6,
-    "OESNK0": -7, "OESNK1": -8, "OESNK2": -9, "OESNK3": -10,
+    "QR0": 19, "SRC0": 20, "OESRCB0": 21, "OESRC0": 22,
+    "OESRC1": 24, "OESRCB1": 25, "SRC1": 26, "QR1": 27, "RANGEB": 28, "RANGE": 29,
+    "DR0": 1, "DR1": 0, "DR2": -1, "DR3": -2, "SNK0": -4, "OESNK0": -5, "SNK1": -7, "OESNK1": -8,
+    "SNK2": -10, "OESNK2": -11, "SNK3": -13, "OESNK3": -14,
 }
+
+# shield tracks between the nets of different outputs, each as long as the nets it
+# separates, with the place of its tie: the right end of the array, the gap between the
+# two rows of switches, or the gap on the left of a bottom switch
+SHIELD = {
+    4: ("VSS", "array", ["DS3", "DF2"]), 7: ("VSS", "array", ["DS2", "DF1"]),
+    10: ("VSS", "array", ["DS1", "DF0"]), 13: ("VSS", "array", ["DS0", "QF1"]),
+    16: ("VSS", "array", ["QS1", "QF0"]),
+    23: ("VDD", "switches", ["QR0", "SRC0", "OESRCB0", "OESRC0", "OESRC1", "OESRCB1", "SRC1", "QR1"]),
+    -3: ("VSS", "switches", ["DR1", "DR2", "DR3", "SNK0", "OESNK0"]),
+    -6: ("VSS", "XSWF0", ["SNK0", "OESNK0", "SNK1", "OESNK1"]),
+    -9: ("VSS", "XSWF1", ["SNK1", "OESNK1", "SNK2", "OESNK2"]),
+    -12: ("VSS", "XSWF2", ["SNK2", "OESNK2", "SNK3", "OESNK3"]),
+}
+
 PORTS_LEFT = ["SNK0", "SNK1", "SNK2", "SNK3", "SRC0", "SRC1", "OESNK0", "OESNK1", "OESNK2",
               "OESNK3", "OESRC0", "OESRC1", "RANGE"]
 PORTS_RIGHT = ["EN", "ENB"]
@@ -395,20 +410,25 @@ x = array_left - 3.0
 for entry in SWITCH_TOP:
     x -= side_width(entry) + DEVICE_GAP
     side_device(entry, x + 0.8, "top", 1)
+switch_gap_x = x - 1.5
 x -= 3.0
+switch_x = {}
 for entry in SWITCH_BOTTOM:
     x -= side_width(entry) + DEVICE_GAP
     side_device(entry, x + 0.8, "bottom", 1, NMOS_Y, RAIL_Y + 0.5)
+    switch_x[entry[0]] = x
 core_left = x - 2.0
 core_right = max(loop_right, resistor_x + length + 2.0, via_x + 2.0) + 1.0
 edge_left, edge_right = core_left - 1.0, core_right + 1.0
 
 # tracks and pins
+spans = {}
 for net, xs in landings.items():
     left = edge_left if net in PORTS_LEFT else min(xs) - 0.3
     right = edge_right if net in PORTS_RIGHT else max(xs) + 0.3
     y = track_y(net)
     rect(2, left, y - 0.15, right, y + 0.15, net)
+    spans[net] = (left, right)
     if net in PORTS_LEFT:
         port(2, net, left + 0.15, y)
     if net in PORTS_RIGHT:
@@ -416,6 +436,32 @@ for net, xs in landings.items():
 for net in PORTS_LEFT + PORTS_RIGHT:
     if net not in landings:
         fail(f"port {net} has no track")
+
+# shields and their ties
+ties = {}
+for track, (supply, place_of_tie, beside) in SHIELD.items():
+    y = track_base + TRACK_PITCH * track
+    if not {-1, 1} <= {TRACK[net] - track for net in beside}:
+        fail(f"shield on track {track} has none of {beside} on one side")
+    if place_of_tie == "array":
+        tie = (array_right - 0.5, TOP_TAP_Y + 0.5)
+    elif place_of_tie == "switches":
+        tie = (switch_gap_x, RAIL_Y + 0.5 if supply == "VSS" else NTAP_Y + 0.5)
+    else:
+        tie = (switch_x[place_of_tie] - 0.55, RAIL_Y + 0.5)
+        # this riser also screens the gate riser of one output on Metal3 from the pin
+        # riser of the next on Metal1, so it is drawn on both
+        rect(3, tie[0] - 0.1, NMOS_Y, tie[0] + 0.1, y, supply)
+        stack(tie[0], y, 1, 3, supply)
+    left = max(min(spans[net][0] for net in beside) - 0.3, edge_left)
+    right = max(spans[net][1] for net in beside) + 0.3
+    rect(2, min(left, tie[0] - 0.2), y - 0.15, max(right, tie[0] + 0.2), y + 0.15, supply)
+    square(1, tie[0], y, 0.32, supply)
+    square("v1", tie[0], y, 0.19)
+    ties.setdefault((tie, supply), []).append(y)
+for ((x, rail), supply), ys in ties.items():
+    far = max(ys) + 0.16 if max(ys) > rail else min(ys) - 0.16
+    rect(1, x - 0.1, rail, x + 0.1, far, supply)
 
 # rails, wells and oxide
 place("ptap1", {"w": f"{core_right - core_left:.2f}u", "l": "1u"}, core_left, RAIL_Y)
