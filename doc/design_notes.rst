@@ -159,5 +159,5 @@ the track pitch only reached 33 % and 65 %.
 Grounded shield tracks now separate the buses of different outputs, and on the switch
 side each output's pin and enable tracks sit between shields. The coupling between
 outputs is 1.5 fF or less, SRC0 stays within 75 to 111 % and SNK1 within 93 to 112 %
-(switch bench at tt on the extraction, commit LAYOUT_COMMIT), which is what the schematic
+(switch bench at tt on the extraction, commit 8b51272), which is what the schematic
 shows for the sinks. The core grew from 61.3 to 64.8 um in height.

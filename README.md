@@ -38,87 +38,104 @@ The core is a VGS-over-rppd self-biased loop with a simple PMOS mirror. A sense 
 
 Control pins swing between VSS and VDD.
 
-## Results at the typical corner
+## Results
 
-Every figure below is from the schematic of the whole circuit at tt (3.3 V, 27 C) with junction areas and estimated wire loads, untrimmed, from `make table` at commit 2942099. Mismatch figures are over 30 fixed-seed samples.
+Every figure below is untrimmed and comes from `make results` at commit RESULTS_COMMIT. The schematic columns simulate the five blocks as transistors with junction areas and no wire loads, and the extracted columns simulate pohsib_core from its drawn layout (capacitance extracted) with bias_enable as a schematic. A range gives the least and the greatest figure of the six outputs. Mismatch rows are over 30 fixed-seed samples at tt. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, rppd and MIM at wcs) and ff_hot (3.6 V, 85 C, rppd and MIM at bcs). At ff_hot the devices see 3.6 V, above the 3.3 V that the kit's model file states as the highest drain-source voltage of sg13_hv.
 
-| Row | Limit | tt |
+RESULTS_TABLE
+
+model_agreement and the stretch row noise_estimate wait for the model and have no figure yet.
+
+Figures that no row holds, from the same extracted runs at tt unless named otherwise:
+
+| Figure | Value | Bench |
 |---|---|---|
-| iout_typ, fast-range current, each output | 4.5 to 5.5 uA | 5.057 to 5.075 uA |
-| line_fast, line sensitivity, 2.7 to 3.6 V | at most 1.0 %/V | 0.096 (sources) to 0.160 (sinks) %/V |
-| line_fast_typ (stretch) | at most 0.3 %/V | 0.160 %/V |
-| settle_fast, enable to 1 % | at most 5 us | 2.05 us |
-| settle_sleep, enable to 1 % | at most 50 us | 2.36 us |
-| enable_started | at least 50 % | 101.2 % |
-| ramp_settle_fast, after a 10 us supply ramp | at most 5 us | 0.40 us |
-| ramp_settle_sleep | at most 50 us | 0.48 us |
-| ramp_started | at least 50 % | 101.2 % |
-| loop_gain, current loop opened at the mirror | at most 1 | 0.086 |
-| phase_margin, fast, sleep and all outputs off | at least 45 deg | 69.6 deg |
-| ratio, fast to sleep | 9.7 to 10.3 | 9.996 to 9.998 |
-| ratio_sigma_sink / ratio_sigma_source | at most 0.01 | 0.0059 / 0.0048 |
-| mismatch_fast_sink / mismatch_fast_source | at most 1.0 % | 0.23 / 0.21 % |
-| mismatch_sleep_sink / mismatch_sleep_source | at most 2.0 % | 0.82 / 0.67 % |
-| iout_disabled, output enable low | at most 50 nA | 3.6 nA |
-| oe_isolation, shift of the enabled outputs | at most 1 % | 0.0035 % |
-| overhead, supply current beyond the outputs | at most 40 uA | 18.1 uA |
-| ripple, 100 mV at 100 kHz (stretch) | at most 1 % | 0.78 % |
+FIGURES_TABLE
 
-The supply bench also prints a start-up residual of 1.5 pA and a powered-down current of 0.006 nA at tt. The powered-down row itself is judged at ff_hot, 3.6 V and 85 C, where the sg13_hv devices see more than the 3.3 V that the kit's model file states as their highest drain-source voltage. The switch bench shows that a range step settles every output to 1 % within 1.3 us, and that taking one output enable low or high moves the other outputs by up to 11 % (the sinks, through the gate line NGD) for less than 0.8 us. The corners ss_cold and ff_hot are run by `signoff run` in CI and are not tabulated here.
+Three crossings of the ranges were also run once by `make crossings` (ff at 2.7 V and 85 C, ss at 2.7 V and -40 C with the passives at bcs, ff at 3.6 V and 85 C with them at wcs). Every block runs and every held row is met there, and the fast-range current spans CROSSING_SPAN uA (doc/crossings.rst).
+
+## Layout
+
+![pohsib_core layout](doc/pohsib_core_layout.png)
+
+pohsib_core is drawn by layout/pohsib_core.py from the kit's PCells, LAYOUT_SIZE. A PMOS row of 52 units (MP1, MP2, MP3, SRC0 and SRC1, ten each, and a dummy at each end) sits in one n-well at the top, the NMOS array of 52 three-device stacks (MND and SNK0 to SNK3) at the bottom, and one horizontal Metal2 track for each drain net between them. The loop (MN1, MN2, R as eight rppd strips, the MIM at X, the sense and start-up devices and the clamps) is on the right, and the drain switches with their inverters are on the left. PG runs over the n-well beside a VDD track, and NGD beside a VSS track away from the switched buses. SHIELD_TEXT
+
+The unit order is common-centroid, as the placement table at the top of the script reads: every group of ten has its centroid at the centre of its row, the sleep units sit on the centre, and MP1 and MP2 alternate. The script refuses a table that breaks these rules. Note that the kit's mismatch model has no position term, so the order cannot move any mismatch row in simulation, and it can only be judged by reading the table.
+
+The extracted wiring of the heavy lines, from `make wiring` at commit RESULTS_COMMIT:
+
+WIRING_TABLE
 
 ## Verification
 
-The project needs `signoff`, the sign-off command installed on the machine. `signoff run signoff/pohsib.toml` runs every bench at tt, ss_cold and ff_hot, the mismatch samples and the planted faults, and holds each figure to the locked limits in `signoff/pohsib.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. While parts of the specification are still to be built, the run ends in SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason.
+The project needs `signoff`, the sign-off command installed on the machine. Two configurations are signed off, and only a run whose last line is SIGNOFF PASS is signed off. While parts of the specification are still to be built, a run ends in SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason.
+
+| Configuration | Kind | What it checks |
+|---|---|---|
+| signoff/pohsib_core.toml | analog | the drawn core alone: zero DRC errors in the kit's deck, an LVS match against the schematic, capacitance extraction, the row core_line at every corner, and the planted layout fault |
+| signoff/pohsib.toml | models | the whole circuit with the extracted core: every row of the specification at tt, ss_cold and ff_hot, the mismatch samples, the project's row oe_isolation, and the planted circuit faults |
+
+Each configuration includes its locked limits (`signoff/pohsib_core.limits.toml`, `signoff/pohsib.limits.toml`). The GDS is not committed, so `make layout` draws it before either run.
+
+Every bench is a plain ngspice deck. The fixture holds pohsib's two instances itself (Xenable and Xcore), so that probes such as xcore.xloop.x reach their nets when the core is replaced by its extracted netlist.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| enable | EN step with the supply held, both ranges | settle_fast_us, settle_sleep_us, iout_min_pct |
+| enable | EN step with the supply held, both ranges | settle_fast_us, settle_sleep_us, iout_min_pct, peak_fast_pct, peak_sleep_pct |
 | ramp | supply from 0 V to the corner's supply in 10 us, EN high | settle_fast_us, settle_sleep_us, iout_min_pct |
 | line | transient running point, then a DC sweep from 2.7 to 3.6 V, fast range | sens_pct_per_v for each output |
+| core | the same sweep in the analog configuration, core drawn, bias_enable as a schematic | sens_pct_per_v |
 | loopgain | Tian probe at X and the loop opened at the mirror, in three modes | gain, phase_margin_deg |
 | match | EN step, then each output enable low in turn in both ranges | iout_fast_ua, ratio, pair figures, iout_disabled_na, enabled_shift_pct |
-| supply | powered down, then running in the fast range | idd_off_na, overhead_ua, startup_residual_na |
-| ripple | 100 mV peak to peak at 100 kHz on the supply | ripple_pct |
-| switch | RANGE and output-enable steps while running | range_settle_us, oe_dip_pct, oe_recovery_us |
+| supply | powered down, then running in the fast range | idd_off_na, overhead_ua |
+| ripple | 100 mV peak to peak on the supply at 10 kHz, 100 kHz and 1 MHz | ripple_10k_pct, ripple_pct, ripple_1m_pct |
+| switch | RANGE and output-enable steps while running (no row) | range_settle_us, range_peak_pct, oe_dip_pct, oe_recovery_us |
+| residual | the injector's current while running, schematic only (no row) | startup_residual_na |
 
-Settling is measured from the 50 % point of the EN edge, or from the end of the supply ramp, to the last time an output leaves a 1 % band around its final value. The final value is the mean over the last tenth of a window four times the limit. An output whose final value is below half its nominal current has not started, and its settling time is reported as the whole window.
+Settling is measured from the 50 % point of the EN edge, or from the end of the supply ramp, to the last time an output leaves a 1 % band around its final value. The final value is the mean over the last tenth of a window four times the limit. An output whose final value is below half its nominal current has not started, and its settling time is reported as the whole window. A peak is the largest current after the step over the final value.
 
-Two faults are planted by `signoff run` in a copy of the project. A start-up pull-up gated by EN in place of ENB leaves the injector dead, which the enable bench catches at ss_cold. A source switch whose complement comes from the wrong output enable is caught by iout_disabled.
+The loop-gain bench finds MN2 (gate on X, between PG and NG) and the MP2 units (gate on PG, drain on X) by their nets, because extraction renumbers the devices and splits MN2 into its fingers. The start-up residual is a device current, which a capacitance-only extraction neither keeps nor moves, so it is read from the schematic by `make residual`.
 
-The time of one bench run on one thread, from the same `make table`:
+Three faults are planted by `signoff run` in copies of the project, and each copy redraws its layout:
 
-| Bench | CPU s a run | Runs in `signoff run` | CPU s |
-|---|---|---|---|
-| enable | 9 | 3, and 3 for the dead-injector fault | 54 |
-| ramp | 12 | 3 | 36 |
-| line | 6 | 3 | 18 |
-| loopgain | 23 | 3 | 69 |
-| match | 12 | 3 corners and 30 samples, and 3 for the crossed-enable fault | 432 |
-| supply | 6 | 2 | 12 |
-| ripple | 8 | 3 | 24 |
+| Fault | Where | Caught by |
+|---|---|---|
+| the clamp of the injector gate S takes EN in place of ENB | schematic and layout table | enable_started at ss_cold |
+| the switches of SRC1 take the complement of OESRC0 | schematic and layout table | iout_disabled |
+| the clamp of X takes EN in place of ENB | layout table alone | LVS |
 
-That is about 650 CPU seconds, or 2 to 3 minutes on 8 cores and about 6 minutes on 2, plus the unit tests and the installs.
+The time of one bench run on one thread, from `make table` at commit TABLE_COMMIT, and of the other steps of `make check`, from CI_RUN:
+
+CPU_TABLE
 
 ## Use
 
-On a fresh machine with the PDK, ngspice and `signoff` installed:
+On a fresh machine with the PDK, ngspice, KLayout and `signoff` installed:
 
 | Command | What it does |
 |---|---|
-| `make install table` | simulates the whole circuit at tt, one bench at a time, and prints the table above to build/table_tt.md |
-| `bash .ci/run` | installs what the project uses, then runs `make check`: the unit tests and `signoff run signoff/pohsib.toml` |
+| `make layout` | draws build/gds/pohsib_core.gds |
+| `make install table` | simulates the whole circuit at tt, one bench at a time, and writes build/table_tt.md |
+| `make results` | every row at three corners on the schematic and on the extracted core, as the table above |
+| `make wiring` | extracts the core and tabulates the wiring of PG, NGD, X and NG against their budgets |
+| `make residual` | the start-up residual at three corners, schematic |
+| `make crossings` | the crossing corners, outside CI |
+| `make layout-png` | redraws doc/pohsib_core_layout.png |
+| `bash .ci/run` | installs what the project uses, then runs `make check`: the unit tests and `signoff run` on both configurations |
 
-`make bench-NAME` runs one bench at tt, and `signoff sim signoff/pohsib.toml NAME --corner ss_cold` runs it at another corner.
+`make bench-NAME` runs one bench at tt, and `signoff sim signoff/pohsib.toml NAME --corner ss_cold` runs it at another corner (add `--schematic` for the schematic).
 
-Python code runs on python3 with numpy, scipy and pytest from PyPI (requirements.txt). The CI script also installs make, patch and time from Debian's packages.
+Python code runs on python3 with numpy, scipy and pytest from PyPI (requirements.txt). The layout script runs in KLayout's own Python. The CI script also installs make, patch, time and klayout from Debian's packages.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the levels pohsib_core and pohsib |
+| layout/ | the layout script of pohsib_core and the script of its picture |
 | bench/ | one ngspice deck a bench, with the common fixture of loads, ammeters and pin drivers |
-| pohsib/ | measurement, loop-gain and table code |
-| signoff/ | the configuration, the locked limits and the pending list |
+| pohsib/ | measurement, loop-gain, wiring, crossing and table code |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, which CI does not run |
 | tests/ | unit tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes, the crossings and the layout picture |
