@@ -77,6 +77,7 @@ residual:
 ROW_BENCHES := enable ramp line loopgain match supply ripple
 
 results: layout
+	@rm -rf build/results
 	@mkdir -p build/results
 	@git describe --always --dirty > build/results/revision.txt
 	@for netlist in schematic extracted; do \

@@ -53,40 +53,39 @@ prefix. The table script accepts exit status 1 only when the log names a missed 
 Results
 -------
 
-The table below is from ``make crossings`` at 939ddf7-dirty. Only the Makefile target
-and the crossings files differed from the commit, and the block netlists in the run
-folders equal those of 939ddf7. Every figure is from the schematics of the five blocks.
-Each cell gives the worst figure and whether it meets the row.
+The table below is from ``make crossings`` at commit cea203f. The core is simulated from
+its extracted layout and bias_enable from its schematic, as in sign-off. Each cell gives
+the worst figure and whether it meets the row.
 
-==============  =========================  ===========  ====  ==============  =====================  ====================
-Row             Figure                     Limit        Unit  ff_hot_low      ss_cold_fast_passives  ff_hot_slow_passives
-==============  =========================  ===========  ====  ==============  =====================  ====================
-line_fast       line.sens_pct_per_v        at most 1    %/V   0.153 met       0.1815 met             0.149 met
-settle_fast     enable.settle_fast_us      at most 5    us    2.46 met        1.795 met              2.478 met
-settle_sleep    enable.settle_sleep_us     at most 50   us    2.802 met       1.979 met              2.891 met
-enable_started  enable.iout_min_pct        at least 50  %     94.1 met        131.6 met              74.76 met
-loop_gain       loopgain.gain              at most 1          0.1131 met      0.07062 met            0.1102 met
-phase_margin    loopgain.phase_margin_deg  at least 45  deg   70.09 met       66.63 met              72.68 met
-ratio           match.ratio                9.7 to 10.3        9.994 met       9.994 met              9.993 met
-iout_typ        match.iout_fast_ua         4.5 to 5.5   uA    4.705 not held  6.589 not held         3.738 not held
-iout_corners    match.iout_fast_ua         2.5 to 7.5   uA    4.705 met       6.589 met              3.738 met
-iout_disabled   match.iout_disabled_na     at most 50   nA    3.969 met       2.508 met              4.891 met
-overhead        supply.overhead_ua         at most 40   uA    16.55 not held  23.17 not held         13.66 not held
-idd_off         supply.idd_off_na          at most 20   nA    1.172 not held  0.000102 not held      1.77 met
-oe_isolation    match.enabled_shift_pct    at most 1    %     0.009936 met    0.0007214 met          0.02504 met
-==============  =========================  ===========  ====  ==============  =====================  ====================
+==============  =========================  ===========  ====  ===============  =====================  ====================
+Row             Figure                     Limit        Unit  ff_hot_low       ss_cold_fast_passives  ff_hot_slow_passives
+==============  =========================  ===========  ====  ===============  =====================  ====================
+line_fast       line.sens_pct_per_v        at most 1    %/V   0.1535 met       0.1817 met             0.1495 met
+settle_fast     enable.settle_fast_us      at most 5    us    2.349 met        1.707 met              2.307 met
+settle_sleep    enable.settle_sleep_us     at most 50   us    2.624 met        1.829 met              2.639 met
+enable_started  enable.iout_min_pct        at least 50  %     93.67 met        131 met                74.42 met
+loop_gain       loopgain.gain              at most 1          0.1127 met       0.06905 met            0.1099 met
+phase_margin    loopgain.phase_margin_deg  at least 45  deg   72.16 met        68.93 met              74.35 met
+ratio           match.ratio                9.7 to 10.3        9.994 met        9.994 met              9.993 met
+iout_typ        match.iout_fast_ua         4.5 to 5.5   uA    4.684 not held   6.556 not held         3.721 not held
+iout_corners    match.iout_fast_ua         2.5 to 7.5   uA    4.684 met        6.556 met              3.721 met
+iout_disabled   match.iout_disabled_na     at most 50   nA    0.5905 met       0.3354 met             0.5999 met
+overhead        supply.overhead_ua         at most 40   uA    16.47 not held   23.05 not held         13.6 not held
+idd_off         supply.idd_off_na          at most 20   nA    0.2119 not held  0.0001107 not held     0.3285 met
+oe_isolation    match.enabled_shift_pct    at most 1    %     0.008969 met     0.001603 met           0.02195 met
+==============  =========================  ===========  ====  ===============  =====================  ====================
 
 Every block runs and every held row is met at the three crossings, so none of them is
 added to the sign-off configuration and signoff/pending gains no row.
 
 The crossings bound the output current. The core current is VGS(MN1)/R less the sense
 current, and here R sits at the end opposite to the MOS. The fast-range output spans
-3.74 to 6.59 uA over the crossings, against 4.70 to 5.30 uA over tt, ss_cold and ff_hot
-(match bench at the same commit). The margin of iout_corners is therefore 0.91 uA at the
-top (ss_cold_fast_passives) and 1.24 uA at the bottom (ff_hot_slow_passives), and the
-smallest started output of the enable bench (74.8 % of nominal) is also found at
-ff_hot_slow_passives. The line sensitivity, the settling, the loop gain and the phase
-margin move little from the locked corners.
+3.72 to 6.56 uA over the crossings, against 4.68 to 5.28 uA over tt, ss_cold and ff_hot
+on the extracted core (``make results`` at the same commit). The margin of iout_corners
+is therefore 0.94 uA at the top (ss_cold_fast_passives) and 1.22 uA at the bottom
+(ff_hot_slow_passives), and the smallest started output of the enable bench (74.4 % of
+nominal) is also found at ff_hot_slow_passives. The line sensitivity, the settling, the
+loop gain and the phase margin move little from the locked corners.
 
 The SG13G2 MOS corner library states 3.3 V as the maximum drain-source voltage of
 sg13_hv (section High Voltage (hv) MOS Transistors). Every figure of
@@ -97,5 +96,5 @@ What was not run
 ----------------
 
 Only the five benches above were run at the crossings. The ramp, ripple and switch
-benches and the mismatch samples were not. The core was simulated as schematics, because
-the configuration lists the five leaf blocks until the extracted core replaces them.
+benches and the mismatch samples were not. An earlier run at commit 939ddf7, on the
+schematics of the five blocks, met every held row as well.
