@@ -145,6 +145,12 @@ fast groups rest at the rail, and their charge enters the pins when the range sw
 close. Holding them near the pin voltage would draw current in the sleep range, so this
 too is printed and not changed.
 
+Both peaks grew once the estimated pin loads left the schematic, because a pin now has
+only its own wiring of about 15 fF. The enable peak is at most 200 % and the range-step
+peak 575 to 1372 % on the extracted core (``make results`` at commit cea203f and ``make
+table`` at commit 825a714). The charge is that of the fast group's bus, some tens of fC,
+and a pin with the wiring of its user sees a lower and longer peak.
+
 Neighbouring drain buses on the extracted core
 ----------------------------------------------
 

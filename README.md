@@ -40,31 +40,73 @@ Control pins swing between VSS and VDD.
 
 ## Results
 
-Every figure below is untrimmed and comes from `make results` at commit RESULTS_COMMIT. The schematic columns simulate the five blocks as transistors with junction areas and no wire loads, and the extracted columns simulate pohsib_core from its drawn layout (capacitance extracted) with bias_enable as a schematic. A range gives the least and the greatest figure of the six outputs. Mismatch rows are over 30 fixed-seed samples at tt. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, rppd and MIM at wcs) and ff_hot (3.6 V, 85 C, rppd and MIM at bcs). At ff_hot the devices see 3.6 V, above the 3.3 V that the kit's model file states as the highest drain-source voltage of sg13_hv.
+Every figure below is untrimmed and comes from `make results` at commit cea203f. The schematic columns simulate the five blocks as transistors with junction areas and no wire loads, and the extracted columns simulate pohsib_core from its drawn layout (capacitance extracted) with bias_enable as a schematic. A range gives the least and the greatest figure of the six outputs. Mismatch rows are over 30 fixed-seed samples at tt. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, rppd and MIM at wcs) and ff_hot (3.6 V, 85 C, rppd and MIM at bcs). At ff_hot the devices see 3.6 V, above the 3.3 V that the kit's model file states as the highest drain-source voltage of sg13_hv.
 
-RESULTS_TABLE
+| Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
+|---|---|---|---|---|---|---|---|
+| line_fast | at most 1 %/V | 0.1604 | 0.1607 | 0.1675 | 0.1678 | 0.153 | 0.1535 |
+| line_fast_typ (stretch) | at most 0.3 %/V | 0.1604 | 0.1607 |  |  |  |  |
+| ripple (stretch) | at most 1 % | 0.05894 | 0.1345 | 0.06542 | 0.1361 | 0.06383 | 0.1434 |
+| settle_fast | at most 5 us | 1.777 | 1.931 | 1.715 | 1.873 | 1.949 | 2.109 |
+| settle_sleep | at most 50 us | 1.947 | 2.113 | 1.856 | 2.032 | 2.2 | 2.374 |
+| enable_started | at least 50 % | 101.1 | 100.7 | 105.9 | 105.4 | 94.03 | 93.6 |
+| ramp_settle_fast | at most 5 us | 0 | 0 | 0 | 0 | 0 | 0 |
+| ramp_settle_sleep | at most 50 us | 0 | 0.01481 | 0 | 0.01 | 0 | 0.01989 |
+| ramp_started | at least 50 % | 101.1 | 100.7 | 105.9 | 105.4 | 94.03 | 93.6 |
+| loop_gain | at most 1 | 0.08607 | 0.0852 | 0.06682 | 0.06533 | 0.1132 | 0.1128 |
+| phase_margin | at least 45 deg | 70.05 | 71.58 | 69.67 | 71.07 | 70.49 | 72.16 |
+| ratio | 9.7 to 10.3 | 9.996 to 9.998 | 9.996 to 9.998 | 9.995 to 9.997 | 9.995 to 9.997 | 9.994 to 9.997 | 9.994 to 9.997 |
+| ratio_sigma_sink | at most 0.01 | 0.004993 | 0.005479 |  |  |  |  |
+| ratio_sigma_source | at most 0.01 | 0.006128 | 0.005993 |  |  |  |  |
+| mismatch_fast_sink | at most 1 % | 0.2502 | 0.265 |  |  |  |  |
+| mismatch_fast_source | at most 1 % | 0.2239 | 0.2713 |  |  |  |  |
+| mismatch_sleep_sink | at most 2 % | 1.003 | 0.686 |  |  |  |  |
+| mismatch_sleep_source | at most 2 % | 0.7689 | 0.965 |  |  |  |  |
+| iout_typ | 4.5 to 5.5 uA | 5.057 to 5.075 | 5.035 to 5.052 |  |  |  |  |
+| iout_corners | 2.5 to 7.5 uA | 5.057 to 5.075 | 5.035 to 5.052 | 5.293 to 5.301 | 5.268 to 5.276 | 4.701 to 4.723 | 4.68 to 4.701 |
+| iout_disabled | at most 50 nA | 0.2093 | 0.447 | 0.1528 | 0.3357 | 0.3219 | 0.5989 |
+| overhead | at most 40 uA | 18.11 | 18.04 |  |  |  |  |
+| idd_off | at most 20 nA |  |  |  |  | 0.551 | 0.3285 |
+| oe_isolation | at most 1 % | 0.001633 | 0.007334 | 0.0008882 | 0.001994 | 0.00571 | 0.01154 |
 
 model_agreement and the stretch row noise_estimate wait for the model and have no figure yet.
 
-Figures that no row holds, from the same extracted runs at tt unless named otherwise:
+Figures that no row holds, on the extracted core at tt unless the row names another corner. The switch figures are from `make table` at commit 825a714, which simulates the same circuit, and the others from the `make results` run above.
 
 | Figure | Value | Bench |
 |---|---|---|
-FIGURES_TABLE
+| Peak after an enable step, fast range | 200 % at most (sources, ff_hot) | enable, peak_fast_pct |
+| Peak after an enable step, sleep range | 192 % at most (tt) | enable, peak_sleep_pct |
+| Range step to 1 % | 1.23 us at most | switch, range_settle_us |
+| Peak after a sleep-to-fast range step | 575 to 1372 % for a few ns | switch, range_peak_pct |
+| Shift of the other outputs when one output enable steps | 25 % at most, back within 1 % in 0.73 us | switch, oe_dip_pct, oe_recovery_us |
+| Ripple for 100 mV peak to peak at 10 kHz | 0.029 % at most (ss_cold) | ripple, ripple_10k_pct |
+| Ripple for 100 mV peak to peak at 1 MHz | 0.95 % at most (ss_cold) | ripple, ripple_1m_pct |
+| Absolute fast-range current, sigma over 30 samples | 0.045 uA (0.9 %) | match, iout_fast_ua |
+| Output current with its output enable low | 0.60 nA at most (ff_hot) | match, iout_disabled_na |
+| Powered-down supply current at tt | 0.0026 nA | supply, idd_off_na |
+| Start-up residual, schematic | 0.00037 nA at most (ff_hot), `make residual` at commit 825a714 | residual, startup_residual_na |
 
-Three crossings of the ranges were also run once by `make crossings` (ff at 2.7 V and 85 C, ss at 2.7 V and -40 C with the passives at bcs, ff at 3.6 V and 85 C with them at wcs). Every block runs and every held row is met there, and the fast-range current spans CROSSING_SPAN uA (doc/crossings.rst).
+Three crossings of the ranges were also run once by `make crossings` (ff at 2.7 V and 85 C, ss at 2.7 V and -40 C with the passives at bcs, ff at 3.6 V and 85 C with them at wcs). Every block runs and every held row is met there, and the fast-range current spans 3.72 to 6.56 uA there (doc/crossings.rst).
 
 ## Layout
 
 ![pohsib_core layout](doc/pohsib_core_layout.png)
 
-pohsib_core is drawn by layout/pohsib_core.py from the kit's PCells, LAYOUT_SIZE. A PMOS row of 52 units (MP1, MP2, MP3, SRC0 and SRC1, ten each, and a dummy at each end) sits in one n-well at the top, the NMOS array of 52 three-device stacks (MND and SNK0 to SNK3) at the bottom, and one horizontal Metal2 track for each drain net between them. The loop (MN1, MN2, R as eight rppd strips, the MIM at X, the sense and start-up devices and the clamps) is on the right, and the drain switches with their inverters are on the left. PG runs over the n-well beside a VDD track, and NGD beside a VSS track away from the switched buses. SHIELD_TEXT
+pohsib_core is drawn by layout/pohsib_core.py from the kit's PCells, 283.1 by 64.8 um (0.0184 mm2). A PMOS row of 52 units (MP1, MP2, MP3, SRC0 and SRC1, ten each, and a dummy at each end) sits in one n-well at the top, the NMOS array of 52 three-device stacks (MND and SNK0 to SNK3) at the bottom, and one horizontal Metal2 track for each drain net between them. The loop (MN1, MN2, R as eight rppd strips, the MIM at X, the sense and start-up devices and the clamps) is on the right, and the drain switches with their inverters are on the left. PG runs over the n-well beside a VDD track, so its wiring goes to the rail that it follows, and NGD runs beside a VSS track away from the switched buses. Grounded shield tracks separate the buses, pins and enables of different outputs, because a bus swings by about 2 V when its output is enabled and would otherwise kick its neighbour.
 
 The unit order is common-centroid, as the placement table at the top of the script reads: every group of ten has its centroid at the centre of its row, the sleep units sit on the centre, and MP1 and MP2 alternate. The script refuses a table that breaks these rules. Note that the kit's mismatch model has no position term, so the order cannot move any mismatch row in simulation, and it can only be judged by reading the table.
 
-The extracted wiring of the heavy lines, from `make wiring` at commit RESULTS_COMMIT:
+The extracted wiring of the heavy lines, from `make wiring` at commit 825a714:
 
-WIRING_TABLE
+| Net | Wiring fF | To VDD fF | To VSS fF | Budget fF |
+|---|---|---|---|---|
+| PG | 147.7 | 134.1 | 6.1 | 500 |
+| NGD | 345.2 | 5.6 | 318.5 | 500 |
+| X | 48.1 | 24.4 | 13.5 | |
+| NG | 23.8 | 0.6 | 14.9 | |
+
+NGD also carries about 6.3 pF of gate oxide of the sink units, which the extraction keeps in the devices.
 
 ## Verification
 
@@ -104,9 +146,22 @@ Three faults are planted by `signoff run` in copies of the project, and each cop
 | the switches of SRC1 take the complement of OESRC0 | schematic and layout table | iout_disabled |
 | the clamp of X takes EN in place of ENB | layout table alone | LVS |
 
-The time of one bench run on one thread, from `make table` at commit TABLE_COMMIT, and of the other steps of `make check`, from CI_RUN:
+The time of one bench run on one thread, from `make table` at commit 825a714, and of the layout steps, from `make layout` and `signoff run signoff/pohsib_core.toml --only drc,lvs,pex` at the same commit:
 
-CPU_TABLE
+| Step | CPU s a run | Runs in `make check` | CPU s |
+|---|---|---|---|
+| layout script | 2 | 1, and 3 in the fault copies | 8 |
+| DRC, LVS and extraction | 15 | 1, and LVS again for the layout fault | 20 |
+| core | 7 | 3 | 21 |
+| enable | 11 | 3, and 3 for the dead-injector fault | 66 |
+| ramp | 14 | 3 | 42 |
+| line | 7 | 3 | 21 |
+| loopgain | 30 | 3 | 90 |
+| match | 14 | 3 corners and 30 samples, and 3 for the crossed-enable fault | 504 |
+| supply | 8 | 2 | 16 |
+| ripple | 60 | 3 | 180 |
+
+That is about 970 CPU seconds, or 3 to 4 minutes on 8 cores and about 9 minutes on 2, plus the unit tests, the installs and the copies that the faults make.
 
 ## Use
 
