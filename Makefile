@@ -46,17 +46,19 @@ $(CROSSING_RUNS): build/crossings/%.rc:
 	@echo "$* exit $$(cat $@)"
 
 # drawn core; a PCell that fails only prints its traceback, so the log is searched as well
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# the kit's PCell library writes a fixed file name in the temporary folder, so every
+# project copy (such as a fault's) keeps its own to avoid a clash between parallel runs
+KLAYOUT := TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
-	@mkdir -p build/layout
+	@mkdir -p build/layout/tmp
 	@$(KLAYOUT) -r layout/pohsib_core.py > build/layout/pohsib_core.log 2>&1 \
 		|| { cat build/layout/pohsib_core.log; exit 1; }
 	@! grep -q -e "ERROR" -e "Traceback" build/layout/pohsib_core.log || { cat build/layout/pohsib_core.log; exit 1; }
 	@tail -n 1 build/layout/pohsib_core.log
 
 layout-png: layout
-	@mkdir -p doc
+	@mkdir -p doc build/layout/tmp
 	@$(KLAYOUT) -r layout/pohsib_core_png.py
 
 # extracted wiring of the heavy lines against their budgets

@@ -167,3 +167,12 @@ side each output's pin and enable tracks sit between shields. The coupling betwe
 outputs is 1.5 fF or less, SRC0 stays within 75 to 111 % and SNK1 within 93 to 112 %
 (switch bench at tt on the extraction, commit 8b51272), which is what the schematic
 shows for the sinks. The core grew from 61.3 to 64.8 um in height.
+
+Parallel layout runs in the fault copies
+----------------------------------------
+
+The first CI run of the drawn core (commit 424e2e1) failed in the faults group, because
+the two circuit faults redraw the layout in their own copies at the same time, and the
+kit's PCell library writes its preprocessed via_stack code to one fixed file name in the
+temporary folder. One run removed the file while the other was reading it. Every layout
+run now sets TMPDIR to a folder in its own build tree.
