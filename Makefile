@@ -3,7 +3,6 @@ CORE_CONFIG := signoff/pohsib_core.toml
 BENCHES := enable ramp line loopgain match supply ripple switch
 CORNERS := tt ss_cold ff_hot
 PYTHON := python3
-PDK_ROOT ?= /opt/pdk
 
 .PHONY: install table pytest signoff check clean $(addprefix bench-,$(BENCHES)) crossings crossing-runs \
 	layout layout-png wiring residual results
@@ -51,6 +50,7 @@ $(CROSSING_RUNS): build/crossings/%.rc:
 KLAYOUT := TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p build/layout/tmp
 	@$(KLAYOUT) -r layout/pohsib_core.py > build/layout/pohsib_core.log 2>&1 \
 		|| { cat build/layout/pohsib_core.log; exit 1; }
@@ -72,7 +72,7 @@ residual:
 	@for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) residual --corner $$corner --schematic > build/residual/$$corner.log 2>&1 \
 			|| { cat build/residual/$$corner.log; exit 1; }; \
-		grep "^residual $$corner:" build/residual/$$corner.log; \
+		grep "^residual $$corner:" build/residual/$$corner.log || exit 1; \
 	done
 
 # every row at three corners, on the schematic and on the extracted core

@@ -31,10 +31,11 @@ and model plan added R12 to R17, and a review of the first circuit added C1 to C
      - serious
      - Any start-up current left flowing through MP1 follows the supply steeply and adds
        directly to the line slope, and a short shut-off device never cuts off cleanly.
-     - A long, wide shut-off device on NG and a series device in the injector, both
-       gated by S, which sits within 30 mV of VSS once the loop runs.
-     - line_fast, and startup_residual_na printed by the supply bench (1.5 pA at tt,
-       ``make table`` at commit 2942099)
+     - A long, wide shut-off device on NG, and an injector gated by S, which sits within
+       30 mV of VSS once the loop runs, so the injector is held at VGS = 0. The injector
+       was first a stack with a series device and is now one 0.5/10 device (case C2).
+     - line_fast, and startup_residual_na of the residual bench on the schematic
+       (0.0017 pA at tt and 0.37 pA at ff_hot, ``make residual`` at commit 825a714)
    * - R3
      - serious
      - With the sink gate line on NG the positive path of the loop outruns the negative
