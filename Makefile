@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ff_hot
 PYTHON := python3
 
 .PHONY: install table pytest signoff check clean $(addprefix bench-,$(BENCHES)) crossings crossing-runs \
-	layout layout-png wiring residual results
+	layout layout-png wiring residual results records datasheet
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -75,8 +75,9 @@ residual:
 		grep "^residual $$corner:" build/residual/$$corner.log || exit 1; \
 	done
 
-# every row at three corners, on the schematic and on the extracted core
-ROW_BENCHES := enable ramp line loopgain match supply ripple
+# every row at three corners, on the schematic and on the extracted core, and the switch
+# bench for the datasheet
+ROW_BENCHES := enable ramp line loopgain match supply ripple model switch
 
 results: layout
 	@rm -rf build/results
@@ -89,6 +90,21 @@ results: layout
 	done
 	@$(PYTHON) -m pohsib.results $(CONFIG) build/results/schematic/spec/values.csv build/results/extracted/spec/values.csv \
 		| tee build/results/table.md
+
+# the model over the whole operating area and the charge of a duty-cycled output, from
+# the model and enable runs on the extracted core at three corners
+records: layout
+	@rm -rf build/records
+	@mkdir -p build/records/enable
+	@git describe --always --dirty > build/records/revision.txt
+	@for corner in $(CORNERS); do \
+		for bench in model enable; do \
+			out=build/records/$$([ $$bench = model ] && echo $$corner || echo enable/$$corner); \
+			signoff sim $(CONFIG) $$bench --corner $$corner --out $$out > $$out.log 2>&1 \
+				|| { tail -n 20 $$out.log; exit 1; }; \
+		done; \
+	done
+	@$(PYTHON) -m pohsib.records --records build/records --output doc
 
 pytest:
 	$(PYTHON) -m pytest -q tests

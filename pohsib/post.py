@@ -76,6 +76,8 @@ def ripple(folder, vdd):
 def supply(folder, vdd):
     t, columns = measure.read_table(folder / "supply.txt", ["i(vipin)"] + CURRENTS)
     emit("idd_off_na", measure.window_mean(t, columns["i(vipin)"], 2e-6, 6e-6) * 1e9)
+    for current in CURRENTS:
+        emit("iout_off_na", measure.window_mean(t, columns[current], 2e-6, 6e-6) * 1e9)
 
     running = [measure.window_mean(t, columns[current], 24e-6, 26e-6) for current in CURRENTS]
     for current, value in zip(CURRENTS, running):

@@ -83,10 +83,10 @@ def test_enable_short_window_fails(tmp_path):
 
 # supply
 
-def supply_file(folder, running):
+def supply_file(folder, running, leakage=0.0):
     t = np.linspace(0, 26e-6, 2601)
     on = t > 6e-6
-    outputs = [np.where(on, level, 0.0) for level in running]
+    outputs = [np.where(on, level, leakage) for level in running]
     vipin = np.where(on, 20e-6 + outputs[4] + outputs[5], 2e-9)
     write_table(folder / "supply.txt", t, [vipin] + outputs)
 
@@ -97,6 +97,12 @@ def test_supply_overhead_excludes_delivered_sources(tmp_path, capsys):
     found = figures(capsys)
     assert found["overhead_ua"] == pytest.approx([20.0], rel=1e-6)
     assert found["idd_off_na"] == pytest.approx([2.0], rel=1e-6)
+
+
+def test_supply_prints_each_powered_down_output(tmp_path, capsys):
+    supply_file(tmp_path, [5e-6] * 6, leakage=0.3e-9)
+    post.supply(tmp_path, VDD)
+    assert figures(capsys)["iout_off_na"] == pytest.approx([0.3] * 6, rel=1e-6)
 
 
 def test_supply_refuses_overhead_with_a_dead_output(tmp_path):

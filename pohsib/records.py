@@ -1,0 +1,175 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pohsib import measure
+from pohsib.measure import MeasureError
+from pohsib.model import OUTPUTS, UNITS, Model, ModelError
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+NOMINAL = {"fast": 5.0e-6, "sleep": 0.5e-6}
+SUPPLIES = [2.7, 3.0, 3.3, 3.6]
+TEMPERATURES = [-40.0, -15.0, 0.0, 27.0, 55.0, 85.0]
+PERIODS = [10e-6, 20e-6, 50e-6, 100e-6, 1e-3, 10e-3]
+DUTIES = [0.1, 0.25, 0.5, 0.9]
+CURRENTS = [f"i(v{k})" for k in OUTPUTS]
+
+# the enable bench holds EN low for 2 us on a clamped core before its step
+OFF_MIN = 2e-6
+
+
+class RecordError(Exception):
+    pass
+
+
+def current_error(model, vdd, temp, range_name):
+    """(output, error in % of nominal) of the output farthest from its nominal current."""
+    errors = {k: (float(model.current(k, vdd, temp, range_name)) / NOMINAL[range_name] - 1) * 100 for k in OUTPUTS}
+    worst = max(errors, key=lambda k: abs(errors[k]))
+    return worst, errors[worst]
+
+
+def delivered_charge(t, current, start, on_time):
+    """Charge delivered from the EN edge at start over on_time, the run's final current carried past its end."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if on_time <= 0:
+        raise RecordError("the on-time must be positive")
+    final = measure.final_value(t, current, start)
+    inside = t >= start
+    times, values = np.concatenate([[start], t[inside]]), np.concatenate([[np.interp(start, t, current)], current[inside]])
+    stop = start + on_time
+    if stop <= times[-1]:
+        keep = times < stop
+        times = np.concatenate([times[keep], [stop]])
+        values = np.concatenate([values[keep], [np.interp(stop, t, current)]])
+        return float(np.trapezoid(values, times)), final
+    return float(np.trapezoid(values, times) + final * (stop - times[-1])), final
+
+
+def charge_error_pct(t, current, start, on_time):
+    """Charge over one on-time against the settled current for the same time, %."""
+    charge, final = delivered_charge(t, current, start, on_time)
+    if final == 0:
+        raise RecordError("the settled current is zero")
+    return (charge / (final * on_time) - 1) * 100
+
+
+def worst_charge_error(t, columns, start, on_time):
+    errors = [charge_error_pct(t, columns[name], start, on_time) for name in CURRENTS]
+    return max(errors, key=abs)
+
+
+def load_models(records):
+    models = {}
+    for corner in CORNERS:
+        path = records / corner / "spec" / "model" / corner / "model.json"
+        models[corner], context = Model.load(path)
+        if context.get("corner") != corner:
+            raise RecordError(f"{path} holds the corner {context.get('corner')!r}, not {corner}")
+        if context.get("netlist") != "extracted":
+            raise RecordError(f"{path} was fitted on the {context.get('netlist')} netlist, not the extracted core")
+    return models
+
+
+def current_table(models):
+    lines = []
+    for range_name in UNITS:
+        for corner in CORNERS:
+            lines += ["", f"Current error, {range_name} range, fitted at {corner}, % of {NOMINAL[range_name] * 1e6:g} uA",
+                      "", "| T (C) | " + " | ".join(f"{vdd:g} V" for vdd in SUPPLIES) + " |",
+                      "|---" * (len(SUPPLIES) + 1) + "|"]
+            for temp in TEMPERATURES:
+                cells = [f"{current_error(models[corner], vdd, temp, range_name)[1]:+.2f}" for vdd in SUPPLIES]
+                lines.append(f"| {temp:g} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def charge_table(enable):
+    lines = []
+    for corner, runs in enable.items():
+        for range_name, (t, columns, start) in runs.items():
+            lines += ["", f"Charge error per on-time, {range_name} range, {corner}, % of the settled current", "",
+                      "| Period | " + " | ".join(f"{duty * 100:g} %" for duty in DUTIES) + " |",
+                      "|---" * (len(DUTIES) + 1) + "|"]
+            for period in PERIODS:
+                cells = []
+                for duty in DUTIES:
+                    if (1 - duty) * period < OFF_MIN:
+                        cells.append("not modelled")
+                    else:
+                        cells.append(f"{worst_charge_error(t, columns, start, duty * period):+.2f}")
+                lines.append(f"| {period * 1e6:g} us | " + " | ".join(cells) + " |")
+    return lines
+
+
+def load_enable(records):
+    enable = {}
+    for corner in CORNERS:
+        enable[corner] = {}
+        for range_name in UNITS:
+            path = records / "enable" / corner / "spec" / "enable" / corner / f"enable_{range_name}.txt"
+            t, columns = measure.read_table(path, ["v(en)"] + CURRENTS)
+            vdd = float(np.max(columns["v(en)"]))
+            start = measure.crossing(t, columns["v(en)"], vdd / 2)
+            enable[corner][range_name] = (t, columns, start)
+    return enable
+
+
+def plot(models, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    temps = np.linspace(-40, 85, 126)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for corner, style in zip(CORNERS, ["-", "--", ":"]):
+        for vdd, color in ((2.7, "tab:blue"), (3.6, "tab:red")):
+            errors = [current_error(models[corner], vdd, temp, "fast")[1] for temp in temps]
+            axes.plot(temps, errors, style, color=color, label=f"{corner} fit, {vdd:g} V")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("worst output current error, fast range (%)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m pohsib.records")
+    parser.add_argument("--records", type=Path, required=True)
+    parser.add_argument("--output", type=Path, required=True)
+    args = parser.parse_args(argv[1:])
+    try:
+        revision = (args.records / "revision.txt").read_text().strip()
+        if not revision:
+            raise RecordError(f"{args.records / 'revision.txt'} is empty")
+        models = load_models(args.records)
+        enable = load_enable(args.records)
+        lines = [f"Written by `make records` (pohsib/records.py) from the model and enable runs under build/records "
+                 f"at revision {revision}.", "", "# Long records from the model", "",
+                 "The current error is the model's, fitted on the extracted core at each corner's process and "
+                 "passives and run over the whole operating area. Its temperature term was fitted at -40, 27 and "
+                 "85 C, so the table interpolates between those. Each cell gives the output farthest from its "
+                 "nominal current. Figures at 3.6 V rest on sg13_hv models that state 3.3 V as their highest "
+                 "drain-source voltage. Nothing is trimmed."]
+        lines += current_table(models)
+        lines += ["", "The charge error of a duty-cycled output is taken from the enable bench's settling on the "
+                  "extracted core. Each on-time is taken to start from the clamped core that the bench starts "
+                  "from, held for 2 us, so an off-time shorter than 2 us is not modelled. The charge after EN falls "
+                  "is left out. Each cell gives the output with the largest error."]
+        lines += charge_table(enable)
+        args.output.mkdir(parents=True, exist_ok=True)
+        (args.output / "records.md").write_text("\n".join(lines) + "\n")
+        plot(models, args.output / "records_current.png")
+    except (RecordError, ModelError, MeasureError, OSError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
