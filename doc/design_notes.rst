@@ -176,3 +176,32 @@ the two circuit faults redraw the layout in their own copies at the same time, a
 kit's PCell library writes its preprocessed via_stack code to one fixed file name in the
 temporary folder. One run removed the file while the other was reading it. Every layout
 run now sets TMPDIR to a folder in its own build tree.
+
+Unit slope from a drain sweep at a fixed supply
+-----------------------------------------------
+
+The first model bench took each output's own slope from a sweep of the pin voltage at
+3.3 V. Its model gave the sinks 0.25 %/V where the loaded circuit gives 0.16 %/V, and
+the sources -0.06 %/V where the circuit gives -0.10 %/V (model bench at tt on the
+extraction of the circuit of commit ba31305). Along such a sweep the pin moves
+against the fixed gate rail of its drain switch, so the switch's overdrive swept with
+it. In use the pin stays about 1.0 V from the other rail while the supply moves, so the
+switch sees a constant overdrive. Runs of the core with ideal loads showed it: the
+sources kept -0.099 %/V with their pins at a fixed voltage below the rail and gave
+-0.096 %/V with their pins at 1.0 V, against the +0.03 %/V that the pin sweep predicted.
+
+The unit run now holds each pin 1.0 V from the other rail, as a diode load does, and
+sweeps the supply in the sleep range, so the unit's drain voltage moves exactly as it
+does in use. Its slope less the core run's is the output's own slope. The model's line
+sensitivity is then within 0.02 %/V of the loaded circuit at every corner (model bench,
+commit a4492e9).
+
+Noise run without an AC input
+-----------------------------
+
+The first .noise run named the battery source as its input, which has no AC value.
+ngspice warned, left the analysis without an input and aborted the first run with "Too
+many iterations without convergence" and the later ones with "ac input not found". The
+bench now adds a source of its own with an AC value of 1 that nothing else uses, since
+only the output noise is read. Each .noise run adds two plots, so the bench selects the
+spectrum plot of each run by its number before it writes it out.

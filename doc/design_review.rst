@@ -116,7 +116,8 @@ and model plan added R12 to R17, and a review of the first circuit added C1 to C
      - The model bench compares over the supply sweep in both ranges, prints the error of
        the model's line sensitivity, and checks temperature at a point that the fit did
        not use.
-     - the model bench, which is not built yet (listed in signoff/pending)
+     - model_agreement, the project's rows model_slope and model_temperature, and the
+       planted sense-length fault, which model_line_typ catches at tt
    * - R13
      - serious
      - Once the core is extracted, a fault patch to a drawn block's schematic changes

@@ -76,23 +76,43 @@ def load_models(records):
 
 def current_table(models):
     lines = []
-    for range_name in UNITS:
-        for corner in CORNERS:
-            lines += ["", f"Current error, {range_name} range, fitted at {corner}, % of {NOMINAL[range_name] * 1e6:g} uA",
-                      "", "| T (C) | " + " | ".join(f"{vdd:g} V" for vdd in SUPPLIES) + " |",
-                      "|---" * (len(SUPPLIES) + 1) + "|"]
-            for temp in TEMPERATURES:
-                cells = [f"{current_error(models[corner], vdd, temp, range_name)[1]:+.2f}" for vdd in SUPPLIES]
-                lines.append(f"| {temp:g} | " + " | ".join(cells) + " |")
+    for corner in CORNERS:
+        lines += ["", f"Current error, fitted at {corner}, % of nominal (5.0 uA fast, 0.5 uA sleep)", "",
+                  "| T (C) | " + " | ".join(f"{vdd:g} V" for vdd in SUPPLIES) + " |",
+                  "|---" * (len(SUPPLIES) + 1) + "|"]
+        for temp in TEMPERATURES:
+            cells = []
+            for vdd in SUPPLIES:
+                errors = {f"{current_error(models[corner], vdd, temp, range_name)[1]:+.2f}" for range_name in UNITS}
+                if len(errors) != 1:
+                    raise RecordError(f"the two ranges differ at {corner}, {vdd:g} V, {temp:g} C: {sorted(errors)}")
+                cells.append(errors.pop())
+            lines.append(f"| {temp:g} | " + " | ".join(cells) + " |")
     return lines
 
 
+def lost_time(t, current, start):
+    """The time at the settled current whose charge an on-time loses while the output starts, s."""
+    charge, final = delivered_charge(t, current, start, t[-1] - start)
+    if final == 0:
+        raise RecordError("the settled current is zero")
+    return (t[-1] - start) - charge / final
+
+
+def period_text(period):
+    return f"{period * 1e6:g} us" if period < 1e-3 else f"{period * 1e3:g} ms"
+
+
 def charge_table(enable):
-    lines = []
+    lines = ["", "| Corner | Range | Lost time (us) |", "|---|---|---|"]
+    for corner, runs in enable.items():
+        for range_name, (t, columns, start) in runs.items():
+            lost = max(lost_time(t, columns[name], start) for name in CURRENTS)
+            lines.append(f"| {corner} | {range_name} | {lost * 1e6:.3f} |")
     for corner, runs in enable.items():
         for range_name, (t, columns, start) in runs.items():
             lines += ["", f"Charge error per on-time, {range_name} range, {corner}, % of the settled current", "",
-                      "| Period | " + " | ".join(f"{duty * 100:g} %" for duty in DUTIES) + " |",
+                      "| Period | " + " | ".join(f"{duty * 100:g} % duty" for duty in DUTIES) + " |",
                       "|---" * (len(DUTIES) + 1) + "|"]
             for period in PERIODS:
                 cells = []
@@ -101,7 +121,7 @@ def charge_table(enable):
                         cells.append("not modelled")
                     else:
                         cells.append(f"{worst_charge_error(t, columns, start, duty * period):+.2f}")
-                lines.append(f"| {period * 1e6:g} us | " + " | ".join(cells) + " |")
+                lines.append(f"| {period_text(period)} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -125,12 +145,14 @@ def plot(models, path):
 
     temps = np.linspace(-40, 85, 126)
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for corner, style in zip(CORNERS, ["-", "--", ":"]):
-        for vdd, color in ((2.7, "tab:blue"), (3.6, "tab:red")):
-            errors = [current_error(models[corner], vdd, temp, "fast")[1] for temp in temps]
-            axes.plot(temps, errors, style, color=color, label=f"{corner} fit, {vdd:g} V")
+    for corner, color in zip(CORNERS, ["tab:green", "tab:blue", "tab:red"]):
+        for output, style, group in (("snk0", "-", "sinks"), ("src0", "--", "sources")):
+            for vdd in (2.7, 3.6):
+                errors = (models[corner].current(output, vdd, temps, "fast") / NOMINAL["fast"] - 1) * 100
+                axes.plot(temps, errors, style, color=color, linewidth=1.0,
+                          label=f"{corner} fit, {group}" if vdd == 2.7 else None)
     axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("worst output current error, fast range (%)")
+    axes.set_ylabel("current error at 2.7 and 3.6 V (%)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -154,13 +176,18 @@ def main(argv):
                  "The current error is the model's, fitted on the extracted core at each corner's process and "
                  "passives and run over the whole operating area. Its temperature term was fitted at -40, 27 and "
                  "85 C, so the table interpolates between those. Each cell gives the output farthest from its "
-                 "nominal current. Figures at 3.6 V rest on sg13_hv models that state 3.3 V as their highest "
-                 "drain-source voltage. Nothing is trimmed."]
+                 "nominal current. The model counts exactly 10 units in the fast range and 1 in the sleep range, "
+                 "so both ranges have the same relative error, and the ratio of the ranges is held by its own row. "
+                 "Figures at 3.6 V rest on sg13_hv models that state 3.3 V as their highest drain-source voltage. "
+                 "Nothing is trimmed."]
         lines += current_table(models)
+        lines += ["", "![Current error against temperature, from the model](records_current.png)"]
         lines += ["", "The charge error of a duty-cycled output is taken from the enable bench's settling on the "
                   "extracted core. Each on-time is taken to start from the clamped core that the bench starts "
                   "from, held for 2 us, so an off-time shorter than 2 us is not modelled. The charge after EN falls "
-                  "is left out. Each cell gives the output with the largest error."]
+                  "is left out. An on-time loses the charge that the settled current delivers in the lost time "
+                  "below, taken as the largest of the six outputs, so its error falls as one over the on-time. "
+                  "Each cell of the tables after it gives the output with the largest error."]
         lines += charge_table(enable)
         args.output.mkdir(parents=True, exist_ok=True)
         (args.output / "records.md").write_text("\n".join(lines) + "\n")

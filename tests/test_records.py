@@ -102,3 +102,13 @@ def test_garbled_enable_run_fails(tmp_path):
             (folder / f"enable_{range_name}.txt").write_text("0 0 0 1e-6\n1e-6 oops\n")
     with pytest.raises(MeasureError):
         records.load_enable(tmp_path)
+
+
+def test_lost_time_known_answer():
+    current = np.where(T >= 2e-6, 5e-6, 0.0)
+    assert records.lost_time(T, current, 1e-6) == pytest.approx(1e-6, rel=0.01)
+
+
+def test_period_text():
+    assert records.period_text(50e-6) == "50 us"
+    assert records.period_text(1e-3) == "1 ms"

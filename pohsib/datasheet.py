@@ -1,0 +1,785 @@
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+from pohsib import measure
+from pohsib.crossings import CrossingError, load_config, worst
+from pohsib.measure import MeasureError
+from pohsib.model import OUTPUTS, SINKS, SOURCES, UNITS, V_REF, Model, ModelError
+from pohsib.results import limit_text, read_values
+
+CURRENTS = [f"i(v{k})" for k in OUTPUTS]
+RANGES = list(UNITS)
+NOMINAL_UA = {"fast": 5.0, "sleep": 0.5}
+
+# the highest drain-source voltage of sg13_hv in the kit's model file
+KIT_VDS_MAX = 3.3
+
+# switch bench events, as bench/switch.sp drives them
+SWITCH_EVENTS = [(10e-6, "RANGE low"), (20e-6, "RANGE high"), (30e-6, "OESNK0 low"), (40e-6, "OESNK0 high"),
+                 (50e-6, "OESRC1 low"), (60e-6, "OESRC1 high")]
+
+# enable plots span this long after the EN edge, twice the fast-range settling limit
+ENABLE_SPAN = 10e-6
+
+# the switch plot is cut here, because the peaks after the sleep-to-fast step reach many times the current
+SWITCH_LIMIT_UA = 1.6 * NOMINAL_UA["fast"]
+
+FIGURE_SIZE = (6.4, 4.0)
+DPI = 100
+COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERROR_LINE = re.compile(r"^\s*(error|traceback|fatal)\b", re.I)
+EXTRACTED_CELLS = re.compile(r"^\*\s*pohsib_core, extracted\b", re.M)
+CHECK_TEMPERATURE = re.compile(r"^temperature check at ([-+]?\d+(?:\.\d*)?) C\b", re.M)
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def span(values):
+    low, high = min(values), max(values)
+    return number(low) if number(low) == number(high) else f"{number(low)} to {number(high)}"
+
+
+def shown(path):
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(path)
+
+
+# printed figures
+
+def read_figures(path, text):
+    """{name: [values]} from the "name = number" lines of a bench log; other lines without "=" are text."""
+    figures = {}
+    for index, line in enumerate(text.splitlines(), start=1):
+        if ERROR_LINE.match(line):
+            raise DatasheetError(f"{shown(path)}:{index}: {line.strip()}")
+        if "=" not in line:
+            continue
+        match = FIGURE_LINE.match(line)
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise DatasheetError(f"{shown(path)}:{index}: cannot read {line.strip()!r}")
+        figures.setdefault(match.group(1), []).append(value)
+    return figures
+
+
+class Inputs:
+    """The files of one results run and of the model records, each read once and remembered."""
+
+    def __init__(self, results, records, root):
+        self.results = Path(results)
+        self.records = Path(records)
+        self.root = Path(root)
+        self.spec = self.results / "extracted" / "spec"
+        self.read = []
+        self.cache = {}
+
+    def text(self, path):
+        if path not in self.cache:
+            try:
+                self.cache[path] = path.read_text()
+            except OSError as error:
+                raise DatasheetError(f"cannot read {shown(path)}: {error.strerror}") from None
+            self.read.append(path)
+        return self.cache[path]
+
+    def revision(self, folder):
+        path = folder / "revision.txt"
+        revision = self.text(path).strip()
+        if not revision or len(revision.split()) != 1:
+            raise DatasheetError(f"{shown(path)} does not hold one revision")
+        return revision
+
+    def run(self, bench, corner):
+        """The folder of one bench run, refused unless it simulated the extracted core."""
+        folder = self.spec / bench / corner
+        if not EXTRACTED_CELLS.search(self.text(folder / "cells.spice")):
+            raise DatasheetError(f"{shown(folder)} did not simulate the extracted pohsib_core")
+        return folder
+
+    def log(self, bench, corner):
+        folder = self.run(bench, corner)
+        logs = [folder / name for name in ("post.log", "command.log") if (folder / name).exists()]
+        if not logs:
+            raise DatasheetError(f"{shown(folder)} holds no post.log or command.log")
+        return logs
+
+    def figures(self, bench, corner):
+        found = {}
+        for path in self.log(bench, corner):
+            for name, values in read_figures(path, self.text(path)).items():
+                found.setdefault(name, []).extend(values)
+        return found
+
+    def figure(self, bench, corner, name, count):
+        """The values of one figure, refused unless the run printed exactly count of them."""
+        values = self.figures(bench, corner).get(name, [])
+        if len(values) != count:
+            raise DatasheetError(f"{bench} at {corner} printed {len(values)} values of {name}, {count} expected")
+        return values
+
+    def values(self):
+        path = self.spec / "values.csv"
+        self.text(path)
+        try:
+            return read_values(path)
+        except CrossingError as error:
+            raise DatasheetError(str(error)) from None
+
+    def table(self, bench, corner, name, names):
+        path = self.run(bench, corner) / name
+        self.text(path)
+        try:
+            return measure.read_table(path, names)
+        except MeasureError as error:
+            raise DatasheetError(str(error)) from None
+
+    def model(self, corner):
+        """(path, model, context) of a corner's model record, the records' own before the results run's."""
+        for path in (self.records / corner / "spec" / "model" / corner / "model.json",
+                     self.spec / "model" / corner / "model.json"):
+            if path.exists():
+                self.text(path)
+                try:
+                    model, context = Model.load(path)
+                except ModelError as error:
+                    raise DatasheetError(str(error)) from None
+                if context.get("corner") != corner:
+                    raise DatasheetError(f"{shown(path)} is the record of {context.get('corner')!r}, not {corner}")
+                if context.get("netlist") not in ("extracted", "schematic"):
+                    raise DatasheetError(f"{shown(path)} does not say which netlist it was fitted on")
+                return path, model, context
+        raise DatasheetError(f"no model.json for {corner} under {shown(self.records)} or {shown(self.spec / 'model')}")
+
+    def sources(self, config):
+        """One line naming what was read, grouped by folder."""
+        benches, records = set(), []
+        for path in self.read:
+            if path.is_relative_to(self.records) and path.name == "model.json":
+                records.append(path.parts[len(self.records.parts)])
+            elif path.is_relative_to(self.spec) and path.name != "values.csv":
+                benches.add(path.parts[len(self.spec.parts)])
+        parts = [f"{shown(self.spec / 'values.csv')} and the {words(sorted(benches))} runs beside it"]
+        if records:
+            parts.append(f"the model records of {words(sorted(set(records)))} in {shown(self.records)}")
+        parts.append(f"{config} with its limits and the pin table of README.md")
+        return ", ".join(parts)
+
+
+def words(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+# corners and rows
+
+def typical(corners):
+    names = [corner["name"] for corner in corners if corner.get("process") == "tt"]
+    if len(names) != 1:
+        raise DatasheetError(f"the configuration needs one typical corner, it has {len(names)}")
+    return names[0]
+
+
+def held_corners(row, corners):
+    """Where a row must hold: its own corners, the typical corner for mismatch samples, else every corner."""
+    names = [corner["name"] for corner in corners]
+    if "corners" in row:
+        unknown = [name for name in row["corners"] if name not in names]
+        if unknown:
+            raise DatasheetError(f"row {row['name']} names corners that the configuration lacks: {words(unknown)}")
+        return list(row["corners"])
+    if "samples" in row:
+        return [typical(corners)]
+    return names
+
+
+def bench_corners(bench, rows, corners):
+    """The corners at which signoff runs a bench: those of its rows, or the typical corner for a bench with none."""
+    held = set()
+    for row in rows:
+        if row["figure"].split(".", 1)[0] == bench:
+            held.update(held_corners(row, corners))
+    return [corner["name"] for corner in corners if corner["name"] in held] or [typical(corners)]
+
+
+def high_corners(corners):
+    return [corner for corner in corners if corner["vdd"] > KIT_VDS_MAX]
+
+
+def high_note(corners):
+    high = high_corners(corners)
+    if not high:
+        return ""
+    where = words(f"{corner['name']} ({corner['vdd']:g} V)" for corner in high)
+    return (f"At {where} the devices see more than {KIT_VDS_MAX:g} V, the highest drain-source voltage of "
+            f"sg13_hv that the kit's model file states.")
+
+
+def corner_header(corner):
+    return f"{corner['name']} ({corner['vdd']:g} V)" if corner["vdd"] > KIT_VDS_MAX else corner["name"]
+
+
+def row_limit(row):
+    text = limit_text(row)
+    if "samples" in row:
+        text = f"{row.get('statistic', 'every sample')} {text}"
+    return text
+
+
+def row_cell(values, row):
+    """A two-sided or unlimited row shows its least and greatest figure, any other its worst."""
+    two_sided = row.get("min") is not None and row.get("max") is not None
+    unlimited = row.get("min") is None and row.get("max") is None
+    if two_sided or unlimited:
+        return span(values)
+    return number(worst(values, row))
+
+
+def row_source(row):
+    return "model against extracted" if row["figure"].startswith("model.") else "extracted"
+
+
+def spec_table(rows, corners, found, path="values.csv"):
+    header = ["Row", "Parameter", "Limit"] + [corner_header(corner) for corner in corners] + ["Source"]
+    lines = ["| " + " | ".join(header) + " |", "|---" * len(header) + "|"]
+    for row in rows:
+        held = held_corners(row, corners)
+        cells = []
+        for corner in corners:
+            if corner["name"] not in held:
+                cells.append("not held")
+                continue
+            values = found.get((row["name"], corner["name"]))
+            if not values:
+                raise DatasheetError(f"row {row['name']} has no figure at {corner['name']} in {shown(path)}")
+            cells.append(row_cell(values, row))
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        lines.append("| " + " | ".join([name, row.get("about", ""), row_limit(row)] + cells + [row_source(row)]) + " |")
+    return "\n".join(lines)
+
+
+def samples(rows, bench):
+    counts = {row["samples"] for row in rows if "samples" in row and row["figure"].startswith(f"{bench}.")}
+    if len(counts) != 1:
+        raise DatasheetError(f"the {bench} rows give {len(counts)} sample counts, one expected")
+    return counts.pop()
+
+
+# figures that no row holds
+
+def collect(inputs, config_path):
+    config = load_config(config_path, inputs.root)
+    corners, rows = config["corners"], config["rows"]
+    if not corners or not rows:
+        raise DatasheetError(f"{config_path} gives no corners or no rows")
+    names = [corner["name"] for corner in corners]
+    top = typical(corners)
+    data = {"corners": corners, "rows": rows, "revision": inputs.revision(inputs.results)}
+    data["spec"] = spec_table(rows, corners, inputs.values(), inputs.spec / "values.csv")
+    for row in rows:
+        for corner in held_corners(row, corners):
+            inputs.run(row["figure"].split(".", 1)[0], corner)
+    data["pins"] = pin_table(inputs)
+
+    six = len(OUTPUTS)
+    data["enable"] = {corner: {mode: max(inputs.figure("enable", corner, f"peak_{mode}_pct", six)) for mode in RANGES}
+                      for corner in names}
+    data["ripple"] = {corner: {frequency: max(inputs.figure("ripple", corner, name, six))
+                               for frequency, name in ((10e3, "ripple_10k_pct"), (100e3, "ripple_pct"),
+                                                       (1e6, "ripple_1m_pct"))}
+                      for corner in names}
+    data["leakage"] = {corner: max(inputs.figure("supply", corner, "iout_off_na", six), key=abs)
+                       for corner in bench_corners("supply", rows, corners)}
+
+    settle = inputs.figure("switch", top, "range_settle_us", 2 * six)
+    data["switch"] = {"to_sleep_us": max(settle[:six]), "to_fast_us": max(settle[six:]),
+                      "peak_pct": inputs.figure("switch", top, "range_peak_pct", six),
+                      "dip_pct": max(inputs.figure("switch", top, "oe_dip_pct", 4 * (six - 1))),
+                      "recovery_us": max(inputs.figure("switch", top, "oe_recovery_us", 4 * (six - 1)))}
+
+    count = samples(rows, "match")
+    currents = [value for sample in range(1, count + 1)
+                for value in inputs.figure("match", f"{top}_sample_{sample}", "iout_fast_ua", six)]
+    data["spread"] = {"samples": count, "mean_ua": float(np.mean(currents)), "sigma_ua": float(np.std(currents, ddof=1))}
+
+    data["model"], data["checks"], data["records"] = {}, {}, {}
+    for corner in names:
+        figures = {name: inputs.figure("model", corner, name, 2 * six)
+                   for name in ("error_pct", "sens_error_pct_per_v", "temp_error_pct", "noise_na_rms")}
+        data["model"][corner] = {name: {mode: max(values[index * six:(index + 1) * six])
+                                        for index, mode in enumerate(RANGES)}
+                                 for name, values in figures.items()}
+        data["checks"][corner] = check_temperature(inputs, corner)
+        data["records"][corner] = inputs.model(corner)
+    if any(path.is_relative_to(inputs.records) for path, _, _ in data["records"].values()):
+        data["records_revision"] = inputs.revision(inputs.records)
+
+    data["waveforms"] = waveforms(inputs, names, top)
+    data["sources"] = inputs.sources(config_path)
+    return data
+
+
+def check_temperature(inputs, corner):
+    for path in inputs.log("model", corner):
+        match = CHECK_TEMPERATURE.search(inputs.text(path))
+        if match:
+            return float(match.group(1))
+    raise DatasheetError(f"the model bench at {corner} names no temperature for its check")
+
+
+def pin_table(inputs):
+    """The pin table of the README, the one place where the pins are listed."""
+    path = inputs.root / "README.md"
+    lines = inputs.text(path).splitlines()
+    try:
+        start = lines.index("## Pins")
+    except ValueError:
+        raise DatasheetError(f"{shown(path)} has no Pins section") from None
+    table = []
+    for line in lines[start + 1:]:
+        if line.startswith("#"):
+            break
+        if line.startswith("|"):
+            table.append(line)
+        elif table:
+            break
+    if len(table) < 3:
+        raise DatasheetError(f"{shown(path)} has no pin table under Pins")
+    return "\n".join(table)
+
+
+def waveforms(inputs, names, top):
+    found = {"line": {corner: inputs.table("line", corner, "line_dc.txt", CURRENTS) for corner in names}}
+    found["enable"] = {mode: inputs.table("enable", top, f"enable_{mode}.txt", ["v(en)"] + CURRENTS) for mode in RANGES}
+    found["switch"] = inputs.table("switch", top, "switch.txt", CURRENTS)
+    return found
+
+
+# plots
+
+def figure(columns=1):
+    plot = Figure(figsize=FIGURE_SIZE, dpi=DPI)
+    FigureCanvasAgg(plot)
+    return plot, list(plot.subplots(1, columns, squeeze=False)[0])
+
+
+def save(plot, path, note):
+    plot.tight_layout()
+    plot.savefig(path, dpi=DPI, metadata={"Software": "pohsib/datasheet.py", "Description": note})
+
+
+def group_mean(columns, outputs):
+    return np.mean([columns[f"i(v{k})"] for k in outputs], axis=0)
+
+
+def plot_supply(data, path, note):
+    plot, (axes,) = figure()
+    for corner in data["corners"]:
+        vdd, columns = data["waveforms"]["line"][corner["name"]]
+        for outputs, style, label in ((SINKS, "-", "sinks"), (SOURCES, "--", "sources")):
+            current = group_mean(columns, outputs)
+            reference = np.interp(V_REF, vdd, current)
+            axes.plot(vdd, 100 * (current / reference - 1), style, color=COLORS.get(corner["name"]),
+                      label=f"{corner['name']}, {label}, {reference * 1e6:.3f} uA at {V_REF:g} V")
+    axes.set_xlabel("VDD (V)")
+    axes.set_ylabel(f"change from {V_REF:g} V (%)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    save(plot, path, note)
+
+
+def plot_temperature(data, path, note):
+    temps = np.linspace(min(c["temp"] for c in data["corners"]), max(c["temp"] for c in data["corners"]), 126)
+    plot, panels = figure(2)
+    for axes, mode in zip(panels, RANGES):
+        for corner, (_, model, _) in data["records"].items():
+            for outputs, style, label in ((SINKS, "-", "sinks"), (SOURCES, "--", "sources")):
+                current = np.mean([model.current(k, V_REF, temps, mode) for k in outputs], axis=0)
+                axes.plot(temps, current * 1e6, style, color=COLORS.get(corner), label=f"{corner} fit, {label}")
+        axes.set_xlabel("temperature (C)")
+        axes.set_ylabel(f"{mode}-range current (uA)")
+        axes.grid(alpha=0.3)
+    panels[0].legend(fontsize=7)
+    save(plot, path, note)
+
+
+def plot_enable(data, path, note, vdd):
+    plot, panels = figure(2)
+    for axes, mode in zip(panels, RANGES):
+        t, columns = data["waveforms"]["enable"][mode]
+        try:
+            start = measure.crossing(t, columns["v(en)"], vdd / 2)
+        except MeasureError as error:
+            raise DatasheetError(f"enable_{mode}.txt: {error}") from None
+        inside = (t >= start - 1e-6) & (t <= start + ENABLE_SPAN)
+        for outputs, style, label in ((SINKS, "-", "SNK0 to SNK3"), (SOURCES, "--", "SRC0, SRC1")):
+            axes.plot((t[inside] - start) * 1e6, group_mean(columns, outputs)[inside] * 1e6, style, label=label)
+        axes.set_xlabel("time after EN (us)")
+        axes.set_ylabel(f"{mode}-range current (uA)")
+        axes.grid(alpha=0.3)
+    panels[0].legend(fontsize=7)
+    save(plot, path, note)
+
+
+def plot_switch(data, path, note, limit_ua):
+    t, columns = data["waveforms"]["switch"]
+    plot, (axes,) = figure()
+    for outputs, style in ((SINKS, "-"), (SOURCES, "--")):
+        for k in outputs:
+            axes.plot(t * 1e6, columns[f"i(v{k})"] * 1e6, style, linewidth=0.8, label=k.upper())
+    for event, label in SWITCH_EVENTS:
+        axes.axvline(event * 1e6, color="grey", linestyle=":", linewidth=0.8)
+        axes.text(event * 1e6 + 0.5, limit_ua * 0.95, label, fontsize=7, va="top")
+    axes.set_ylim(0, limit_ua)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("output current (uA)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, ncol=3, loc="lower right")
+    save(plot, path, note)
+
+
+def plot_ripple(data, path, note):
+    plot, (axes,) = figure()
+    for corner, figures in data["ripple"].items():
+        frequencies = sorted(figures)
+        axes.plot(frequencies, [figures[frequency] for frequency in frequencies], "o-", color=COLORS.get(corner),
+                  label=corner)
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_xlabel("ripple frequency (Hz)")
+    axes.set_ylabel("output ripple, peak to peak (%)")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+    save(plot, path, note)
+
+
+# document
+
+def corner_table(data, cells, label="Figure"):
+    """A table of figures at each corner, cells[name] = (label, {corner: text}, bench)."""
+    header = [label] + [corner_header(corner) for corner in data["corners"]] + ["Bench, figure"]
+    lines = ["| " + " | ".join(header) + " |", "|---" * len(header) + "|"]
+    for name, by_corner, bench in cells:
+        row = [by_corner.get(corner["name"], "not run") for corner in data["corners"]]
+        lines.append("| " + " | ".join([name] + row + [bench]) + " |")
+    return "\n".join(lines)
+
+
+def parameter_table(data):
+    corners = data["corners"]
+    models = {name: data["records"][name][1] for name in (corner["name"] for corner in corners)}
+
+    def grouped(values, scale):
+        return span([value * scale for value in values])
+
+    body = [
+        ("I_u,k, sinks", "uA", lambda m: grouped([m.i_u[k] for k in SINKS], 1e6)),
+        ("I_u,k, sources", "uA", lambda m: grouped([m.i_u[k] for k in SOURCES], 1e6)),
+        ("tc1", "ppm/K", lambda m: number(m.tc1 * 1e6)),
+        ("tc2", "ppm/K2", lambda m: number(m.tc2 * 1e6)),
+        ("s_core", "%/V", lambda m: number(m.s_core * 100)),
+        ("s_mp3", "%/V", lambda m: number(m.s_mp3 * 100)),
+        ("s_drain,k, sinks", "%/V", lambda m: grouped([m.s_drain[k] for k in SINKS], 100)),
+        ("s_drain,k, sources", "%/V", lambda m: grouped([m.s_drain[k] for k in SOURCES], 100)),
+        ("s_k, sinks", "%/V", lambda m: grouped([m.s_k(k) for k in SINKS], 100)),
+        ("s_k, sources", "%/V", lambda m: grouped([m.s_k(k) for k in SOURCES], 100)),
+    ]
+    header = ["Parameter", "Unit"] + [corner_header(corner) for corner in corners]
+    lines = ["| " + " | ".join(header) + " |", "|---" * len(header) + "|"]
+    for name, unit, value in body:
+        lines.append("| " + " | ".join([name, unit] + [value(models[c["name"]]) for c in corners]) + " |")
+    fitted = [data["records"][c["name"]][2]["netlist"] for c in corners]
+    lines.append("| " + " | ".join(["fitted on", ""] + fitted) + " |")
+    return "\n".join(lines)
+
+
+def document(data, note):
+    corners = data["corners"]
+    names = [corner["name"] for corner in corners]
+    top = typical(corners)
+    run = f"`make results` at {data['revision']}"
+    records = f"`make records` at {data['records_revision']}" if "records_revision" in data else run
+    vdds = [corner["vdd"] for corner in corners]
+    temps = [corner["temp"] for corner in corners]
+    high = high_note(corners)
+    spread = data["spread"]
+    switch = data["switch"]
+    sampled = [row for row in data["rows"] if "samples" in row]
+
+    text = [note, "", "# POHSIB datasheet", ""]
+    text += [
+        "POHSIB is a duty-cycled bias generator for a battery-charger and buck PMIC on IHP SG13G2. It delivers "
+        "four sink currents (SNK0 to SNK3) and two source currents (SRC0, SRC1) of 5.0 uA in the fast range or "
+        f"0.5 uA in the sleep range, from a {min(vdds):g} to {max(vdds):g} V battery rail over {min(temps):g} to "
+        f"{max(temps):g} C. It uses sg13_hv MOS, rppd and cap_cmim devices only.",
+        "",
+        "The core is a VGS-over-rppd self-biased loop with a simple PMOS mirror. A sense PMOS tied to the supply "
+        "injects a current into the top of the resistor, and its supply slope cancels the mean channel-length "
+        "slope of the output mirrors, so the delivered current stays flat while the battery rail moves. A start-up "
+        "injector turns itself off once the loop runs, and power-down uses gate clamps. Every output is built "
+        "from 0.5 uA units in a common-centroid array, and range and output enables act through series switches "
+        "in the unit drains while the core stays at its fast-range current.",
+        "",
+        "Every figure in this datasheet is untrimmed, and each is marked extracted, schematic or model with the run "
+        "that made it. Extracted figures simulate pohsib_core from its drawn layout with its capacitance extracted, "
+        "and bias_enable as a schematic. Model figures come from the Python model described under Model. Figures "
+        f"that name no other run come from {run}.",
+        "",
+        "## Pins", "", data["pins"], "",
+        "## Operating conditions", "",
+        "| Condition | Range |", "|---|---|",
+        f"| Supply VDD | {min(vdds):g} to {max(vdds):g} V |",
+        f"| Temperature | {min(temps):g} to {max(temps):g} C |",
+        "| Load of each output | a diode-connected sg13_hv device of about 1.0 V, a PMOS from VDD for a sink "
+        "and an NMOS to VSS for a source |",
+        "",
+        "The figures are simulated at the corners below. rppd and the MIM capacitor take the named ends of their "
+        "spread, or their typical values where none is named.",
+        "",
+        "| Corner | Process | VDD | Temperature | rppd and MIM |", "|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        passives = " and ".join(dict.fromkeys(corner.get(key, "typical") for key in ("res", "cap")))
+        text.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C "
+                    f"| {passives} |")
+    text += ["", high, ""] if high else [""]
+
+    text += [
+        "## Control inputs", "",
+        "Every control pin (EN, RANGE, OESNK0 to OESNK3, OESRC0 and OESRC1) must be driven all the way to its rail, "
+        "VSS or VDD. EN drives the gate of the power-down clamp on PG directly, and that clamp is a PMOS with its "
+        "source on VDD. An EN high level that stays a PMOS threshold or more below VDD therefore turns the clamp on "
+        "while the generator runs, so it pulls PG toward VDD and every output loses current. RANGE and the output "
+        "enables drive the drain switches and the inverters that make their complements, which are fully on or "
+        "off only at the rails.",
+        "",
+        "## Specification", "",
+        "The table gives every row of the specification and of the project's own configuration, with its limit and "
+        "its figure at each corner. A row with a two-sided limit, or with none, shows its least and greatest figure "
+        "over the outputs and modes, and any other row its worst. A stretch row is printed and gates nothing. "
+        f"Mismatch rows are statistics over {samples(sampled, 'match')} fixed-seed samples at {top}. Rows marked "
+        "extracted simulate the whole circuit with the extracted core, and rows marked model compare the Python "
+        f"model with those transistors. Every figure is from {run}.",
+        "",
+        data["spec"], "",
+    ]
+    if high:
+        text += [high, ""]
+
+    text += [
+        "## Characteristics", "",
+        "The figures in this section are printed by the benches but held by no row. Each is the greatest over the "
+        f"six outputs, extracted, from {run}, unless it says otherwise.",
+        "",
+        "### Supply", "",
+        "![Output current against supply](datasheet_supply.png)", "",
+        "The fast-range output current over the supply sweep of the line bench, as its change from the value at "
+        f"{V_REF:g} V, with the sinks and the sources each averaged. Extracted, {run}. The sweep above "
+        f"{KIT_VDS_MAX:g} V runs beyond the highest drain-source voltage of sg13_hv that the kit's model file states.",
+        "",
+        "### Temperature", "",
+        "![Output current against temperature](datasheet_temperature.png)", "",
+        f"Output current at {V_REF:g} V over {min(temps):g} to {max(temps):g} C in both ranges, from the model fitted "
+        f"at each corner, which keeps that corner's process and passives. Model, from {records}.",
+        "",
+        "### Enable", "",
+        "![Output currents after an EN step](datasheet_enable.png)", "",
+        f"Output currents after an EN step at {top}, fast range on the left and sleep range on the right, with the "
+        f"sinks and the sources each averaged. Extracted, enable bench, {run}.",
+        "",
+        corner_table(data, [
+            ("Peak after an enable step, fast range (%)",
+             {c: number(v["fast"]) for c, v in data["enable"].items()}, "enable, peak_fast_pct"),
+            ("Peak after an enable step, sleep range (%)",
+             {c: number(v["sleep"]) for c, v in data["enable"].items()}, "enable, peak_sleep_pct"),
+        ]),
+        "",
+        "A peak is the largest current after the step over the final value.",
+        "",
+    ]
+    if high:
+        text += [high, ""]
+
+    text += [
+        "### Range and output-enable steps", "",
+        "![Output currents through range and output-enable steps](datasheet_switch.png)", "",
+        f"Output currents at {top} after EN rises at 1 us, as RANGE falls at 10 us and rises at 20 us, OESNK0 falls "
+        f"at 30 us and rises at 40 us, and OESRC1 falls at 50 us and rises at 60 us. The axis is cut at "
+        f"{SWITCH_LIMIT_UA:g} uA, so the short peaks after the sleep-to-fast step run off the top. Extracted, "
+        f"switch bench, {run}.",
+        "",
+        "| Figure | Value | Bench, figure |", "|---|---|---|",
+        f"| Settling to 1 % after a fast-to-sleep range step | {number(switch['to_sleep_us'])} us "
+        "| switch, range_settle_us |",
+        f"| Settling to 1 % after a sleep-to-fast range step | {number(switch['to_fast_us'])} us "
+        "| switch, range_settle_us |",
+        f"| Peak after a sleep-to-fast range step, each output | {span(switch['peak_pct'])} % "
+        "| switch, range_peak_pct |",
+        f"| Largest shift of the other outputs when an output enable steps | {number(switch['dip_pct'])} % "
+        "| switch, oe_dip_pct |",
+        f"| Return of the other outputs to within 1 % | {number(switch['recovery_us'])} us "
+        "| switch, oe_recovery_us |",
+        "",
+        "### Supply ripple", "",
+        "![Output ripple against ripple frequency](datasheet_ripple.png)", "",
+        "Output ripple, peak to peak, for 100 mV peak to peak on the supply in the fast range, the greatest over "
+        f"the six outputs at each corner. Extracted, ripple bench, {run}.",
+        "",
+        corner_table(data, [
+            (f"Ripple at {label} (%)", {c: number(v[frequency]) for c, v in data["ripple"].items()}, f"ripple, {name}")
+            for frequency, label, name in ((10e3, "10 kHz", "ripple_10k_pct"), (100e3, "100 kHz", "ripple_pct"),
+                                           (1e6, "1 MHz", "ripple_1m_pct"))
+        ]),
+        "",
+    ]
+    if high:
+        text += [high, ""]
+
+    text += [
+        "### Mismatch and leakage", "",
+        f"Over {spread['samples']} fixed-seed mismatch samples at {top}, the fast-range current of an output has a "
+        f"mean of {number(spread['mean_ua'])} uA and a sigma of {number(spread['sigma_ua'])} uA "
+        f"({number(100 * spread['sigma_ua'] / spread['mean_ua'])} %), taken over the six outputs of every sample "
+        f"(match bench, iout_fast_ua). Extracted, {run}.",
+        "",
+        "With EN low, each output still passes the leakage below (supply bench, iout_off_na, read in its EN-low "
+        "window). The supply bench runs only at the corners of its rows.",
+        "",
+        corner_table(data, [("Powered-down output current (nA)", {c: number(v) for c, v in data["leakage"].items()},
+                             "supply, iout_off_na")]),
+        "",
+    ]
+    if any(name in data["leakage"] for name in (c["name"] for c in high_corners(corners))):
+        text += [high, ""]
+
+    model = data["model"]
+    text += [
+        "## Model", "",
+        "The Python model predicts the output current over the whole operating area, and records too long for CI "
+        "use it. Each output k delivers",
+        "",
+        "    I_k = n(range) I_u,k(T) (1 + s_core (VDD - 3.3 V)) (1 + s_k (VDD - 3.3 V))",
+        "    I_u,k(T) = I_u,k (1 + tc1 (T - 27 C) + tc2 (T - 27 C)^2)",
+        "",
+        "where n is 10 in the fast range and 1 in the sleep range, and I_u,k is the unit current of output k at "
+        "3.3 V and 27 C. s_core is the supply slope of the core current, which the sense branch sets. s_k is the "
+        "output's own slope, the drain slope of its unit (s_k = s_drain,k) for a source, with the slope of MP3 "
+        "added (s_k = s_drain,k + s_mp3) for a sink.",
+        "",
+        "The model bench fits the parameters at each corner from runs of the core alone, swept over the supply and "
+        "stepped in temperature, and from one unit of each output swept over its drain voltage. Each column keeps "
+        f"its corner's process and passives. Model, from {records}.",
+        "",
+        parameter_table(data), "",
+    ]
+    if high:
+        text += [high, ""]
+    text += [
+        "The model bench then compares the model with the whole circuit at the same corner, swept over the supply "
+        "in both ranges. The temperature error is taken at a temperature that the fit did not use. The noise is an "
+        "estimate from .noise, integrated from 0.1 Hz to 100 kHz, because the devices of ngspice are silent in "
+        f"transient. Each figure is the worst over the six outputs, from {run}.",
+        "",
+        corner_table(data, [
+            ("Current error, fast range (%)", {c: number(v["error_pct"]["fast"]) for c, v in model.items()},
+             "model, error_pct"),
+            ("Current error, sleep range (%)", {c: number(v["error_pct"]["sleep"]) for c, v in model.items()},
+             "model, error_pct"),
+            ("Line sensitivity error, fast range (%/V)",
+             {c: number(v["sens_error_pct_per_v"]["fast"]) for c, v in model.items()}, "model, sens_error_pct_per_v"),
+            ("Line sensitivity error, sleep range (%/V)",
+             {c: number(v["sens_error_pct_per_v"]["sleep"]) for c, v in model.items()},
+             "model, sens_error_pct_per_v"),
+            ("Temperature of the check (C)", {c: f"{data['checks'][c]:g}" for c in names}, "model"),
+            ("Current error at the check temperature, both ranges (%)",
+             {c: number(max(v["temp_error_pct"].values())) for c, v in model.items()}, "model, temp_error_pct"),
+            ("Noise estimate, fast range (nA rms)", {c: number(v["noise_na_rms"]["fast"]) for c, v in model.items()},
+             "model, noise_na_rms"),
+            ("Noise estimate, sleep range (nA rms)", {c: number(v["noise_na_rms"]["sleep"]) for c, v in model.items()},
+             "model, noise_na_rms"),
+        ]),
+        "",
+    ]
+    if high:
+        text += [high, ""]
+
+    text += [
+        "## Layout", "",
+        "![pohsib_core layout](pohsib_core_layout.png)", "",
+        "The drawn cell pohsib_core holds the loop, the compensation branch, the start-up injector and the "
+        "distribution array. bias_enable stays a schematic outside it.",
+        "",
+        "## Records", "",
+        "Records too long for CI are made with the model and are kept in "
+        "[Long records from the model](records.md).",
+        "",
+    ]
+    return "\n".join(text)
+
+PLOTS = ["datasheet_supply.png", "datasheet_temperature.png", "datasheet_enable.png", "datasheet_switch.png",
+         "datasheet_ripple.png"]
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m pohsib.datasheet")
+    parser.add_argument("--results", required=True, type=Path)
+    parser.add_argument("--records", required=True, type=Path)
+    parser.add_argument("--output", required=True, type=Path)
+    parser.add_argument("--config", default="signoff/pohsib.toml")
+    parser.add_argument("--root", type=Path, default=Path("."))
+    arguments = parser.parse_args(argv)
+
+    try:
+        inputs = Inputs(arguments.results, arguments.records, arguments.root)
+        data = collect(inputs, arguments.config)
+        if not (arguments.output / "pohsib_core_layout.png").exists():
+            raise DatasheetError(f"{shown(arguments.output / 'pohsib_core_layout.png')} is missing, "
+                                 "and the datasheet shows it")
+        note = (f"`make datasheet` wrote this file with pohsib/datasheet.py from {data['sources']}, "
+                f"revision {data['revision']}.")
+        if "records_revision" in data:
+            note = note[:-1] + f" (model records {data['records_revision']})."
+        vdd_typical = next(c["vdd"] for c in data["corners"] if c["name"] == typical(data["corners"]))
+        text = document(data, note)
+
+        picture = note.replace("this file", "this picture")
+        plot_supply(data, arguments.output / PLOTS[0], picture)
+        plot_temperature(data, arguments.output / PLOTS[1], picture)
+        plot_enable(data, arguments.output / PLOTS[2], picture, vdd_typical)
+        plot_switch(data, arguments.output / PLOTS[3], picture, SWITCH_LIMIT_UA)
+        plot_ripple(data, arguments.output / PLOTS[4], picture)
+        (arguments.output / "datasheet.md").write_text(text)
+    except (DatasheetError, CrossingError, ModelError, MeasureError) as error:
+        print(f"error: datasheet: {error}", file=sys.stderr)
+        return 1
+    except KeyError as error:
+        print(f"error: datasheet: a corner or row of {arguments.config} lacks the key {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"error: datasheet: cannot write {error.filename}: {error.strerror}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
