@@ -1,6 +1,6 @@
 CONFIG := signoff/pohsib.toml
 CORE_CONFIG := signoff/pohsib_core.toml
-BENCHES := enable ramp line loopgain match supply ripple switch
+BENCHES := enable ramp line loopgain match supply ripple switch model
 CORNERS := tt ss_cold ff_hot
 PYTHON := python3
 
@@ -105,6 +105,10 @@ records: layout
 		done; \
 	done
 	@$(PYTHON) -m pohsib.records --records build/records --output doc
+
+# datasheet from the results run and the model records
+datasheet:
+	@$(PYTHON) -m pohsib.datasheet --results build/results --records build/records --output doc
 
 pytest:
 	$(PYTHON) -m pytest -q tests

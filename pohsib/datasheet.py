@@ -231,12 +231,12 @@ def high_note(corners):
     if not high:
         return ""
     where = words(f"{corner['name']} ({corner['vdd']:g} V)" for corner in high)
-    return (f"At {where} the devices see more than {KIT_VDS_MAX:g} V, the highest drain-source voltage of "
+    return (f"\\* At {where} the devices see more than {KIT_VDS_MAX:g} V, the highest drain-source voltage of "
             f"sg13_hv that the kit's model file states.")
 
 
 def corner_header(corner):
-    return f"{corner['name']} ({corner['vdd']:g} V)" if corner["vdd"] > KIT_VDS_MAX else corner["name"]
+    return f"{corner['name']} ({corner['vdd']:g} V) \\*" if corner["vdd"] > KIT_VDS_MAX else corner["name"]
 
 
 def row_limit(row):
@@ -256,7 +256,7 @@ def row_cell(values, row):
 
 
 def row_source(row):
-    return "model against extracted" if row["figure"].startswith("model.") else "extracted"
+    return "model" if row["figure"].startswith("model.") else "extracted"
 
 
 def spec_table(rows, corners, found, path="values.csv"):
@@ -285,7 +285,7 @@ def samples(rows, bench):
     return counts.pop()
 
 
-# figures that no row holds
+# collection
 
 def collect(inputs, config_path):
     config = load_config(config_path, inputs.root)
@@ -301,40 +301,48 @@ def collect(inputs, config_path):
             inputs.run(row["figure"].split(".", 1)[0], corner)
     data["pins"] = pin_table(inputs)
 
-    six = len(OUTPUTS)
-    data["enable"] = {corner: {mode: max(inputs.figure("enable", corner, f"peak_{mode}_pct", six)) for mode in RANGES}
+    outputs = len(OUTPUTS)
+    data["enable"] = {corner: {mode: max(inputs.figure("enable", corner, f"peak_{mode}_pct", outputs))
+                               for mode in RANGES}
                       for corner in names}
-    data["ripple"] = {corner: {frequency: max(inputs.figure("ripple", corner, name, six))
+    data["ripple"] = {corner: {frequency: max(inputs.figure("ripple", corner, name, outputs))
                                for frequency, name in ((10e3, "ripple_10k_pct"), (100e3, "ripple_pct"),
                                                        (1e6, "ripple_1m_pct"))}
                       for corner in names}
-    data["leakage"] = {corner: max(inputs.figure("supply", corner, "iout_off_na", six), key=abs)
+    data["leakage"] = {corner: max(inputs.figure("supply", corner, "iout_off_na", outputs), key=abs)
                        for corner in bench_corners("supply", rows, corners)}
 
-    settle = inputs.figure("switch", top, "range_settle_us", 2 * six)
-    data["switch"] = {"to_sleep_us": max(settle[:six]), "to_fast_us": max(settle[six:]),
-                      "peak_pct": inputs.figure("switch", top, "range_peak_pct", six),
-                      "dip_pct": max(inputs.figure("switch", top, "oe_dip_pct", 4 * (six - 1))),
-                      "recovery_us": max(inputs.figure("switch", top, "oe_recovery_us", 4 * (six - 1)))}
+    # the switch bench prints the step to sleep before the step to fast, and the other five
+    # outputs at each of its four output-enable steps
+    settle = inputs.figure("switch", top, "range_settle_us", 2 * outputs)
+    steps = 4 * (outputs - 1)
+    data["switch"] = {"to_sleep_us": max(settle[:outputs]), "to_fast_us": max(settle[outputs:]),
+                      "peak_pct": inputs.figure("switch", top, "range_peak_pct", outputs),
+                      "dip_pct": max(inputs.figure("switch", top, "oe_dip_pct", steps)),
+                      "recovery_us": max(inputs.figure("switch", top, "oe_recovery_us", steps))}
 
     count = samples(rows, "match")
     currents = [value for sample in range(1, count + 1)
-                for value in inputs.figure("match", f"{top}_sample_{sample}", "iout_fast_ua", six)]
+                for value in inputs.figure("match", f"{top}_sample_{sample}", "iout_fast_ua", outputs)]
     data["spread"] = {"samples": count, "mean_ua": float(np.mean(currents)), "sigma_ua": float(np.std(currents, ddof=1))}
 
-    data["model"], data["checks"], data["records"] = {}, {}, {}
+    # the model bench prints each figure for every output in the fast range, then in the sleep range
+    data["model"], data["checks"], data["records"], data["fits"] = {}, {}, {}, {}
     for corner in names:
-        figures = {name: inputs.figure("model", corner, name, 2 * six)
+        figures = {name: inputs.figure("model", corner, name, len(RANGES) * outputs)
                    for name in ("error_pct", "sens_error_pct_per_v", "temp_error_pct", "noise_na_rms")}
-        data["model"][corner] = {name: {mode: max(values[index * six:(index + 1) * six])
+        data["model"][corner] = {name: {mode: max(values[index * outputs:(index + 1) * outputs])
                                         for index, mode in enumerate(RANGES)}
                                  for name, values in figures.items()}
         data["checks"][corner] = check_temperature(inputs, corner)
         data["records"][corner] = inputs.model(corner)
+        path = data["records"][corner][0]
+        data["fits"][corner] = (f"`make records` at {inputs.revision(inputs.records)}"
+                                if path.is_relative_to(inputs.records) else f"`make results` at {data['revision']}")
     if any(path.is_relative_to(inputs.records) for path, _, _ in data["records"].values()):
         data["records_revision"] = inputs.revision(inputs.records)
 
-    data["waveforms"] = waveforms(inputs, names, top)
+    data["waveforms"] = waveforms(inputs, names, top, next(c["vdd"] for c in corners if c["name"] == top))
     data["sources"] = inputs.sources(config_path)
     return data
 
@@ -368,16 +376,23 @@ def pin_table(inputs):
     return "\n".join(table)
 
 
-def waveforms(inputs, names, top):
+def waveforms(inputs, names, top, vdd):
     found = {"line": {corner: inputs.table("line", corner, "line_dc.txt", CURRENTS) for corner in names}}
-    found["enable"] = {mode: inputs.table("enable", top, f"enable_{mode}.txt", ["v(en)"] + CURRENTS) for mode in RANGES}
+    found["enable"] = {}
+    for mode in RANGES:
+        t, columns = inputs.table("enable", top, f"enable_{mode}.txt", ["v(en)"] + CURRENTS)
+        try:
+            start = measure.crossing(t, columns["v(en)"], vdd / 2)
+        except MeasureError as error:
+            raise DatasheetError(f"enable_{mode}.txt at {top}: {error}") from None
+        found["enable"][mode] = (t, columns, start)
     found["switch"] = inputs.table("switch", top, "switch.txt", CURRENTS)
     return found
 
 
 # plots
 
-def figure(columns=1):
+def canvas(columns=1):
     plot = Figure(figsize=FIGURE_SIZE, dpi=DPI)
     FigureCanvasAgg(plot)
     return plot, list(plot.subplots(1, columns, squeeze=False)[0])
@@ -393,7 +408,7 @@ def group_mean(columns, outputs):
 
 
 def plot_supply(data, path, note):
-    plot, (axes,) = figure()
+    plot, (axes,) = canvas()
     for corner in data["corners"]:
         vdd, columns = data["waveforms"]["line"][corner["name"]]
         for outputs, style, label in ((SINKS, "-", "sinks"), (SOURCES, "--", "sources")):
@@ -410,7 +425,7 @@ def plot_supply(data, path, note):
 
 def plot_temperature(data, path, note):
     temps = np.linspace(min(c["temp"] for c in data["corners"]), max(c["temp"] for c in data["corners"]), 126)
-    plot, panels = figure(2)
+    plot, panels = canvas(2)
     for axes, mode in zip(panels, RANGES):
         for corner, (_, model, _) in data["records"].items():
             for outputs, style, label in ((SINKS, "-", "sinks"), (SOURCES, "--", "sources")):
@@ -423,14 +438,10 @@ def plot_temperature(data, path, note):
     save(plot, path, note)
 
 
-def plot_enable(data, path, note, vdd):
-    plot, panels = figure(2)
+def plot_enable(data, path, note):
+    plot, panels = canvas(2)
     for axes, mode in zip(panels, RANGES):
-        t, columns = data["waveforms"]["enable"][mode]
-        try:
-            start = measure.crossing(t, columns["v(en)"], vdd / 2)
-        except MeasureError as error:
-            raise DatasheetError(f"enable_{mode}.txt: {error}") from None
+        t, columns, start = data["waveforms"]["enable"][mode]
         inside = (t >= start - 1e-6) & (t <= start + ENABLE_SPAN)
         for outputs, style, label in ((SINKS, "-", "SNK0 to SNK3"), (SOURCES, "--", "SRC0, SRC1")):
             axes.plot((t[inside] - start) * 1e6, group_mean(columns, outputs)[inside] * 1e6, style, label=label)
@@ -443,23 +454,23 @@ def plot_enable(data, path, note, vdd):
 
 def plot_switch(data, path, note, limit_ua):
     t, columns = data["waveforms"]["switch"]
-    plot, (axes,) = figure()
+    plot, (axes,) = canvas()
     for outputs, style in ((SINKS, "-"), (SOURCES, "--")):
         for k in outputs:
-            axes.plot(t * 1e6, columns[f"i(v{k})"] * 1e6, style, linewidth=0.8, label=k.upper())
+            axes.plot(t * 1e6, columns[f"i(v{k})"] * 1e6, style, linewidth=1.0, label=k.upper())
     for event, label in SWITCH_EVENTS:
         axes.axvline(event * 1e6, color="grey", linestyle=":", linewidth=0.8)
         axes.text(event * 1e6 + 0.5, limit_ua * 0.95, label, fontsize=7, va="top")
-    axes.set_ylim(0, limit_ua)
+    axes.set_ylim(-0.05 * limit_ua, limit_ua)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("output current (uA)")
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, ncol=3, loc="lower right")
+    axes.legend(fontsize=7, ncol=3, loc="lower left", bbox_to_anchor=(0.3, 0.2))
     save(plot, path, note)
 
 
 def plot_ripple(data, path, note):
-    plot, (axes,) = figure()
+    plot, (axes,) = canvas()
     for corner, figures in data["ripple"].items():
         frequencies = sorted(figures)
         axes.plot(frequencies, [figures[frequency] for frequency in frequencies], "o-", color=COLORS.get(corner),
@@ -475,9 +486,9 @@ def plot_ripple(data, path, note):
 
 # document
 
-def corner_table(data, cells, label="Figure"):
-    """A table of figures at each corner, cells[name] = (label, {corner: text}, bench)."""
-    header = [label] + [corner_header(corner) for corner in data["corners"]] + ["Bench, figure"]
+def corner_table(data, cells):
+    """A table with one line for each (label, {corner: text}, bench) of cells."""
+    header = ["Figure"] + [corner_header(corner) for corner in data["corners"]] + ["Bench, figure"]
     lines = ["| " + " | ".join(header) + " |", "|---" * len(header) + "|"]
     for name, by_corner, bench in cells:
         row = [by_corner.get(corner["name"], "not run") for corner in data["corners"]]
@@ -510,6 +521,7 @@ def parameter_table(data):
         lines.append("| " + " | ".join([name, unit] + [value(models[c["name"]]) for c in corners]) + " |")
     fitted = [data["records"][c["name"]][2]["netlist"] for c in corners]
     lines.append("| " + " | ".join(["fitted on", ""] + fitted) + " |")
+    lines.append("| " + " | ".join(["run", ""] + [data["fits"][c["name"]] for c in corners]) + " |")
     return "\n".join(lines)
 
 
@@ -518,7 +530,8 @@ def document(data, note):
     names = [corner["name"] for corner in corners]
     top = typical(corners)
     run = f"`make results` at {data['revision']}"
-    records = f"`make records` at {data['records_revision']}" if "records_revision" in data else run
+    fits = set(data["fits"].values())
+    records = fits.pop() if len(fits) == 1 else "the runs that the parameter table names"
     vdds = [corner["vdd"] for corner in corners]
     temps = [corner["temp"] for corner in corners]
     high = high_note(corners)
@@ -538,7 +551,9 @@ def document(data, note):
         "slope of the output mirrors, so the delivered current stays flat while the battery rail moves. A start-up "
         "injector turns itself off once the loop runs, and power-down uses gate clamps. Every output is built "
         "from 0.5 uA units in a common-centroid array, and range and output enables act through series switches "
-        "in the unit drains while the core stays at its fast-range current.",
+        "in the unit drains while the core stays at its fast-range current. The compensation follows Zawawi, Choi "
+        "and Kim, \"High PSRR Wide Supply Range Dual-Voltage Reference Circuit for Bio-Implantable Applications\" "
+        "(Section 2 and Appendix A).",
         "",
         "Every figure in this datasheet is untrimmed, and each is marked extracted, schematic or model with the run "
         "that made it. Extracted figures simulate pohsib_core from its drawn layout with its capacitance extracted, "
@@ -578,8 +593,9 @@ def document(data, note):
         "its figure at each corner. A row with a two-sided limit, or with none, shows its least and greatest figure "
         "over the outputs and modes, and any other row its worst. A stretch row is printed and gates nothing. "
         f"Mismatch rows are statistics over {samples(sampled, 'match')} fixed-seed samples at {top}. Rows marked "
-        "extracted simulate the whole circuit with the extracted core, and rows marked model compare the Python "
-        f"model with those transistors. Every figure is from {run}.",
+        "extracted simulate the whole circuit with the extracted core. Rows marked model come from the model bench, "
+        "which compares the Python model with those transistors and estimates their noise from .noise. Every "
+        f"figure is from {run}.",
         "",
         data["spec"], "",
     ]
@@ -759,13 +775,12 @@ def main(argv):
                 f"revision {data['revision']}.")
         if "records_revision" in data:
             note = note[:-1] + f" (model records {data['records_revision']})."
-        vdd_typical = next(c["vdd"] for c in data["corners"] if c["name"] == typical(data["corners"]))
         text = document(data, note)
 
         picture = note.replace("this file", "this picture")
         plot_supply(data, arguments.output / PLOTS[0], picture)
         plot_temperature(data, arguments.output / PLOTS[1], picture)
-        plot_enable(data, arguments.output / PLOTS[2], picture, vdd_typical)
+        plot_enable(data, arguments.output / PLOTS[2], picture)
         plot_switch(data, arguments.output / PLOTS[3], picture, SWITCH_LIMIT_UA)
         plot_ripple(data, arguments.output / PLOTS[4], picture)
         (arguments.output / "datasheet.md").write_text(text)

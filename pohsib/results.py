@@ -43,7 +43,10 @@ def limit_text(row):
 def cell(values, row):
     if not values:
         return ""
-    if row.get("min") is not None and row.get("max") is not None and len(values) > 1:
+    # a row with both limits, or with none, shows its whole range
+    both = row.get("min") is not None and row.get("max") is not None
+    neither = row.get("min") is None and row.get("max") is None
+    if (both or neither) and len(values) > 1:
         return f"{min(values):.4g} to {max(values):.4g}"
     return f"{worst(values, row):.4g}"
 

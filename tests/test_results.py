@@ -8,6 +8,7 @@ ROWS = [
     {"name": "ratio", "min": 9.7, "max": 10.3},
     {"name": "enable_started", "min": 50.0, "unit": "%"},
     {"name": "model_agreement", "max": 2.0, "unit": "%"},
+    {"name": "noise_estimate", "unit": "nA", "stretch": True},
 ]
 
 
@@ -40,6 +41,11 @@ def test_cell_takes_the_worst_in_both_orders():
     assert cell([94.0, 101.2], ROWS[2]) == cell([101.2, 94.0], ROWS[2]) == "94"
     assert cell([10.01, 9.99], ROWS[1]) == "9.99 to 10.01"
     assert cell([], ROWS[0]) == ""
+
+
+def test_cell_of_a_row_without_limits_gives_its_range_in_both_orders():
+    assert cell([1.46, 0.157], ROWS[4]) == cell([0.157, 1.46], ROWS[4]) == "0.157 to 1.46"
+    assert cell([1.46], ROWS[4]) == "1.46"
 
 
 def test_limit_text():

@@ -1,0 +1,245 @@
+import json
+import shutil
+import struct
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pohsib import datasheet
+from pohsib.crossings import load_config
+from pohsib.datasheet import DatasheetError
+from pohsib.results import read_values
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases" / "datasheet"
+CONFIG = "tests/cases/datasheet/config.toml"
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+CELLS = "* The cells of bench {bench}\n* pohsib_core, extracted by Magic\n"
+
+MAX_ROW = {"name": "line_fast", "max": 1.0}
+MIN_ROW = {"name": "enable_started", "min": 50.0}
+RANGE_ROW = {"name": "ratio", "min": 9.7, "max": 10.3}
+
+
+def config():
+    return load_config(CONFIG, ROOT)
+
+
+def write_table(path, scale, columns):
+    np.savetxt(path, np.column_stack([array for column in columns for array in (scale, column)]), fmt="%.10e")
+
+
+def run_folder(spec, bench, corner):
+    folder = spec / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(CELLS.format(bench=bench))
+    return folder
+
+
+def printed(name, values):
+    return "".join(f"{name} = {value}\n" for value in values)
+
+
+@pytest.fixture
+def results(tmp_path):
+    """A results run of the case configuration, cut down to what the datasheet reads."""
+    folder = tmp_path / "results"
+    spec = folder / "extracted" / "spec"
+    spec.mkdir(parents=True)
+    (folder / "revision.txt").write_text("abc1234\n")
+    shutil.copy(CASES / "values.csv", spec / "values.csv")
+
+    for corner in CORNERS:
+        shutil.copy(CASES / "enable.post.log", run_folder(spec, "enable", corner) / "post.log")
+        run_folder(spec, "match", corner)
+
+        vbat = np.array([2.7, 3.0, 3.3, 3.6])
+        write_table(run_folder(spec, "line", corner) / "line_dc.txt", vbat, [5e-6 * (1 + 1e-3 * (vbat - 3.3))] * 6)
+
+        ripple = printed("ripple_10k_pct", [0.01] * 6) + printed("ripple_pct", [0.1] * 6)
+        (run_folder(spec, "ripple", corner) / "post.log").write_text(ripple + printed("ripple_1m_pct", [0.9] * 6))
+
+        model = run_folder(spec, "model", corner)
+        shutil.copy(CASES / "model.command.log", model / "command.log")
+        record = json.loads((CASES / "model.json").read_text())
+        record["corner"] = corner
+        (model / "model.json").write_text(json.dumps(record))
+
+    (run_folder(spec, "supply", "ff_hot") / "post.log").write_text(
+        printed("idd_off_na", [0.33]) + printed("iout_off_na", [0.002, 0.002, 0.002, 0.002, -0.0138, 0.0138]))
+
+    t = np.array([0.0, 1e-6, 1.01e-6, 2e-6, 12e-6])
+    for mode, current in (("fast", 5e-6), ("sleep", 0.5e-6)):
+        en = np.array([0.0, 0.0, 3.3, 3.3, 3.3])
+        write_table(spec / "enable" / "tt" / f"enable_{mode}.txt", t, [en] + [np.array([0, 0, 0, current, current])] * 6)
+
+    switch = run_folder(spec, "switch", "tt")
+    shutil.copy(CASES / "switch.post.log", switch / "post.log")
+    t = np.linspace(0, 70e-6, 8)
+    write_table(switch / "switch.txt", t, [np.full(t.size, 5e-6)] * 6)
+
+    # two samples of six outputs, 5.0 uA in the first and 5.2 uA in the second
+    for sample, current in ((1, 5.0), (2, 5.2)):
+        (run_folder(spec, "match", f"tt_sample_{sample}") / "post.log").write_text(printed("iout_fast_ua", [current] * 6))
+    return folder
+
+
+@pytest.fixture
+def output(tmp_path):
+    folder = tmp_path / "doc"
+    folder.mkdir()
+    (folder / "pohsib_core_layout.png").write_bytes(b"")
+    return folder
+
+
+def generate(results, output, records=None):
+    records = records or results.parent / "records"
+    return datasheet.main(["--results", str(results), "--records", str(records), "--output", str(output),
+                           "--config", CONFIG, "--root", str(ROOT)])
+
+
+def png_size(path):
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", header[16:24])
+
+
+# specification table
+
+def test_spec_table_known_answer():
+    rows, corners = config()["rows"], config()["corners"]
+    lines = datasheet.spec_table(rows, corners, read_values(CASES / "values.csv")).split("\n")
+    assert lines[0] == "| Row | Parameter | Limit | tt | ss_cold | ff_hot (3.6 V) \\* | Source |"
+    assert lines[2:] == [
+        "| line_fast | Line sensitivity, fast range | at most 1 %/V | 0.1607 | 0.1678 | 0.1535 | extracted |",
+        "| ratio | Fast-to-sleep current ratio | 9.7 to 10.3 | 9.996 to 9.998 | 9.995 | 9.994 to 10 | extracted |",
+        "| enable_started | Smallest final output current after an enable step | at least 50 % | 100.7 | 105.4 "
+        "| 93.6 | extracted |",
+        "| iout_typ | Output current, fast range | 4.5 to 5.5 uA | 5.035 to 5.052 | not held | not held | extracted |",
+        "| idd_off | Powered-down supply current | at most 20 nA | not held | not held | 0.3285 | extracted |",
+        "| mismatch_fast_sink | Output-to-output mismatch, fast range, two sinks | sigma at most 1 % | 0.265 "
+        "| not held | not held | extracted |",
+        "| model_agreement | Python model against the transistors | at most 2 % | 0.04501 | 0.0359 | 0.06616 "
+        "| model |",
+        "| noise_estimate (stretch) | Output noise, an estimate from .noise | none | 0.1571 to 1.46 | 1.44 "
+        "| 0.1553 to 1.44 | model |",
+        "| oe_isolation | Largest current shift of an enabled output | at most 1 % | 0.007334 | 0.001994 | 0.01154 "
+        "| extracted |",
+    ]
+
+
+def test_row_cell_takes_the_worst_in_both_orders():
+    assert datasheet.row_cell([0.1, 0.3], MAX_ROW) == datasheet.row_cell([0.3, 0.1], MAX_ROW) == "0.3"
+    assert datasheet.row_cell([0.2, -0.5], MAX_ROW) == datasheet.row_cell([-0.5, 0.2], MAX_ROW) == "-0.5"
+    assert datasheet.row_cell([94.0, 101.2], MIN_ROW) == datasheet.row_cell([101.2, 94.0], MIN_ROW) == "94"
+    assert datasheet.row_cell([10.01, 9.99], RANGE_ROW) == datasheet.row_cell([9.99, 10.01], RANGE_ROW) == "9.99 to 10.01"
+
+
+def test_held_corners():
+    corners = config()["corners"]
+    assert datasheet.held_corners({"name": "a"}, corners) == CORNERS
+    assert datasheet.held_corners({"name": "b", "samples": 30}, corners) == ["tt"]
+    assert datasheet.held_corners({"name": "c", "corners": ["ff_hot"]}, corners) == ["ff_hot"]
+    with pytest.raises(DatasheetError, match="lacks: hot"):
+        datasheet.held_corners({"name": "d", "corners": ["hot"]}, corners)
+
+
+def test_a_missing_figure_at_a_held_corner_fails():
+    rows, corners = config()["rows"], config()["corners"]
+    found = read_values(CASES / "values.csv")
+    del found[("idd_off", "ff_hot")]
+    with pytest.raises(DatasheetError, match="row idd_off has no figure at ff_hot"):
+        datasheet.spec_table(rows, corners, found)
+
+
+# printed figures
+
+def test_read_figures_keeps_text_lines_and_refuses_garbled_ones():
+    text = "temperature check at 57 C, 3.3 V\npeak_fast_pct = 100\npeak_fast_pct = 199.6\n"
+    assert datasheet.read_figures("post.log", text) == {"peak_fast_pct": [100.0, 199.6]}
+    for garbled in ("peak_fast_pct = 1.9.9", "peak_fast_pct = nan", "peak fast = 3", "peak_fast_pct ="):
+        with pytest.raises(DatasheetError, match="post.log:2: cannot read"):
+            datasheet.read_figures("post.log", f"peak_fast_pct = 100\n{garbled}\n")
+    with pytest.raises(DatasheetError, match="post.log:1: error"):
+        datasheet.read_figures("post.log", "error: enable: no rising crossing\n")
+
+
+# whole generator
+
+def test_generator_writes_the_datasheet_and_plots(results, output, capsys):
+    assert generate(results, output) == 0
+    assert capsys.readouterr().err == ""
+    text = (output / "datasheet.md").read_text()
+    first = text.split("\n")[0]
+    assert first.startswith("`make datasheet` wrote this file with pohsib/datasheet.py from ")
+    assert first.endswith("revision abc1234.")
+    assert "| ratio | Fast-to-sleep current ratio | 9.7 to 10.3 | 9.996 to 9.998 |" in text
+
+    # 12 values of 5.0 and 5.2: mean 5.1, sigma sqrt(12 x 0.01 / 11)
+    assert "mean of 5.1 uA and a sigma of 0.1044 uA (2.048 %)" in text
+    assert "| Powered-down output current (nA) | not run | not run | -0.0138 | supply, iout_off_na |" in text
+    assert "| Peak after an enable step, fast range (%) | 199.6 | 199.6 | 199.6 | enable, peak_fast_pct |" in text
+    assert "| Settling to 1 % after a fast-to-sleep range step | 1.234 us |" in text
+    assert "| Temperature of the check (C) | 57 | 57 | 57 | model |" in text
+    assert "the highest drain-source voltage of sg13_hv" in text
+    for name in datasheet.PLOTS:
+        assert png_size(output / name) == (640, 400)
+
+
+def test_records_take_precedence_and_name_their_revision(results, output, tmp_path):
+    records = tmp_path / "records"
+    record = json.loads((CASES / "model.json").read_text())
+    for corner in CORNERS:
+        folder = records / corner / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        record["corner"] = corner
+        record["model"]["tc1"] = -2e-3
+        (folder / "model.json").write_text(json.dumps(record))
+    (records / "revision.txt").write_text("def5678\n")
+    assert generate(results, output, records) == 0
+    text = (output / "datasheet.md").read_text()
+    assert "| tc1 | ppm/K | -2000 | -2000 | -2000 |" in text
+    assert "`make records` at def5678" in text
+
+
+@pytest.mark.parametrize("path, message", [
+    ("extracted/spec/switch/tt/post.log", "switch/tt holds no post.log or command.log"),
+    ("extracted/spec/values.csv", "cannot read"),
+    ("revision.txt", "revision.txt"),
+    ("extracted/spec/line/ss_cold/line_dc.txt", "line_dc.txt"),
+    ("extracted/spec/match/tt_sample_2/post.log", "tt_sample_2 holds no post.log"),
+])
+def test_a_missing_file_fails(results, output, capsys, path, message):
+    (results / path).unlink()
+    assert generate(results, output) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("error: datasheet: ") and message in error
+    assert not (output / "datasheet.md").exists()
+
+
+def test_a_garbled_line_fails(results, output, capsys):
+    log = results / "extracted" / "spec" / "ripple" / "ff_hot" / "post.log"
+    log.write_text(log.read_text().replace("ripple_pct = 0.1", "ripple_pct = 0.1e", 1))
+    assert generate(results, output) == 1
+    assert "ripple/ff_hot/post.log:7: cannot read 'ripple_pct = 0.1e'" in capsys.readouterr().err
+
+
+def test_a_short_count_of_values_fails(results, output, capsys):
+    log = results / "extracted" / "spec" / "enable" / "ss_cold" / "post.log"
+    log.write_text("\n".join(line for line in log.read_text().split("\n") if line != "peak_sleep_pct = 100"))
+    assert generate(results, output) == 1
+    assert "enable at ss_cold printed 2 values of peak_sleep_pct, 6 expected" in capsys.readouterr().err
+
+
+def test_a_run_of_the_schematic_is_refused(results, output, capsys):
+    (results / "extracted" / "spec" / "ripple" / "tt" / "cells.spice").write_text("* The cells of bench ripple\n* pohsib_core\n")
+    assert generate(results, output) == 1
+    assert "ripple/tt did not simulate the extracted pohsib_core" in capsys.readouterr().err
+
+
+def test_a_garbled_values_line_fails(results, output, capsys):
+    values = results / "extracted" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("0.160663", "0.16x"))
+    assert generate(results, output) == 1
+    assert "values.csv:2: cannot read" in capsys.readouterr().err

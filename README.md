@@ -40,7 +40,7 @@ Control pins swing between VSS and VDD.
 
 ## Results
 
-Every figure below is untrimmed and comes from `make results` at commit cea203f. The schematic columns simulate the five blocks as transistors with junction areas and no wire loads, and the extracted columns simulate pohsib_core from its drawn layout (capacitance extracted) with bias_enable as a schematic. A range gives the least and the greatest figure of the six outputs. Mismatch rows are over 30 fixed-seed samples at tt. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, rppd and MIM at wcs) and ff_hot (3.6 V, 85 C, rppd and MIM at bcs). At ff_hot the devices see 3.6 V, above the 3.3 V that the kit's model file states as the highest drain-source voltage of sg13_hv.
+Every figure below is untrimmed and comes from `make results` at commit f2c04ec. The schematic columns simulate the five blocks as transistors with junction areas and no wire loads, and the extracted columns simulate pohsib_core from its drawn layout (capacitance extracted) with bias_enable as a schematic. A range gives the least and the greatest figure of the six outputs. Mismatch rows are over 30 fixed-seed samples at tt. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, rppd and MIM at wcs) and ff_hot (3.6 V, 85 C, rppd and MIM at bcs). At ff_hot the devices see 3.6 V, above the 3.3 V that the kit's model file states as the highest drain-source voltage of sg13_hv.
 
 | Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|---|
@@ -67,25 +67,17 @@ Every figure below is untrimmed and comes from `make results` at commit cea203f.
 | iout_disabled | at most 50 nA | 0.2093 | 0.447 | 0.1528 | 0.3357 | 0.3219 | 0.5989 |
 | overhead | at most 40 uA | 18.11 | 18.04 |  |  |  |  |
 | idd_off | at most 20 nA |  |  |  |  | 0.551 | 0.3285 |
+| model_agreement | at most 2 % | 0.04489 | 0.04501 | 0.03583 | 0.0359 | 0.06607 | 0.06616 |
+| noise_estimate (stretch) | none | 0.1577 to 1.466 | 0.1571 to 1.46 | 0.155 to 1.447 | 0.1543 to 1.44 | 0.1558 to 1.445 | 0.1553 to 1.44 |
 | oe_isolation | at most 1 % | 0.001633 | 0.007334 | 0.0008882 | 0.001994 | 0.00571 | 0.01154 |
+| model_slope | at most 0.05 %/V | 0.01683 | 0.01686 | 0.02014 | 0.01997 | 0.01897 | 0.01895 |
+| model_temperature | at most 2 % | 0.0283 | 0.03219 | 0.03572 | 0.03422 | 0.03845 | 0.04323 |
+| model_line | at most 0.7 %/V | 0.1648 | 0.1653 | 0.1474 | 0.1478 | 0.172 | 0.1725 |
+| model_line_typ | at most 0.3 %/V | 0.1648 | 0.1653 |  |  |  |  |
 
-model_agreement and the stretch row noise_estimate wait for the model and have no figure yet.
+The model rows compare the Python model, fitted from runs of the core alone at the same corner, with the whole circuit on the same netlist (see Model below). The noise estimate is the output-current noise of a .noise run integrated from 0.1 Hz to 100 kHz, 0.16 nA in the sleep range and 1.46 nA in the fast range. It is an estimate, because ngspice's devices are silent in transient.
 
-Figures that no row holds, on the extracted core at tt unless the row names another corner. The switch figures are from `make table` at commit 825a714, which simulates the same circuit, and the others from the `make results` run above.
-
-| Figure | Value | Bench |
-|---|---|---|
-| Peak after an enable step, fast range | 200 % at most (sources, ff_hot) | enable, peak_fast_pct |
-| Peak after an enable step, sleep range | 192 % at most (tt) | enable, peak_sleep_pct |
-| Range step to 1 % | 1.23 us at most | switch, range_settle_us |
-| Peak after a sleep-to-fast range step | 575 to 1372 % for a few ns | switch, range_peak_pct |
-| Shift of the other outputs when one output enable steps | 25 % at most, back within 1 % in 0.73 us | switch, oe_dip_pct, oe_recovery_us |
-| Ripple for 100 mV peak to peak at 10 kHz | 0.029 % at most (ss_cold) | ripple, ripple_10k_pct |
-| Ripple for 100 mV peak to peak at 1 MHz | 0.95 % at most (ss_cold) | ripple, ripple_1m_pct |
-| Absolute fast-range current, sigma over 30 samples | 0.045 uA (0.9 %) | match, iout_fast_ua |
-| Output current with its output enable low | 0.60 nA at most (ff_hot) | match, iout_disabled_na |
-| Powered-down supply current at tt | 0.0026 nA | supply, idd_off_na |
-| Start-up residual, schematic | 0.00037 nA at most (ff_hot), `make residual` at commit 825a714 | residual, startup_residual_na |
+The figures that no row holds (output peaks after enable and range steps, ripple against frequency, the absolute-current sigma, the range-switch recovery and the powered-down output current) are in the datasheet, doc/datasheet.md, with the run that made each.
 
 Three crossings of the ranges were also run once by `make crossings` (ff at 2.7 V and 85 C, ss at 2.7 V and -40 C with the passives at bcs, ff at 3.6 V and 85 C with them at wcs). Every block runs and every held row is met there, and the fast-range current spans 3.72 to 6.56 uA there (doc/crossings.rst).
 
@@ -108,14 +100,40 @@ The extracted wiring of the heavy lines, from `make wiring` at commit 825a714:
 
 NGD also carries about 6.3 pF of gate oxide of the sink units, which the extraction keeps in the devices.
 
+## Model
+
+The Python model (pohsib/model.py) gives the current of each output k as
+
+    I_k = n(range) I_u,k(T) (1 + s_core (VDD - 3.3 V)) (1 + s_k (VDD - 3.3 V))
+    I_u,k(T) = I_u,k (1 + tc1 (T - 27 C) + tc2 (T - 27 C)^2)
+
+where n is 10 in the fast range and 1 in the sleep range, and s_k is the output's own slope, s_drain,k + s_mp3 for a sink and s_drain,k for a source. The model bench (pohsib/modelbench.py) fits it at the corner that it is run at, from runs of the drawn core and bias_enable alone through the corner's models and netlists:
+
+| Run | Conditions | Parameters |
+|---|---|---|
+| core | every output held 2.3 V from its own rail, fast range, 3.3 V at -40, 27 and 85 C, then swept from 2.7 to 3.6 V at the corner's temperature | I_u,k (the 27 C current over 10), tc1 and tc2 (mean relative current), s_core (the sources' slope), s_mp3 (the sinks' slope less the sources') |
+| unit | sleep range, so that each output is one unit, each pin held 1.0 V from the other rail as a diode load holds it, swept from 2.7 to 3.6 V | s_drain,k, the unit's slope less the core run's |
+
+The bench then sweeps the whole circuit with its diode loads from 2.7 to 3.6 V in both ranges, and prints the model's worst current error (error_pct), the difference of its line sensitivity from the circuit's (sens_error_pct_per_v, signed slopes, so a slope of the wrong sign is seen), and the line sensitivity that it predicts (sens_pct_per_v). It checks the temperature term on the whole circuit at 3.3 V and a temperature that the fit did not use, 30 C above the corner's or below it at ff_hot (temp_error_pct). Each sweep is checked against a running transient, so a sweep that finds the zero-current state fails. The .noise runs use the SPARSE solver, because KLU breaks .noise.
+
+The parameters on the extracted core (`make results` at commit f2c04ec):
+
+| Corner | I_u sink / source uA | tc1 ppm/K | tc2 ppm/K2 | s_core %/V | s_mp3 %/V | s_k sink / source %/V |
+|---|---|---|---|---|---|---|
+| tt | 0.5053 / 0.5035 | -1207 | -3.31 | -0.099 | 0.182 | 0.264 / -0.009 |
+| ss_cold | 0.4967 / 0.4951 | -1150 | -3.03 | -0.113 | 0.216 | 0.261 / -0.011 |
+| ff_hot | 0.5145 / 0.5125 | -1281 | -3.66 | -0.094 | 0.154 | 0.266 / -0.004 |
+
+`make records` runs the model over the whole operating area and writes doc/records.md: the current error from 2.7 to 3.6 V and -40 to 85 C in both ranges, and the charge error of a duty-cycled output against the EN period and duty, taken from the enable settling. An on-time loses the charge of about 1 us at the settled current (0.96 to 1.15 us over the corners and ranges, `make records` at commit a4492e9), so a 100 us on-time delivers about 1 % less than its settled current would.
+
 ## Verification
 
-The project needs `signoff`, the sign-off command installed on the machine. Two configurations are signed off, and only a run whose last line is SIGNOFF PASS is signed off. While parts of the specification are still to be built, a run ends in SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason.
+The project needs `signoff`, the sign-off command installed on the machine. Two configurations are signed off, and only a run whose last line is SIGNOFF PASS is signed off. An item that is not met stands in `signoff/pending` with its reason, and a run with such an item ends in SIGNOFF OPEN. The list is empty, since every row of the specification is met and every part is built.
 
 | Configuration | Kind | What it checks |
 |---|---|---|
 | signoff/pohsib_core.toml | analog | the drawn core alone: zero DRC errors in the kit's deck, an LVS match against the schematic, capacitance extraction, the row core_line at every corner, and the planted layout fault |
-| signoff/pohsib.toml | models | the whole circuit with the extracted core: every row of the specification at tt, ss_cold and ff_hot, the mismatch samples, the project's row oe_isolation, and the planted circuit faults |
+| signoff/pohsib.toml | models | the whole circuit with the extracted core: every row of the specification at tt, ss_cold and ff_hot, the mismatch samples, the project's rows (oe_isolation and the model's rows model_slope, model_temperature, model_line and model_line_typ), and the planted circuit faults |
 
 Each configuration includes its locked limits (`signoff/pohsib_core.limits.toml`, `signoff/pohsib.limits.toml`). The GDS is not committed, so `make layout` draws it before either run.
 
@@ -129,21 +147,23 @@ Every bench is a plain ngspice deck. The fixture holds pohsib's two instances it
 | core | the same sweep in the analog configuration, core drawn, bias_enable as a schematic | sens_pct_per_v |
 | loopgain | Tian probe at X and the loop opened at the mirror, in three modes | gain, phase_margin_deg |
 | match | EN step, then each output enable low in turn in both ranges | iout_fast_ua, ratio, pair figures, iout_disabled_na, enabled_shift_pct |
-| supply | powered down, then running in the fast range | idd_off_na, overhead_ua |
+| supply | powered down, then running in the fast range | idd_off_na, iout_off_na, overhead_ua |
 | ripple | 100 mV peak to peak on the supply at 10 kHz, 100 kHz and 1 MHz | ripple_10k_pct, ripple_pct, ripple_1m_pct |
 | switch | RANGE and output-enable steps while running (no row) | range_settle_us, range_peak_pct, oe_dip_pct, oe_recovery_us |
 | residual | the injector's current while running, schematic only (no row) | startup_residual_na |
+| model | a command: the core and unit runs that fit the model, the whole circuit swept in both ranges, a check at an unfitted temperature and .noise (see Model) | error_pct, sens_error_pct_per_v, sens_pct_per_v, temp_error_pct, noise_na_rms |
 
 Settling is measured from the 50 % point of the EN edge, or from the end of the supply ramp, to the last time an output leaves a 1 % band around its final value. The final value is the mean over the last tenth of a window four times the limit. An output whose final value is below half its nominal current has not started, and its settling time is reported as the whole window. A peak is the largest current after the step over the final value.
 
 The loop-gain bench finds MN2 (gate on X, between PG and NG) and the MP2 units (gate on PG, drain on X) by their nets, because extraction renumbers the devices and splits MN2 into its fingers. The start-up residual is a device current, which a capacitance-only extraction neither keeps nor moves, so it is read from the schematic by `make residual`.
 
-Three faults are planted by `signoff run` in copies of the project, and each copy redraws its layout:
+Four faults are planted by `signoff run` in copies of the project, and each copy redraws its layout:
 
 | Fault | Where | Caught by |
 |---|---|---|
 | the clamp of the injector gate S takes EN in place of ENB | schematic and layout table | enable_started at ss_cold |
 | the switches of SRC1 take the complement of OESRC0 | schematic and layout table | iout_disabled |
+| the sense device XMS is drawn and netlisted at 0.3/2 in place of 0.3/1 | schematic and layout table | model_line_typ at tt, 0.34 %/V |
 | the clamp of X takes EN in place of ENB | layout table alone | LVS |
 
 The time of one bench run on one thread, from `make table` at commit 825a714, and of the layout steps, from `make layout` and `signoff run signoff/pohsib_core.toml --only drc,lvs,pex` at the same commit:
@@ -160,8 +180,9 @@ The time of one bench run on one thread, from `make table` at commit 825a714, an
 | match | 14 | 3 corners and 30 samples, and 3 for the crossed-enable fault | 504 |
 | supply | 8 | 2 | 16 |
 | ripple | 60 | 3 | 180 |
+| model | 64 | 3, and 1 for the sense-length fault | 256 |
 
-That is about 970 CPU seconds, or 3 to 4 minutes on 8 cores and about 9 minutes on 2, plus the unit tests, the installs and the copies that the faults make.
+That is about 1230 CPU seconds, or 4 to 5 minutes on 8 cores and about 11 minutes on 2, plus the unit tests, the installs and the copies that the faults make. The model's time is from `make bench-model` at commit f2c04ec.
 
 ## Use
 
@@ -175,12 +196,14 @@ On a fresh machine with the PDK, ngspice, KLayout and `signoff` installed:
 | `make wiring` | extracts the core and tabulates the wiring of PG, NGD, X and NG against their budgets |
 | `make residual` | the start-up residual at three corners, schematic |
 | `make crossings` | the crossing corners, outside CI |
+| `make records` | the model's long records, doc/records.md and its plot |
+| `make datasheet` | writes doc/datasheet.md and its plots from the results and records runs |
 | `make layout-png` | redraws doc/pohsib_core_layout.png |
 | `bash .ci/run` | installs what the project uses, then runs `make check`: the unit tests and `signoff run` on both configurations |
 
 `make bench-NAME` runs one bench at tt, and `signoff sim signoff/pohsib.toml NAME --corner ss_cold` runs it at another corner (add `--schematic` for the schematic).
 
-Python code runs on python3 with numpy, scipy and pytest from PyPI (requirements.txt). The layout script runs in KLayout's own Python. The CI script also installs make, patch, time and klayout from Debian's packages.
+Python code runs on python3 with numpy, scipy, matplotlib and pytest from PyPI (requirements.txt). The layout script runs in KLayout's own Python. The CI script also installs make, patch, time and klayout from Debian's packages.
 
 ## Files
 
@@ -189,8 +212,8 @@ Python code runs on python3 with numpy, scipy and pytest from PyPI (requirements
 | ip/ | one SPICE subcircuit a block, and the levels pohsib_core and pohsib |
 | layout/ | the layout script of pohsib_core and the script of its picture |
 | bench/ | one ngspice deck a bench, with the common fixture of loads, ammeters and pin drivers |
-| pohsib/ | measurement, loop-gain, wiring, crossing and table code |
+| pohsib/ | measurement, loop-gain, model, wiring, crossing, records, datasheet and table code |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, which CI does not run |
 | tests/ | unit tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review table, the design notes, the crossings and the layout picture |
+| doc/ | the datasheet and the model's records (both generated), the design review table, the design notes, the crossings and the layout picture |
