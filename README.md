@@ -128,7 +128,7 @@ The parameters on the extracted core (`make results` at commit f2c04ec):
 
 ## Verification
 
-The project needs `signoff`, the sign-off command installed on the machine. Two configurations are signed off, and only a run whose last line is SIGNOFF PASS is signed off. An item that is not met stands in `signoff/pending` with its reason, and a run with such an item ends in SIGNOFF OPEN. The list is empty, since every row of the specification is met and every part is built.
+The project needs `signoff`, the sign-off command installed on the machine. Two configurations are signed off, and only a run whose last line is SIGNOFF PASS is signed off. A check that is not met stands in `signoff/pending` with its reason, and a run with such a row ends in SIGNOFF OPEN. Every row of the specification is met and every part is built, so the list holds one item only, whose reason starts with 'tool:'. It records that signoff labels the rows of signoff/pohsib.toml as met on the schematic although pohsib_core is simulated from its extraction, and no check depends on it.
 
 | Configuration | Kind | What it checks |
 |---|---|---|
