@@ -186,9 +186,10 @@ the sources -0.06 %/V where the circuit gives -0.10 %/V (model bench at tt on th
 extraction of the circuit of commit ba31305). Along such a sweep the pin moves
 against the fixed gate rail of its drain switch, so the switch's overdrive swept with
 it. In use the pin stays about 1.0 V from the other rail while the supply moves, so the
-switch sees a constant overdrive. Runs of the core with ideal loads showed it: the
-sources kept -0.099 %/V with their pins at a fixed voltage below the rail and gave
--0.096 %/V with their pins at 1.0 V, against the +0.03 %/V that the pin sweep predicted.
+switch sees a constant overdrive. Plain ngspice runs of the bench's core deck with ideal
+loads showed it (tt, extraction of the same circuit): the sources kept -0.099 %/V with
+their pins at a fixed voltage below the rail and gave -0.096 %/V with their pins at
+1.0 V, against the +0.03 %/V that the pin sweep predicted.
 
 The unit run now holds each pin 1.0 V from the other rail, as a diode load does, and
 sweeps the supply in the sleep range, so the unit's drain voltage moves exactly as it

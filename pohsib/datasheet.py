@@ -703,7 +703,8 @@ def document(data, note):
         "added (s_k = s_drain,k + s_mp3) for a sink.",
         "",
         "The model bench fits the parameters at each corner from runs of the core alone, swept over the supply and "
-        "stepped in temperature, and from one unit of each output swept over its drain voltage. Each column keeps "
+        "stepped in temperature, and from one unit of each output, its pin held 1.0 V from the other rail as a "
+        "diode load holds it, swept over the supply so that its drain voltage follows the supply. Each column keeps "
         f"its corner's process and passives. Model, from {records}.",
         "",
         parameter_table(data), "",

@@ -302,8 +302,6 @@ def main():
 
         blocks = core_runs(setup, corner_temp)
         model = fit(**blocks)
-        model.save(folder / "model.json", corner=os.environ["SIGNOFF_CORNER"], temp=corner_temp,
-                   netlist="extracted" if setup.extracted else "schematic")
         parameters(model)
 
         sweeps = circuit_sweeps(setup, corner_temp)
@@ -314,6 +312,10 @@ def main():
         for range_name, table in noise_runs(setup, corner_temp, sweeps).items():
             for k in OUTPUTS:
                 emit("noise_na_rms", table[k] * 1e9)
+
+        # the record is left only by a bench that ran to its end, since the long records use it
+        model.save(folder / "model.json", corner=os.environ["SIGNOFF_CORNER"], temp=corner_temp,
+                   netlist="extracted" if setup.extracted else "schematic")
     except (BenchError, ModelError, LoopgainError, MeasureError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

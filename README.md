@@ -163,7 +163,7 @@ Four faults are planted by `signoff run` in copies of the project, and each copy
 |---|---|---|
 | the clamp of the injector gate S takes EN in place of ENB | schematic and layout table | enable_started at ss_cold |
 | the switches of SRC1 take the complement of OESRC0 | schematic and layout table | iout_disabled |
-| the sense device XMS is drawn and netlisted at 0.3/2 in place of 0.3/1 | schematic and layout table | model_line_typ at tt, 0.34 %/V |
+| the sense device XMS is drawn and netlisted at 0.3/2 in place of 0.3/1 | schematic and layout table | model_line_typ at tt, 0.34 %/V (`signoff run` in CI at commit 18154a6) |
 | the clamp of X takes EN in place of ENB | layout table alone | LVS |
 
 The time of one bench run on one thread, from `make table` at commit 825a714, and of the layout steps, from `make layout` and `signoff run signoff/pohsib_core.toml --only drc,lvs,pex` at the same commit:

@@ -161,7 +161,7 @@ The Python model predicts the output current over the whole operating area, and 
 
 where n is 10 in the fast range and 1 in the sleep range, and I_u,k is the unit current of output k at 3.3 V and 27 C. s_core is the supply slope of the core current, which the sense branch sets. s_k is the output's own slope, the drain slope of its unit (s_k = s_drain,k) for a source, with the slope of MP3 added (s_k = s_drain,k + s_mp3) for a sink.
 
-The model bench fits the parameters at each corner from runs of the core alone, swept over the supply and stepped in temperature, and from one unit of each output swept over its drain voltage. Each column keeps its corner's process and passives. Model, from `make records` at a4492e9.
+The model bench fits the parameters at each corner from runs of the core alone, swept over the supply and stepped in temperature, and from one unit of each output, its pin held 1.0 V from the other rail as a diode load holds it, swept over the supply so that its drain voltage follows the supply. Each column keeps its corner's process and passives. Model, from `make records` at a4492e9.
 
 | Parameter | Unit | tt | ss_cold | ff_hot (3.6 V) \* |
 |---|---|---|---|---|
