@@ -88,19 +88,20 @@ XSWS0 SNK0 OESNKD0 DS0 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u 
 XSWR0 DR0 RANGED DF0 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSWF0 SNK0 OESNKD0 DR0 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* sink 0 switch driver, its pull-up two 0.3/10 in series (about 1.5 uA) so that the bus
-* follows a gate ramp of about 20 ns, because a step moved NGD faster than the units can follow
+* sink 0 switch driver; its pull-up is starved to about 1.5 uA by a 0.3/1 on PG, so that the
+* bus follows a gate ramp of some tens of ns and NGD is never moved faster than it can settle
 XINS0_N OESNKB0 OESNK0 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINS0_P OESNKB0 OESNK0 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDRS0_N OESNKD0 OESNKB0 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDRS0_P1 DRS0_1 OESNKB0 VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XDRS0_P2 OESNKD0 OESNKB0 DRS0_1 VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDRS0_P OESNKD0 OESNKB0 DRS0_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDRS0_B DRS0_1 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* sink 0 charge cancellation: the complement of the fast group's two switches drives 55 fF
-* into NGD, about the gate-channel charge that the ten units take from it as their bus falls
-* to VSS; a single 0.3/10 pull-up (about 3 uA) delays it to the units' own discharge
-XCNS0_PR CNS0 RANGED VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XCNS0_PO CNS0 OESNKD0 VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* sink 0 charge cancellation: the NAND of the fast group's two switch gates drives 55 fF into
+* NGD, about the gate-channel charge that the ten units take from NGD as their bus falls to VSS;
+* its pull-up is starved like the driver's, so it rises as slowly as the units discharge the bus
+XCNS0_B CNS0_2 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XCNS0_PR CNS0 RANGED CNS0_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCNS0_PO CNS0 OESNKD0 CNS0_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCNS0_NO CNS0 OESNKD0 CNS0_1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNS0_NR CNS0_1 RANGED VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCCS0 NGD CNS0 cap_cmim w=6u l=6u
@@ -142,19 +143,20 @@ XSWS1 SNK1 OESNKD1 DS1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u 
 XSWR1 DR1 RANGED DF1 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSWF1 SNK1 OESNKD1 DR1 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* sink 1 switch driver, its pull-up two 0.3/10 in series (about 1.5 uA) so that the bus
-* follows a gate ramp of about 20 ns, because a step moved NGD faster than the units can follow
+* sink 1 switch driver; its pull-up is starved to about 1.5 uA by a 0.3/1 on PG, so that the
+* bus follows a gate ramp of some tens of ns and NGD is never moved faster than it can settle
 XINS1_N OESNKB1 OESNK1 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINS1_P OESNKB1 OESNK1 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDRS1_N OESNKD1 OESNKB1 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDRS1_P1 DRS1_1 OESNKB1 VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XDRS1_P2 OESNKD1 OESNKB1 DRS1_1 VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDRS1_P OESNKD1 OESNKB1 DRS1_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDRS1_B DRS1_1 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* sink 1 charge cancellation: the complement of the fast group's two switches drives 55 fF
-* into NGD, about the gate-channel charge that the ten units take from it as their bus falls
-* to VSS; a single 0.3/10 pull-up (about 3 uA) delays it to the units' own discharge
-XCNS1_PR CNS1 RANGED VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XCNS1_PO CNS1 OESNKD1 VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* sink 1 charge cancellation: the NAND of the fast group's two switch gates drives 55 fF into
+* NGD, about the gate-channel charge that the ten units take from NGD as their bus falls to VSS;
+* its pull-up is starved like the driver's, so it rises as slowly as the units discharge the bus
+XCNS1_B CNS1_2 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XCNS1_PR CNS1 RANGED CNS1_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCNS1_PO CNS1 OESNKD1 CNS1_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCNS1_NO CNS1 OESNKD1 CNS1_1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNS1_NR CNS1_1 RANGED VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCCS1 NGD CNS1 cap_cmim w=6u l=6u
@@ -196,19 +198,20 @@ XSWS2 SNK2 OESNKD2 DS2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u 
 XSWR2 DR2 RANGED DF2 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSWF2 SNK2 OESNKD2 DR2 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* sink 2 switch driver, its pull-up two 0.3/10 in series (about 1.5 uA) so that the bus
-* follows a gate ramp of about 20 ns, because a step moved NGD faster than the units can follow
+* sink 2 switch driver; its pull-up is starved to about 1.5 uA by a 0.3/1 on PG, so that the
+* bus follows a gate ramp of some tens of ns and NGD is never moved faster than it can settle
 XINS2_N OESNKB2 OESNK2 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINS2_P OESNKB2 OESNK2 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDRS2_N OESNKD2 OESNKB2 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDRS2_P1 DRS2_1 OESNKB2 VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XDRS2_P2 OESNKD2 OESNKB2 DRS2_1 VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDRS2_P OESNKD2 OESNKB2 DRS2_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDRS2_B DRS2_1 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* sink 2 charge cancellation: the complement of the fast group's two switches drives 55 fF
-* into NGD, about the gate-channel charge that the ten units take from it as their bus falls
-* to VSS; a single 0.3/10 pull-up (about 3 uA) delays it to the units' own discharge
-XCNS2_PR CNS2 RANGED VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XCNS2_PO CNS2 OESNKD2 VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* sink 2 charge cancellation: the NAND of the fast group's two switch gates drives 55 fF into
+* NGD, about the gate-channel charge that the ten units take from NGD as their bus falls to VSS;
+* its pull-up is starved like the driver's, so it rises as slowly as the units discharge the bus
+XCNS2_B CNS2_2 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XCNS2_PR CNS2 RANGED CNS2_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCNS2_PO CNS2 OESNKD2 CNS2_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCNS2_NO CNS2 OESNKD2 CNS2_1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNS2_NR CNS2_1 RANGED VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCCS2 NGD CNS2 cap_cmim w=6u l=6u
@@ -250,19 +253,20 @@ XSWS3 SNK3 OESNKD3 DS3 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u 
 XSWR3 DR3 RANGED DF3 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSWF3 SNK3 OESNKD3 DR3 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* sink 3 switch driver, its pull-up two 0.3/10 in series (about 1.5 uA) so that the bus
-* follows a gate ramp of about 20 ns, because a step moved NGD faster than the units can follow
+* sink 3 switch driver; its pull-up is starved to about 1.5 uA by a 0.3/1 on PG, so that the
+* bus follows a gate ramp of some tens of ns and NGD is never moved faster than it can settle
 XINS3_N OESNKB3 OESNK3 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINS3_P OESNKB3 OESNK3 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDRS3_N OESNKD3 OESNKB3 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDRS3_P1 DRS3_1 OESNKB3 VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XDRS3_P2 OESNKD3 OESNKB3 DRS3_1 VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDRS3_P OESNKD3 OESNKB3 DRS3_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDRS3_B DRS3_1 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* sink 3 charge cancellation: the complement of the fast group's two switches drives 55 fF
-* into NGD, about the gate-channel charge that the ten units take from it as their bus falls
-* to VSS; a single 0.3/10 pull-up (about 3 uA) delays it to the units' own discharge
-XCNS3_PR CNS3 RANGED VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XCNS3_PO CNS3 OESNKD3 VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* sink 3 charge cancellation: the NAND of the fast group's two switch gates drives 55 fF into
+* NGD, about the gate-channel charge that the ten units take from NGD as their bus falls to VSS;
+* its pull-up is starved like the driver's, so it rises as slowly as the units discharge the bus
+XCNS3_B CNS3_2 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XCNS3_PR CNS3 RANGED CNS3_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCNS3_PO CNS3 OESNKD3 CNS3_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCNS3_NO CNS3 OESNKD3 CNS3_1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNS3_NR CNS3_1 RANGED VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCCS3 NGD CNS3 cap_cmim w=6u l=6u
@@ -284,16 +288,14 @@ XSWQS0 SRC0 OESRCB0 QS0 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u 
 XSWQR0 QR0 RANGEB QF0 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSWQF0 SRC0 OESRCB0 QR0 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* source 0 charge cancellation: AND of the fast group's switch gates drives 18 fF into PG, as
-* the sinks' NAND does into NGD; 0.3/10 stacks of three (about 3 uA) pull it down at turn-off
+* source 0 charge cancellation: the AND of the fast group's switch gates drives 18 fF into PG;
+* its pull-down is starved to about 1.5 uA by a 0.3/2.5 on NGD, to follow the units as they
+* charge their bus to VDD
 XCNQ0_PR CNQ0_1 RANGEB VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNQ0_PO CNQ0 OESRCB0 CNQ0_1 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCNQ0_NR1 CNQ0 RANGEB CNQ0_2 VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XCNQ0_NR2 CNQ0_2 RANGEB CNQ0_3 VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XCNQ0_NR3 CNQ0_3 RANGEB VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XCNQ0_NO1 CNQ0 OESRCB0 CNQ0_4 VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XCNQ0_NO2 CNQ0_4 OESRCB0 CNQ0_5 VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XCNQ0_NO3 CNQ0_5 OESRCB0 VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XCNQ0_NR CNQ0 RANGEB CNQ0_2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCNQ0_NO CNQ0 OESRCB0 CNQ0_2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCNQ0_B CNQ0_2 NGD VSS VSS sg13_hv_nmos w=0.3u l=2.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XCCQ0 PG CNQ0 cap_cmim w=3.4u l=3.4u
 
 * source 1, unit 0 alone in the sleep group, units 1 to 9 in the fast group
@@ -313,37 +315,33 @@ XSWQS1 SRC1 OESRCB1 QS1 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u 
 XSWQR1 QR1 RANGEB QF1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSWQF1 SRC1 OESRCB1 QR1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* source 1 charge cancellation: AND of the fast group's switch gates drives 18 fF into PG, as
-* the sinks' NAND does into NGD; 0.3/10 stacks of three (about 3 uA) pull it down at turn-off
+* source 1 charge cancellation: the AND of the fast group's switch gates drives 18 fF into PG;
+* its pull-down is starved to about 1.5 uA by a 0.3/2.5 on NGD, to follow the units as they
+* charge their bus to VDD
 XCNQ1_PR CNQ1_1 RANGEB VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNQ1_PO CNQ1 OESRCB1 CNQ1_1 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCNQ1_NR1 CNQ1 RANGEB CNQ1_2 VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XCNQ1_NR2 CNQ1_2 RANGEB CNQ1_3 VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XCNQ1_NR3 CNQ1_3 RANGEB VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XCNQ1_NO1 CNQ1 OESRCB1 CNQ1_4 VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XCNQ1_NO2 CNQ1_4 OESRCB1 CNQ1_5 VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XCNQ1_NO3 CNQ1_5 OESRCB1 VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XCNQ1_NR CNQ1 RANGEB CNQ1_2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCNQ1_NO CNQ1 OESRCB1 CNQ1_2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCNQ1_B CNQ1_2 NGD VSS VSS sg13_hv_nmos w=0.3u l=2.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XCCQ1 PG CNQ1 cap_cmim w=3.4u l=3.4u
 
-* complements for the source switches; each pull-down is three 0.3/10 in series (about 3 uA),
-* so that a source bus follows a gate ramp of about 20 ns as it joins its pin
-XINR_N1 RANGEB RANGE XINR_1 VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XINR_N2 XINR_1 RANGE XINR_2 VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XINR_N3 XINR_2 RANGE VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* complements for the source switches; each pull-down is starved by a 0.3/2.5 on NGD, so that
+* a source bus joins its pin over some tens of ns, because a faster PG edge reached the other
+* source through its units' gate-drain charge
+XINR_N RANGEB RANGE XINR_1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XINR_B XINR_1 NGD VSS VSS sg13_hv_nmos w=0.3u l=2.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XINR_P RANGEB RANGE VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XINQ0_N1 OESRCB0 OESRC0 XINQ0_1 VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XINQ0_N2 XINQ0_1 OESRC0 XINQ0_2 VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XINQ0_N3 XINQ0_2 OESRC0 VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XINQ0_N OESRCB0 OESRC0 XINQ0_1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XINQ0_B XINQ0_1 NGD VSS VSS sg13_hv_nmos w=0.3u l=2.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XINQ0_P OESRCB0 OESRC0 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XINQ1_N1 OESRCB1 OESRC1 XINQ1_1 VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XINQ1_N2 XINQ1_1 OESRC1 XINQ1_2 VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XINQ1_N3 XINQ1_2 OESRC1 VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XINQ1_N OESRCB1 OESRC1 XINQ1_1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XINQ1_B XINQ1_1 NGD VSS VSS sg13_hv_nmos w=0.3u l=2.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XINQ1_P OESRCB1 OESRC1 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * slow copy of RANGE for the sink range switches, driven like the output enables
 XDRR_N RANGED RANGEB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDRR_P1 DRR_1 RANGEB VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XDRR_P2 RANGED RANGEB DRR_1 VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDRR_P RANGED RANGEB DRR_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDRR_B DRR_1 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * power-down clamp of NGD, weak for the same reason as the PG clamp
 XCLNGD NGD ENB VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
