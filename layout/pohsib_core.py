@@ -41,7 +41,13 @@ TRACK = {
     "OESRC1": 24, "OESRCB1": 25, "SRC1": 26, "QR1": 27, "RANGEB": 28, "RANGE": 29,
     "DR0": 1, "DR1": 0, "DR2": -1, "DR3": -2, "SNK0": -4, "OESNK0": -5, "SNK1": -7, "OESNK1": -8,
     "SNK2": -10, "OESNK2": -11, "SNK3": -13, "OESNK3": -14,
+    "RANGED": -16, "CNQ0": -17, "CNQ1": -18,
+    "DRR_1": 30, "XINR_1": -31, "XINQ0_1": -32, "XINQ1_1": -33, "CNQ0_1": 30, "CNQ1_1": 31, "CNQ0_2": -31,
+    "CNQ1_2": -32,
 }
+for k in range(4):
+    TRACK.update({f"OESNKB{k}": -19 - 3 * k, f"OESNKD{k}": -20 - 3 * k, f"CNS{k}": -21 - 3 * k,
+                  f"DRS{k}_1": 31 + k % 2, f"CNS{k}_2": 33 + k % 2, f"CNS{k}_1": -33 - k % 2})
 
 # shield tracks between the nets of different outputs, each as long as the nets it
 # separates, with the place of its tie: the right end of the array, the gap between the
@@ -95,18 +101,55 @@ SWITCH_TOP = [
     ("XINQ0_P", "pmosHV", 2, 0.4, 1, 1, ["VDD", "OESRCB0"], "OESRC0"),
     ("XINQ1_P", "pmosHV", 2, 0.4, 1, 1, ["VDD", "OESRCB1"], "OESRC1"),
 ]
+
+# switch drivers and charge cancellation, PMOS above and NMOS below, one output after the
+# other from the array; their bias gates (PG, NGD) reach Metal4 straps, not tracks
+CANCEL_TOP = [
+    ("XDRR_B", "pmosHV", 0.3, 1, 1, 1, ["VDD", "DRR_1"], "PG"),
+    ("XDRR_P", "pmosHV", 2, 0.4, 1, 1, ["DRR_1", "RANGED"], "RANGEB"),
+]
+CANCEL_BOTTOM = [("XDRR_N", "nmosHV", 1, 0.45, 1, 1, ["VSS", "RANGED"], "RANGEB")]
+for k in range(4):
+    CANCEL_TOP += [
+        (f"XINS{k}_P", "pmosHV", 2, 0.4, 1, 1, ["VDD", f"OESNKB{k}"], f"OESNK{k}"),
+        (f"XDRS{k}_B", "pmosHV", 0.3, 1, 1, 1, ["VDD", f"DRS{k}_1"], "PG"),
+        (f"XDRS{k}_P", "pmosHV", 2, 0.4, 1, 1, [f"DRS{k}_1", f"OESNKD{k}"], f"OESNKB{k}"),
+        (f"XCNS{k}_B", "pmosHV", 0.3, 1, 1, 1, ["VDD", f"CNS{k}_2"], "PG"),
+        (f"XCNS{k}_PR", "pmosHV", 2, 0.4, 1, 1, [f"CNS{k}_2", f"CNS{k}"], "RANGED"),
+        (f"XCNS{k}_PO", "pmosHV", 2, 0.4, 1, 1, [f"CNS{k}_2", f"CNS{k}"], f"OESNKD{k}"),
+    ]
+    CANCEL_BOTTOM += [
+        (f"XINS{k}_N", "nmosHV", 1, 0.45, 1, 1, ["VSS", f"OESNKB{k}"], f"OESNK{k}"),
+        (f"XDRS{k}_N", "nmosHV", 1, 0.45, 1, 1, ["VSS", f"OESNKD{k}"], f"OESNKB{k}"),
+        (f"XCNS{k}_NR", "nmosHV", 1, 0.45, 1, 1, ["VSS", f"CNS{k}_1"], "RANGED"),
+        (f"XCNS{k}_NO", "nmosHV", 1, 0.45, 1, 1, [f"CNS{k}_1", f"CNS{k}"], f"OESNKD{k}"),
+    ]
+for k in range(2):
+    CANCEL_TOP += [
+        (f"XCNQ{k}_PR", "pmosHV", 1, 0.4, 1, 1, ["VDD", f"CNQ{k}_1"], "RANGEB"),
+        (f"XCNQ{k}_PO", "pmosHV", 1, 0.4, 1, 1, [f"CNQ{k}_1", f"CNQ{k}"], f"OESRCB{k}"),
+    ]
+    CANCEL_BOTTOM += [
+        (f"XCNQ{k}_B", "nmosHV", 0.3, 2.5, 1, 1, ["VSS", f"CNQ{k}_2"], "NGD"),
+        (f"XCNQ{k}_NR", "nmosHV", 1, 0.45, 1, 1, [f"CNQ{k}_2", f"CNQ{k}"], "RANGEB"),
+        (f"XCNQ{k}_NO", "nmosHV", 1, 0.45, 1, 1, [f"CNQ{k}_2", f"CNQ{k}"], f"OESRCB{k}"),
+    ]
+
+# cancellation capacitors over the drivers: name, side, line, driven net
+CANCEL_CAPS = [(f"XCCS{k}", 6.0, "NGD", f"CNS{k}") for k in range(4)]
+CANCEL_CAPS += [(f"XCCQ{k}", 3.4, "PG", f"CNQ{k}") for k in range(2)]
 SWITCH_BOTTOM = []
 for k in range(4):
     SWITCH_BOTTOM += [
-        (f"XSWS{k}", "nmosHV", 1, 0.45, 1, 1, [f"DS{k}", f"SNK{k}"], f"OESNK{k}"),
-        (f"XSWR{k}", "nmosHV", 2, 0.45, 1, 1, [f"DF{k}", f"DR{k}"], "RANGE"),
-        (f"XSWF{k}", "nmosHV", 2, 0.45, 1, 1, [f"DR{k}", f"SNK{k}"], f"OESNK{k}"),
+        (f"XSWS{k}", "nmosHV", 1, 0.45, 1, 1, [f"DS{k}", f"SNK{k}"], f"OESNKD{k}"),
+        (f"XSWR{k}", "nmosHV", 2, 0.45, 1, 1, [f"DF{k}", f"DR{k}"], "RANGED"),
+        (f"XSWF{k}", "nmosHV", 2, 0.45, 1, 1, [f"DR{k}", f"SNK{k}"], f"OESNKD{k}"),
     ]
-SWITCH_BOTTOM += [
-    ("XINR_N", "nmosHV", 1, 0.45, 1, 1, ["VSS", "RANGEB"], "RANGE"),
-    ("XINQ0_N", "nmosHV", 1, 0.45, 1, 1, ["VSS", "OESRCB0"], "OESRC0"),
-    ("XINQ1_N", "nmosHV", 1, 0.45, 1, 1, ["VSS", "OESRCB1"], "OESRC1"),
-]
+for name, out, inp in (("XINR", "RANGEB", "RANGE"), ("XINQ0", "OESRCB0", "OESRC0"), ("XINQ1", "OESRCB1", "OESRC1")):
+    SWITCH_BOTTOM += [
+        (f"{name}_B", "nmosHV", 0.3, 2.5, 1, 1, ["VSS", f"{name}_1"], "NGD"),
+        (f"{name}_N", "nmosHV", 1, 0.45, 1, 1, [f"{name}_1", out], inp),
+    ]
 
 # floor plan, um
 PITCH = 2.6
@@ -158,6 +201,7 @@ layout.technology_name = "sg13g2"
 top = layout.create_cell("pohsib_core")
 wires = {1: [], 2: [], 3: []}
 landings = {}
+straps = {}
 
 
 def place(name, params, x, y, rotation=0):
@@ -350,7 +394,11 @@ def side_device(entry, x, row, metal, bottom=None, ground=None):
     rect("poly", x - 0.8, bar - 0.2, x + 0.34 + (len(columns) - 2) * pitch + l, bar + 0.2)
     poly_contact(x - 0.55, bar, gate)
     stack(x - 0.55, bar, 1, 3, gate)
-    drop(gate, x - 0.55, bar, 3)
+    if gate in straps:
+        rect(3, x - 0.65, bar, x - 0.45, straps[gate], gate)
+        stack(x - 0.55, straps[gate], 3, 4, gate)
+    else:
+        drop(gate, x - 0.55, bar, 3)
 
 
 # loop region
@@ -405,8 +453,64 @@ square("tv1", via_x, via_y, 0.42)
 rect("tm1", via_x - 0.82, cap_y + 9.0, via_x + 0.82, via_y + 0.82)
 landings["X"].append(via_x)
 
-# switches, the PMOS ones beside the array and the NMOS ones beyond them
+# Metal4 straps that bring PG and NGD over the switch region, from their first gate taps
+straps = {"PG": track_y("PG"), "NGD": track_y("NGD")}
+strap_right = gap_x(GATE_TAP_GAPS[0])
+stack(strap_right, straps["PG"], 2, 4, "PG")
+stack(strap_right, straps["NGD"], 3, 4, "NGD")
+
+# switch drivers and cancellation beside the array, PMOS above NMOS
 x = array_left - 3.0
+for entry in CANCEL_TOP:
+    x -= side_width(entry) + DEVICE_GAP
+    side_device(entry, x + 0.8, "top", 3)
+cancel_left = x
+
+
+def clear_of_metal3(xc, y1, y2, margin=0.5):
+    """no Metal3 of another wire within margin of a vertical at xc between y1 and y2"""
+    return all(abs(box.center().x - xc) > margin + box.width() / 2 or box.top < y1 or box.bottom > y2
+               for box, net in wires[3])
+
+
+# the NMOS row slides each device left until its gate riser passes the PMOS row's drops
+x = array_left - 3.0
+for entry in CANCEL_BOTTOM:
+    x -= side_width(entry) + DEVICE_GAP
+    reach = straps["NGD"] if entry[7] in straps else track_y(entry[7])
+    while not clear_of_metal3(x + 0.25, NMOS_Y, reach + 0.5):
+        x -= 0.1
+    side_device(entry, x + 0.8, "bottom", 1, NMOS_Y, RAIL_Y + 0.5)
+cancel_left = min(cancel_left, x)
+
+# cancellation capacitors in one row over the drivers, each plate from its driven track and
+# its top plate down or up to the strap of its line on a TopVia1
+x = array_left - 4.0
+for name, side, line, driven in CANCEL_CAPS:
+    x -= side + 3.0
+    cap_bottom = track_y("NGD") + 2.0 if line == "NGD" else straps["PG"] - 2.5 - side
+    place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, cap_bottom)
+    plate_x = x + side - 0.5
+    while not clear_of_metal3(plate_x, track_y(driven) - 0.5, track_y(driven) + 0.5):
+        plate_x -= 0.1
+    rect(5, plate_x - 0.5, track_y(driven) - 0.2, plate_x + 0.5, cap_bottom - 0.6)
+    stack(plate_x, track_y(driven), 2, 5, driven)
+    landings[driven].append(plate_x)
+    via_x = x + 1.2
+    via_y = straps[line]
+    stack(via_x, via_y, 4, 5, line)
+    square(5, via_x, via_y, 0.8)
+    square("tv1", via_x, via_y, 0.42)
+    if line == "NGD":
+        rect("tm1", via_x - 1.0, via_y - 1.0, via_x + 1.0, cap_bottom + 2.5)
+    else:
+        rect("tm1", via_x - 1.0, cap_bottom + side - 2.5, via_x + 1.0, via_y + 1.0)
+    strap_users = straps.setdefault("users", [])
+    strap_users.append(via_x)
+caps_left = x
+
+# switches, the PMOS ones beside the drivers and the NMOS ones beyond them
+x = min(cancel_left, caps_left)
 for entry in SWITCH_TOP:
     x -= side_width(entry) + DEVICE_GAP
     side_device(entry, x + 0.8, "top", 1)
@@ -418,6 +522,10 @@ for entry in SWITCH_BOTTOM:
     side_device(entry, x + 0.8, "bottom", 1, NMOS_Y, RAIL_Y + 0.5)
     switch_x[entry[0]] = x
 core_left = x - 2.0
+
+# the straps reach every gate and top plate that uses them
+for line in ("PG", "NGD"):
+    rect(4, core_left + 1.0, straps[line] - 0.3, strap_right + 0.2, straps[line] + 0.3)
 core_right = max(loop_right, resistor_x + length + 2.0, via_x + 2.0) + 1.0
 edge_left, edge_right = core_left - 1.0, core_right + 1.0
 
