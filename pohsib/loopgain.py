@@ -1,7 +1,5 @@
 import math
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,6 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from pohsib import measure
+from pohsib.deck import (DeckError, compose, defined, environment, level_includes, read_printed, run_folder,
+                         run_ngspice, set_params, split_template)
 from pohsib.measure import MeasureError
 
 MODES = {
@@ -69,18 +69,6 @@ NOMINAL_CURRENT = 5.0e-6
 TOLERANCE = 0.2
 SETTLED = 0.01
 SWEEP = "dec 20 1 10g"
-TIMEOUT = 600
-
-LEVELS = {"pohsib_core": "ip/pohsib_core.sp"}
-
-FAILURE = re.compile(
-    r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-    r"no such command|is not a valid .* line, ignored|^\s*undefined parameter|unable to open input file|"
-    r"can't open|cannot open|^\s*too (few|many) parameters for subcircuit",
-    re.I,
-)
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
 
 class LoopgainError(Exception):
     pass
@@ -210,10 +198,6 @@ def _logical(lines):
     return joined
 
 
-def defined(netlist, name):
-    return len(re.findall(rf"(?im)^\s*\.subckt\s+{re.escape(name)}(\s|$)", netlist))
-
-
 def places(netlist):
     """The probe places for a schematic (bias_loop present) or an extracted core (pohsib_core flat)."""
     if defined(netlist, "bias_loop"):
@@ -318,62 +302,6 @@ def probe_loop(netlist, kind):
 
 # decks
 
-def _inline(path, root, depth=0):
-    """A file's text with its .include lines written out, except the ip/ files that the deck loads itself."""
-    if depth > 4:
-        raise LoopgainError(f"includes nest too deep at {path}")
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LoopgainError(f"cannot read {path}: {error.strerror}") from None
-    lines = []
-    for line in text.split("\n"):
-        found = re.match(r"""\s*\.inc\w*\s+['"]?([^'"\s]+)""", line, re.I)
-        if not found:
-            lines.append(line)
-            continue
-        target = (path.parent / found[1]).resolve()
-        if target.parent == (root / "ip").resolve():
-            continue
-        lines.append(f"* {line.strip()}")
-        lines.append(_inline(target, root, depth + 1))
-    return "\n".join(lines)
-
-
-def set_params(text, values):
-    for name, value in values.items():
-        pattern = rf"(?im)^(\.param\b.*?\s){name}(\s*=\s*)\S+"
-        if len(re.findall(pattern, text)) != 1:
-            raise LoopgainError(f"the deck must set the parameter {name} on exactly one .param line")
-        text = re.sub(pattern, lambda found: f"{found[1]}{name}{found[2]}{value}", text)
-    return text
-
-
-def split_template(template, path, root):
-    """(title, body, tran arguments) of the bench deck, with its fixture written out."""
-    lines = template.split("\n")
-    title, rest = lines[0], "\n".join(lines[1:])
-    if not title.strip() or title.lstrip().startswith((".", "*")):
-        raise LoopgainError(f"{path} must begin with its title line")
-
-    if re.search(r"(?im)^\s*\.control\b", rest):
-        raise LoopgainError(f"{path} must hold no .control section, because the bench writes its own")
-    tran = re.findall(r"(?im)^\s*\.tran\s+(.*?)\s*$", rest)
-    if len(tran) != 1:
-        raise LoopgainError(f"{path} must hold exactly one .tran card")
-    rest = re.sub(r"(?im)^\s*\.(tran\b.*|end)\s*$", "", rest)
-
-    body = []
-    for line in rest.split("\n"):
-        found = re.match(r"""\s*\.inc\w*\s+['"]?([^'"\s]+)""", line, re.I)
-        if found:
-            body.append(f"* {line.strip()}")
-            body.append(_inline((path.parent / found[1]).resolve(), root))
-        else:
-            body.append(line)
-    return title, "\n".join(body), tran[0]
-
-
 @dataclass
 class Setup:
     root: Path
@@ -388,47 +316,11 @@ class Setup:
 
 def deck(setup, kind, body, control, nodeset=""):
     netlist = setup.netlists[kind]
-    levels = "\n".join(f".include {setup.root / level}" for name, level in LEVELS.items() if not defined(netlist, name))
-    return (f"{setup.title}\n.include {setup.header}\n{netlist}\n{levels}\n{body}\n{nodeset}\n"
-            f".control\n{control}\n.endc\n.end\n")
+    return compose(setup.title, setup.header, [netlist, level_includes(setup.root, netlist), body, nodeset], control)
 
 
 def nodeset_card(point, where=SCHEMATIC):
     return ".nodeset " + " ".join(f"v({net})={point[name]:.9g}" for name, net in where.nets.items())
-
-
-# ngspice
-
-def run_ngspice(folder, name, text):
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    path.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise LoopgainError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired as error:
-        log.write_text(error.stdout.decode(errors="replace") if isinstance(error.stdout, bytes) else error.stdout or "")
-        raise LoopgainError(f"{name}: ngspice ran past {TIMEOUT} s; see {log}") from None
-    log.write_text(done.stdout)
-    failures = [line.strip() for line in done.stdout.split("\n") if FAILURE.search(line)]
-    if failures or done.returncode:
-        why = "; ".join(failures[:2]) or f"exit code {done.returncode}"
-        raise LoopgainError(f"{name}: ngspice failed: {why}; see {log}")
-    return done.stdout
-
-
-def read_printed(path, name):
-    """The value of one vector that `print ... > file` wrote."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LoopgainError(f"cannot read {path}: {error.strerror}") from None
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", text)
-    if len(found) != 1:
-        raise LoopgainError(f"{path}: expected one line '{name} = number', found {len(found)}")
-    return float(found[0])
 
 
 def read_ac(path, names):
@@ -554,21 +446,21 @@ def bench_mode(setup, mode):
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER") if not os.environ.get(name)]
-    if missing:
-        print(f"loopgain needs {', '.join(missing)} in its environment", file=sys.stderr)
+    try:
+        environ = environment(("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER"))
+    except DeckError as error:
+        print(f"loopgain {error}", file=sys.stderr)
         return 2
 
     root = Path.cwd().resolve()
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = run_folder(environ)
     template_path = root / "bench" / "loopgain.sp"
     try:
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        netlist = Path(environ["SIGNOFF_NETLIST"]).read_text()
         title, body, tran = split_template(template_path.read_text(), template_path, root)
         netlists = {kind: probe_loop(netlist, kind) for kind in ("running", "tian", "mirror")}
-        setup = Setup(root, folder, Path(os.environ["SIGNOFF_HEADER"]).resolve(), title, body, tran, netlists, places(netlist))
-    except (LoopgainError, OSError) as error:
+        setup = Setup(root, folder, Path(environ["SIGNOFF_HEADER"]).resolve(), title, body, tran, netlists, places(netlist))
+    except (LoopgainError, DeckError, OSError) as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
 
@@ -576,7 +468,7 @@ def main():
     for mode in MODES:
         try:
             passed &= bench_mode(setup, mode)
-        except (LoopgainError, MeasureError) as error:
+        except (LoopgainError, DeckError, MeasureError) as error:
             print(f"{mode}: {error}")
             passed = False
     return 0 if passed else 1

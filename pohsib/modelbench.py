@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,6 +7,8 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 from pohsib import loopgain, measure
+from pohsib.deck import (DeckError, compose, environment, extracted_names, header_at, level_includes,
+                         read_printed, run_folder, run_ngspice, set_params, template)
 from pohsib.loopgain import LoopgainError
 from pohsib.measure import MeasureError
 from pohsib.model import (OUTPUTS, SINKS, T_REF, UNITS, V_HIGH, V_LOW, V_REF, ModelError, error_pct, fit,
@@ -41,30 +42,6 @@ def core_temperatures(corner_temp):
     return sorted(set(CORE_TEMPS) | {corner_temp})
 
 
-def header_at(text, temp):
-    """The header with its one .temp line set to temp."""
-    pattern = r"(?im)^\s*\.temp\s+\S+\s*$"
-    if len(re.findall(pattern, text)) != 1:
-        raise BenchError("the header must hold exactly one .temp line")
-    return re.sub(pattern, f".temp {temp:g}", text)
-
-
-def extracted_names(text):
-    """Probe names of the schematic, such as xcore.xloop.x, as the flat extracted core calls them."""
-    return re.sub(r"(?i)\bxcore\.(x\w+)\.(\w+)", r"xcore.\1_\2", text)
-
-
-def template(path, root):
-    """(title, body) of a deck under bench/, with its includes written out."""
-    lines = loopgain._inline(path, root).split("\n")
-    title, body = lines[0], "\n".join(lines[1:])
-    if not title.strip() or title.lstrip().startswith((".", "*")):
-        raise BenchError(f"{path} must begin with its title line")
-    if re.search(r"(?im)^\s*\.(control|tran|dc|op|noise|end)\b", body):
-        raise BenchError(f"{path} must hold no analysis or .control, because the bench writes its own")
-    return title, body
-
-
 @dataclass
 class Setup:
     root: Path
@@ -76,16 +53,13 @@ class Setup:
     def deck(self, name, template_name, temp, control, params=None, extra=""):
         title, body = template(self.root / "bench" / template_name, self.root)
         if params:
-            body = loopgain.set_params(body, params)
+            body = set_params(body, params)
         if self.extracted:
             body = extracted_names(body)
         header = self.folder / f"header_{name}.spice"
         header.write_text(header_at(self.header, temp))
-        levels = "\n".join(f".include {self.root / level}" for cell, level in loopgain.LEVELS.items()
-                           if not loopgain.defined(self.netlist, cell))
-        text = (f"{title}\n.include {header}\n{extra}\n{self.netlist}\n{levels}\n{body}\n"
-                f".control\n{control}\n.endc\n.end\n")
-        return loopgain.run_ngspice(self.folder, name, text)
+        text = compose(title, header, [extra, self.netlist, level_includes(self.root, self.netlist), body], control)
+        return run_ngspice(self.folder, name, text)
 
     def table(self, name, names):
         return measure.read_table(self.folder / name, names)
@@ -239,7 +213,7 @@ def noise_runs(setup, corner_temp, sweeps):
 
         vdd, swept = sweeps[range_name]
         for k in OUTPUTS:
-            current = loopgain.read_printed(setup.folder / f"{name}_op.txt", f"i(v{k})")
+            current = read_printed(setup.folder / f"{name}_op.txt", f"i(v{k})")
             agree(current, np.interp(vdd_run, vdd, swept[k]), f"noise operating point, {range_name}, {k}")
         found[range_name] = {}
         for k in OUTPUTS:
@@ -283,20 +257,20 @@ def parameters(model):
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_TEMP", "SIGNOFF_VDD",
-                                 "SIGNOFF_CORNER") if not os.environ.get(name)]
-    if missing:
-        print(f"model needs {', '.join(missing)} in its environment", file=sys.stderr)
+    try:
+        environ = environment(("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_TEMP", "SIGNOFF_VDD",
+                               "SIGNOFF_CORNER"))
+    except DeckError as error:
+        print(f"model {error}", file=sys.stderr)
         return 2
 
     root = Path.cwd().resolve()
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = run_folder(environ)
     try:
-        corner_temp = float(os.environ["SIGNOFF_TEMP"])
-        float(os.environ["SIGNOFF_VDD"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        setup = Setup(root, folder, Path(os.environ["SIGNOFF_HEADER"]).read_text(), netlist,
+        corner_temp = float(environ["SIGNOFF_TEMP"])
+        float(environ["SIGNOFF_VDD"])
+        netlist = Path(environ["SIGNOFF_NETLIST"]).read_text()
+        setup = Setup(root, folder, Path(environ["SIGNOFF_HEADER"]).read_text(), netlist,
                       loopgain.places(netlist) is loopgain.EXTRACTED)
         check_temp = check_temperature(corner_temp)
 
@@ -314,9 +288,9 @@ def main():
                 emit("noise_na_rms", table[k] * 1e9)
 
         # the record is left only by a bench that ran to its end, since the long records use it
-        model.save(folder / "model.json", corner=os.environ["SIGNOFF_CORNER"], temp=corner_temp,
+        model.save(folder / "model.json", corner=environ["SIGNOFF_CORNER"], temp=corner_temp,
                    netlist="extracted" if setup.extracted else "schematic")
-    except (BenchError, ModelError, LoopgainError, MeasureError, OSError, ValueError) as error:
+    except (BenchError, ModelError, LoopgainError, DeckError, MeasureError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from pohsib import loopgain
+from pohsib.deck import run_ngspice, split_template
 from pohsib.loopgain import (
-    CORE,
     EXTRACTED,
     SCHEMATIC,
     PROBE_CURRENT,
@@ -19,10 +19,7 @@ from pohsib.loopgain import (
     places,
     probe_loop,
     read_ac,
-    read_printed,
     refusal,
-    set_params,
-    split_template,
     spread,
     tian_control,
     tian_loop_gain,
@@ -331,28 +328,6 @@ def test_surgery_with_a_taken_name():
 
 # deck text
 
-def test_split_template_writes_out_the_fixture():
-    path = ROOT / "bench" / "loopgain.sp"
-    title, body, tran = split_template(path.read_text(), path, ROOT)
-    assert title == path.read_text().split("\n")[0]
-    assert tran == "20n 24u"
-    assert "Xcore vdd_ip 0 en" in body
-    assert not any(line.lower().startswith((".include", ".tran", ".end")) for line in body.split("\n"))
-
-
-def test_split_template_needs_a_title_and_one_tran(tmp_path):
-    path = tmp_path / "deck.sp"
-    with pytest.raises(LoopgainError, match="title"):
-        split_template("* no title\n.tran 1n 1u\n.end\n", path, tmp_path)
-    with pytest.raises(LoopgainError, match=".tran"):
-        split_template("title\n.tran 1n 1u\n.tran 1n 2u\n.end\n", path, tmp_path)
-
-
-def test_split_template_refuses_a_control_section(tmp_path):
-    with pytest.raises(LoopgainError, match="control"):
-        split_template("title\n.tran 1n 1u\n.control\nrun\n.endc\n.end\n", tmp_path / "deck.sp", tmp_path)
-
-
 def test_deck_defines_each_level_once(tmp_path):
     path = ROOT / "bench" / "loopgain.sp"
     title, body, tran = split_template(path.read_text(), path, ROOT)
@@ -378,16 +353,6 @@ def test_deck_of_the_extracted_core_loads_no_level(tmp_path):
         ".nodeset v(xcore.pg)=1 v(xcore.ng)=0.5 v(xcore.xloop_x)=1.5 v(xcore.xarray_ngd)=1.1")
 
 
-def test_set_params():
-    text = "t\n.param range_level=1 oe_level=1\n.param tstep=2u\n"
-    changed = set_params(text, {"range_level": 0, "oe_level": 1})
-    assert ".param range_level=0 oe_level=1" in changed
-    with pytest.raises(LoopgainError):
-        set_params(text, {"gain_level": 1})
-    with pytest.raises(LoopgainError):
-        set_params(text + ".param oe_level=0\n", {"oe_level": 1})
-
-
 # result files
 
 def test_read_ac_sample():
@@ -410,15 +375,6 @@ def test_read_ac_rejects_empty_and_garbled_files(tmp_path):
         read_ac(garbled, [PROBE_VOLTAGE])
     with pytest.raises(LoopgainError, match="cannot read"):
         read_ac(tmp_path / "missing.txt", [PROBE_VOLTAGE])
-
-
-def test_read_printed(tmp_path):
-    path = tmp_path / "op.txt"
-    path.write_text(f"{CORE} = 5.134075e-06\n")
-    assert read_printed(path, CORE) == pytest.approx(5.134075e-06)
-    path.write_text("")
-    with pytest.raises(LoopgainError):
-        read_printed(path, CORE)
 
 
 # probe conventions in ngspice
@@ -457,7 +413,7 @@ def test_probe_in_ngspice_returns_the_linear_loop(tmp_path, monkeypatch, cc):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     circuit = LINEAR_LOOP.replace("PROBE", "\n".join(probe_lines("x", "mn2_gate"))).replace("CC", repr(cc))
-    loopgain.run_ngspice(tmp_path, "linear", f"{circuit}.control\n{tian_control('linear')}\n.endc\n.end\n")
+    run_ngspice(tmp_path, "linear", f"{circuit}.control\n{tian_control('linear')}\n.endc\n.end\n")
 
     current, freq, loop = tian_result(tmp_path, "linear")
     assert current == 0

@@ -77,46 +77,6 @@ def test_core_temperatures_hold_the_corner():
     assert modelbench.core_temperatures(0.0) == [-40.0, 0.0, 27.0, 85.0]
 
 
-def test_header_temperature_is_replaced():
-    header = "* tt\n.lib models mos_tt\n.temp 27\n.param vdd=3.3\n"
-    assert ".temp -40\n" in modelbench.header_at(header, -40.0)
-    assert ".temp 27" not in modelbench.header_at(header, -40.0)
-
-
-def test_header_without_a_temperature_fails():
-    with pytest.raises(BenchError, match="exactly one"):
-        modelbench.header_at("* tt\n.param vdd=3.3\n", 27.0)
-
-
-def test_header_with_two_temperatures_fails():
-    with pytest.raises(BenchError, match="exactly one"):
-        modelbench.header_at(".temp 27\n.temp 85\n", 27.0)
-
-
-# decks
-
-def test_probe_names_follow_the_extraction():
-    text = ".nodeset v(xcore.pg)=2 v(xcore.xloop.x)=1.45 v(xcore.xarray.ngd)=1.15 v(xcore.xstartup.s)=0"
-    renamed = modelbench.extracted_names(text)
-    assert "xcore.xloop_x" in renamed and "xcore.xarray_ngd" in renamed and "xcore.xstartup_s" in renamed
-    assert "v(xcore.pg)" in renamed
-
-
-def test_template_with_its_own_analysis_fails(tmp_path):
-    (tmp_path / "bench").mkdir()
-    deck = tmp_path / "bench" / "bad.sp"
-    deck.write_text("title\nR1 a 0 1k\n.control\nop\n.endc\n")
-    with pytest.raises(BenchError, match="no analysis"):
-        modelbench.template(deck, tmp_path)
-
-
-def test_template_without_a_title_fails(tmp_path):
-    deck = tmp_path / "bad.sp"
-    deck.write_text(".param a=1\nR1 a 0 1k\n")
-    with pytest.raises(BenchError, match="title"):
-        modelbench.template(deck, tmp_path)
-
-
 # operating point checks
 
 def test_a_sweep_on_another_operating_point_fails():
