@@ -525,22 +525,26 @@ def parameter_table(data):
     return "\n".join(lines)
 
 
-def document(data, note):
-    corners = data["corners"]
-    names = [corner["name"] for corner in corners]
-    top = typical(corners)
-    run = f"`make results` at {data['revision']}"
+def results_run(data):
+    return f"`make results` at {data['revision']}"
+
+
+def records_run(data):
     fits = set(data["fits"].values())
-    records = fits.pop() if len(fits) == 1 else "the runs that the parameter table names"
+    return fits.pop() if len(fits) == 1 else "the runs that the parameter table names"
+
+
+def high_lines(data):
+    """The note on the corners above the kit's drain-source voltage, as it follows a table."""
+    high = high_note(data["corners"])
+    return [high, ""] if high else []
+
+
+def introduction(data):
+    corners = data["corners"]
     vdds = [corner["vdd"] for corner in corners]
     temps = [corner["temp"] for corner in corners]
-    high = high_note(corners)
-    spread = data["spread"]
-    switch = data["switch"]
-    sampled = [row for row in data["rows"] if "samples" in row]
-
-    text = [note, "", "# POHSIB datasheet", ""]
-    text += [
+    return [
         "POHSIB is a duty-cycled bias generator for a battery-charger and buck PMIC on IHP SG13G2. It delivers "
         "four sink currents (SNK0 to SNK3) and two source currents (SRC0, SRC1) of 5.0 uA in the fast range or "
         f"0.5 uA in the sleep range, from a {min(vdds):g} to {max(vdds):g} V battery rail over {min(temps):g} to "
@@ -558,9 +562,20 @@ def document(data, note):
         "Every figure in this datasheet is untrimmed, and each is marked extracted, schematic or model with the run "
         "that made it. Extracted figures simulate pohsib_core from its drawn layout with its capacitance extracted, "
         "and bias_enable as a schematic. Model figures come from the Python model described under Model. Figures "
-        f"that name no other run come from {run}.",
+        f"that name no other run come from {results_run(data)}.",
         "",
-        "## Pins", "", data["pins"], "",
+    ]
+
+
+def pins_section(data):
+    return ["## Pins", "", data["pins"], ""]
+
+
+def conditions_section(data):
+    corners = data["corners"]
+    vdds = [corner["vdd"] for corner in corners]
+    temps = [corner["temp"] for corner in corners]
+    text = [
         "## Operating conditions", "",
         "| Condition | Range |", "|---|---|",
         f"| Supply VDD | {min(vdds):g} to {max(vdds):g} V |",
@@ -577,9 +592,11 @@ def document(data, note):
         passives = " and ".join(dict.fromkeys(corner.get(key, "typical") for key in ("res", "cap")))
         text.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C "
                     f"| {passives} |")
-    text += ["", high, ""] if high else [""]
+    return text + [""] + high_lines(data)
 
-    text += [
+
+def control_section(data):
+    return [
         "## Control inputs", "",
         "Every control pin (EN, RANGE, OESNK0 to OESNK3, OESRC0 and OESRC1) must be driven all the way to its rail, "
         "VSS or VDD. EN drives the gate of the power-down clamp on PG directly, and that clamp is a PMOS with its "
@@ -588,21 +605,29 @@ def document(data, note):
         "enables drive the drain switches and the inverters that make their complements, which are fully on or "
         "off only at the rails.",
         "",
+    ]
+
+
+def specification_section(data):
+    sampled = [row for row in data["rows"] if "samples" in row]
+    run = results_run(data)
+    return [
         "## Specification", "",
         "The table gives every row of the specification and of the project's own configuration, with its limit and "
         "its figure at each corner. A row with a two-sided limit, or with none, shows its least and greatest figure "
         "over the outputs and modes, and any other row its worst. A stretch row is printed and gates nothing. "
-        f"Mismatch rows are statistics over {samples(sampled, 'match')} fixed-seed samples at {top}. Rows marked "
-        "extracted simulate the whole circuit with the extracted core. Rows marked model come from the model bench, "
-        "which compares the Python model with those transistors and estimates their noise from .noise. Every "
-        f"figure is from {run}.",
+        f"Mismatch rows are statistics over {samples(sampled, 'match')} fixed-seed samples at "
+        f"{typical(data['corners'])}. Rows marked extracted simulate the whole circuit with the extracted core. Rows "
+        "marked model come from the model bench, which compares the Python model with those transistors and "
+        f"estimates their noise from .noise. Every figure is from {run}.",
         "",
         data["spec"], "",
-    ]
-    if high:
-        text += [high, ""]
+    ] + high_lines(data)
 
-    text += [
+
+def supply_section(data):
+    run = results_run(data)
+    return [
         "## Characteristics", "",
         "The figures in this section are printed by the benches but held by no row. Each is the greatest over the "
         f"six outputs, extracted, from {run}, unless it says otherwise.",
@@ -613,15 +638,26 @@ def document(data, note):
         f"{V_REF:g} V, with the sinks and the sources each averaged. Extracted, {run}. The sweep above "
         f"{KIT_VDS_MAX:g} V runs beyond the highest drain-source voltage of sg13_hv that the kit's model file states.",
         "",
+    ]
+
+
+def temperature_section(data):
+    temps = [corner["temp"] for corner in data["corners"]]
+    return [
         "### Temperature", "",
         "![Output current against temperature](datasheet_temperature.png)", "",
         f"Output current at {V_REF:g} V over {min(temps):g} to {max(temps):g} C in both ranges, from the model fitted "
-        f"at each corner, which keeps that corner's process and passives. Model, from {records}.",
+        f"at each corner, which keeps that corner's process and passives. Model, from {records_run(data)}.",
         "",
+    ]
+
+
+def enable_section(data):
+    return [
         "### Enable", "",
         "![Output currents after an EN step](datasheet_enable.png)", "",
-        f"Output currents after an EN step at {top}, fast range on the left and sleep range on the right, with the "
-        f"sinks and the sources each averaged. Extracted, enable bench, {run}.",
+        f"Output currents after an EN step at {typical(data['corners'])}, fast range on the left and sleep range on "
+        f"the right, with the sinks and the sources each averaged. Extracted, enable bench, {results_run(data)}.",
         "",
         corner_table(data, [
             ("Peak after an enable step, fast range (%)",
@@ -632,17 +668,18 @@ def document(data, note):
         "",
         "A peak is the largest current after the step over the final value.",
         "",
-    ]
-    if high:
-        text += [high, ""]
+    ] + high_lines(data)
 
-    text += [
+
+def switch_section(data):
+    switch = data["switch"]
+    return [
         "### Range and output-enable steps", "",
         "![Output currents through range and output-enable steps](datasheet_switch.png)", "",
-        f"Output currents at {top} after EN rises at 1 us, as RANGE falls at 10 us and rises at 20 us, OESNK0 falls "
-        f"at 30 us and rises at 40 us, and OESRC1 falls at 50 us and rises at 60 us. The axis is cut at "
-        f"{SWITCH_LIMIT_UA:g} uA, so the short peaks after the sleep-to-fast step run off the top. Extracted, "
-        f"switch bench, {run}.",
+        f"Output currents at {typical(data['corners'])} after EN rises at 1 us, as RANGE falls at 10 us and rises "
+        "at 20 us, OESNK0 falls at 30 us and rises at 40 us, and OESRC1 falls at 50 us and rises at 60 us. The axis "
+        f"is cut at {SWITCH_LIMIT_UA:g} uA, so the short peaks after the sleep-to-fast step run off the top. "
+        f"Extracted, switch bench, {results_run(data)}.",
         "",
         "| Figure | Value | Bench, figure |", "|---|---|---|",
         f"| Settling to 1 % after a fast-to-sleep range step | {number(switch['to_sleep_us'])} us "
@@ -656,10 +693,15 @@ def document(data, note):
         f"| Return of the other outputs to within 1 % | {number(switch['recovery_us'])} us "
         "| switch, oe_recovery_us |",
         "",
+    ]
+
+
+def ripple_section(data):
+    return [
         "### Supply ripple", "",
         "![Output ripple against ripple frequency](datasheet_ripple.png)", "",
         "Output ripple, peak to peak, for 100 mV peak to peak on the supply in the fast range, the greatest over "
-        f"the six outputs at each corner. Extracted, ripple bench, {run}.",
+        f"the six outputs at each corner. Extracted, ripple bench, {results_run(data)}.",
         "",
         corner_table(data, [
             (f"Ripple at {label} (%)", {c: number(v[frequency]) for c, v in data["ripple"].items()}, f"ripple, {name}")
@@ -667,16 +709,17 @@ def document(data, note):
                                            (1e6, "1 MHz", "ripple_1m_pct"))
         ]),
         "",
-    ]
-    if high:
-        text += [high, ""]
+    ] + high_lines(data)
 
-    text += [
+
+def mismatch_section(data):
+    spread = data["spread"]
+    text = [
         "### Mismatch and leakage", "",
-        f"Over {spread['samples']} fixed-seed mismatch samples at {top}, the fast-range current of an output has a "
-        f"mean of {number(spread['mean_ua'])} uA and a sigma of {number(spread['sigma_ua'])} uA "
+        f"Over {spread['samples']} fixed-seed mismatch samples at {typical(data['corners'])}, the fast-range current "
+        f"of an output has a mean of {number(spread['mean_ua'])} uA and a sigma of {number(spread['sigma_ua'])} uA "
         f"({number(100 * spread['sigma_ua'] / spread['mean_ua'])} %), taken over the six outputs of every sample "
-        f"(match bench, iout_fast_ua). Extracted, {run}.",
+        f"(match bench, iout_fast_ua). Extracted, {results_run(data)}.",
         "",
         "With EN low, each output still passes the leakage below (supply bench, iout_off_na, read in its EN-low "
         "window). The supply bench runs only at the corners of its rows.",
@@ -685,11 +728,15 @@ def document(data, note):
                              "supply, iout_off_na")]),
         "",
     ]
-    if any(name in data["leakage"] for name in (c["name"] for c in high_corners(corners))):
-        text += [high, ""]
+    if any(name in data["leakage"] for name in (c["name"] for c in high_corners(data["corners"]))):
+        text += high_lines(data)
+    return text
 
+
+def model_section(data):
     model = data["model"]
-    text += [
+    names = [corner["name"] for corner in data["corners"]]
+    text = [
         "## Model", "",
         "The Python model predicts the output current over the whole operating area, and records too long for CI "
         "use it. Each output k delivers",
@@ -705,17 +752,15 @@ def document(data, note):
         "The model bench fits the parameters at each corner from runs of the core alone, swept over the supply and "
         "stepped in temperature, and from one unit of each output, its pin held 1.0 V from the other rail as a "
         "diode load holds it, swept over the supply so that its drain voltage follows the supply. Each column keeps "
-        f"its corner's process and passives. Model, from {records}.",
+        f"its corner's process and passives. Model, from {records_run(data)}.",
         "",
         parameter_table(data), "",
-    ]
-    if high:
-        text += [high, ""]
+    ] + high_lines(data)
     text += [
         "The model bench then compares the model with the whole circuit at the same corner, swept over the supply "
         "in both ranges. The temperature error is taken at a temperature that the fit did not use. The noise is an "
         "estimate from .noise, integrated from 0.1 Hz to 100 kHz, because the devices of ngspice are silent in "
-        f"transient. Each figure is the worst over the six outputs, from {run}.",
+        f"transient. Each figure is the worst over the six outputs, from {results_run(data)}.",
         "",
         corner_table(data, [
             ("Current error, fast range (%)", {c: number(v["error_pct"]["fast"]) for c, v in model.items()},
@@ -737,20 +782,37 @@ def document(data, note):
         ]),
         "",
     ]
-    if high:
-        text += [high, ""]
+    return text + high_lines(data)
 
-    text += [
+
+def layout_section(data):
+    return [
         "## Layout", "",
         "![pohsib_core layout](pohsib_core_layout.png)", "",
         "The drawn cell pohsib_core holds the loop, the compensation branch, the start-up injector and the "
         "distribution array. bias_enable stays a schematic outside it.",
         "",
+    ]
+
+
+def records_section(data):
+    return [
         "## Records", "",
         "Records too long for CI are made with the model and are kept in "
         "[Long records from the model](records.md).",
         "",
     ]
+
+
+SECTIONS = [introduction, pins_section, conditions_section, control_section, specification_section,
+            supply_section, temperature_section, enable_section, switch_section, ripple_section, mismatch_section,
+            model_section, layout_section, records_section]
+
+
+def document(data, note):
+    text = [note, "", "# POHSIB datasheet", ""]
+    for section in SECTIONS:
+        text += section(data)
     return "\n".join(text)
 
 PLOTS = ["datasheet_supply.png", "datasheet_temperature.png", "datasheet_enable.png", "datasheet_switch.png",
