@@ -186,6 +186,24 @@ def settle_time(t, y, start, nominal, band=0.01):
     return float(entry - times[0])
 
 
+def excess_charge(t, y, start, nominal, band=0.01):
+    """Charge of y above its final value F from start until it settles as settle_time has it.
+
+    The current is taken in the direction of F, so for a sink and a source alike a
+    current larger in magnitude than |F| counts positive and a dip counts negative.
+    """
+    t, y = _trace(t, y)
+    final = final_value(t, y, start)
+    if final == 0:
+        raise MeasureError("the final value is zero, so the current has no direction")
+    settle = settle_time(t, y, start, nominal, band)
+    if settle == 0:
+        return 0.0
+    begin = _start(t, start)
+    times, values = _window(t, y, begin, begin + settle)
+    return float(np.trapezoid(np.sign(final) * values - abs(final), times))
+
+
 def line_sensitivity(vdd, current, v_ref=3.3):
     """Current spread over the supply sweep, in %/V of the current at v_ref."""
     vdd = _array(vdd, "supply sweep")

@@ -139,6 +139,11 @@ def switch(folder, vdd):
         final = measure.final_value(t[before], columns[current][before], 20e-6)
         reference = final if abs(final) >= NOMINAL["fast"] / 2 else NOMINAL["fast"]
         emit("range_peak_pct", measure.peak_pct(t[before], columns[current][before], 20e-6, reference))
+
+    # charge of that step above the fast current, until settled as range_settle_us has it
+    for current in CURRENTS:
+        emit("range_charge_fc", measure.excess_charge(t[before], columns[current][before], 20e-6, NOMINAL["fast"]) * 1e15)
+
     for event, switched in ((30e-6, "i(vsnk0)"), (40e-6, "i(vsnk0)"), (50e-6, "i(vsrc1)"), (60e-6, "i(vsrc1)")):
         inside = (t >= event) & (t <= event + 10e-6)
         for current in CURRENTS:

@@ -7,6 +7,7 @@ import pytest
 from pohsib.measure import (
     MeasureError,
     crossing,
+    excess_charge,
     final_value,
     line_sensitivity,
     pair_pct,
@@ -304,3 +305,64 @@ def test_peak_pct_of_a_dead_output_fails():
         peak_pct(t, np.zeros_like(t), 0.0)
     with pytest.raises(MeasureError, match="not a number"):
         peak_pct(t, np.ones_like(t), 0.0, reference="garbled")
+
+
+# excess_charge
+
+def decay(sign=1.0, final=5e-6, excess=4.0, tau=0.2e-6, start=20e-6, stop=30e-6):
+    """A step at start to final (1 + excess exp(-(t - start) / tau)), dense after the edge."""
+    t = np.unique(np.concatenate((np.linspace(start - 1e-6, start, 11), start + np.geomspace(1e-12, stop - start, 2000))))
+    y = np.where(t >= start, final * (1 + excess * np.exp(-(t - start) / tau)), final / 10)
+    return t, sign * y
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_excess_charge_of_a_decay(sign):
+    # settled at exp(-T / tau) = 0.01 / excess, so the charge is final excess tau (1 - 0.01 / excess)
+    t, y = decay(sign)
+    expected = 5e-6 * 4.0 * 0.2e-6 * (1 - 0.01 / 4.0)
+    assert excess_charge(t, y, 20e-6, 5e-6) == pytest.approx(expected, rel=0.005)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_excess_charge_of_a_dip_is_negative(sign):
+    t, y = decay(sign, excess=-0.5)
+    expected = -5e-6 * 0.5 * 0.2e-6 * (1 - 0.01 / 0.5)
+    assert excess_charge(t, y, 20e-6, 5e-6) == pytest.approx(expected, rel=0.005)
+
+
+def test_excess_charge_of_a_rectangle():
+    # 55 uA above a 5 uA final for 4 ns, then settled: 220 fC
+    t = np.linspace(0, 10e-6, 10001)
+    y = np.where((t > 2e-6) & (t <= 2.004e-6), 60e-6, 5e-6)
+    assert excess_charge(t, y, 2e-6, 5e-6) == pytest.approx(220e-15, rel=0.01)
+    assert excess_charge(t, -y, 2e-6, 5e-6) == pytest.approx(220e-15, rel=0.01)
+
+
+def test_excess_charge_stops_where_the_output_settles():
+    # a second pulse inside the band is not counted, one outside it is
+    t = np.linspace(0, 10e-6, 10001)
+    y = np.where((t > 2e-6) & (t <= 2.004e-6), 60e-6, 5e-6)
+    small = np.where((t > 5e-6) & (t <= 5.1e-6), 5.04e-6, y)
+    large = np.where((t > 5e-6) & (t <= 5.1e-6), 5.5e-6, y)
+    assert excess_charge(t, small, 2e-6, 5e-6) == pytest.approx(220e-15, rel=0.01)
+    assert excess_charge(t, large, 2e-6, 5e-6) == pytest.approx(270e-15, rel=0.01)
+
+
+def test_excess_charge_of_a_settled_output_is_zero():
+    t = np.linspace(0, 10e-6, 101)
+    assert excess_charge(t, np.full_like(t, 5e-6), 2e-6, 5e-6) == 0.0
+
+
+def test_excess_charge_rejects_garbled_input():
+    t, y = decay()
+    with pytest.raises(MeasureError, match="nan"):
+        excess_charge(t, np.where(t > 25e-6, np.nan, y), 20e-6, 5e-6)
+    with pytest.raises(MeasureError, match="increasing"):
+        excess_charge(t[::-1], y, 20e-6, 5e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        excess_charge(t, y, 40e-6, 5e-6)
+    with pytest.raises(MeasureError, match="points"):
+        excess_charge(t, y[:-1], 20e-6, 5e-6)
+    with pytest.raises(MeasureError, match="zero"):
+        excess_charge(t, np.zeros_like(t), 20e-6, 5e-6)

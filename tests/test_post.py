@@ -205,6 +205,18 @@ def test_switch_range_peak_of_each_output(tmp_path, capsys):
     assert found["range_peak_pct"] == pytest.approx([100 + 100 * step / 5e-6 for step in overshoot], rel=1e-3)
     assert found["range_settle_us"][6:] == pytest.approx([0.1, 0, 0.1, 0, 0.1, 0], abs=2e-3)
 
+    # each overshoot lasts 0.1 us, and the rise from 0.5 to 5 uA over the first 1 ns sample costs 2.25 fC
+    expected = [step * 0.1e-6 * 1e15 - 2.25 for step in overshoot]
+    assert found["range_charge_fc"] == pytest.approx(expected, abs=0.05)
+
+
+def test_switch_range_charge_of_a_dip_is_negative(tmp_path, capsys):
+    switch_file(tmp_path, [-2.5e-6, 0.0, 0.0, 0.0, 0.0, 2.5e-6])
+    post.switch(tmp_path, VDD)
+    charge = figures(capsys)["range_charge_fc"]
+    assert charge[0] == pytest.approx(-250 - 2.25, abs=0.05)
+    assert charge[5] == pytest.approx(250 - 2.25, abs=0.05)
+
 
 # line
 
