@@ -12,6 +12,7 @@ from pohsib import measure
 from pohsib.crossings import CrossingError, load_config, worst
 from pohsib.measure import MeasureError
 from pohsib.model import OUTPUTS, SINKS, SOURCES, UNITS, V_REF, Model, ModelError
+from pohsib.records import GROUPS, RecordError, group_lost_time
 from pohsib.results import limit_text, read_values
 
 CURRENTS = [f"i(v{k})" for k in OUTPUTS]
@@ -318,6 +319,7 @@ def collect(inputs, config_path):
     steps = 4 * (outputs - 1)
     data["switch"] = {"to_sleep_us": max(settle[:outputs]), "to_fast_us": max(settle[outputs:]),
                       "peak_pct": inputs.figure("switch", top, "range_peak_pct", outputs),
+                      "charge_fc": inputs.figure("switch", top, "range_charge_fc", outputs),
                       "dip_pct": max(inputs.figure("switch", top, "oe_dip_pct", steps)),
                       "recovery_us": max(inputs.figure("switch", top, "oe_recovery_us", steps))}
 
@@ -343,6 +345,7 @@ def collect(inputs, config_path):
         data["records_revision"] = inputs.revision(inputs.records)
 
     data["waveforms"] = waveforms(inputs, names, top, next(c["vdd"] for c in corners if c["name"] == top))
+    data["lost"] = {corner["name"]: lost_times(inputs, corner) for corner in corners}
     data["sources"] = inputs.sources(config_path)
     return data
 
@@ -387,6 +390,20 @@ def waveforms(inputs, names, top, vdd):
             raise DatasheetError(f"enable_{mode}.txt at {top}: {error}") from None
         found["enable"][mode] = (t, columns, start)
     found["switch"] = inputs.table("switch", top, "switch.txt", CURRENTS)
+    return found
+
+
+def lost_times(inputs, corner):
+    """{range: {group: us}}, the settled charge that an on-time loses as the outputs start, from the enable run."""
+    found = {}
+    for mode in RANGES:
+        name = f"enable_{mode}.txt"
+        t, columns = inputs.table("enable", corner["name"], name, ["v(en)"] + CURRENTS)
+        try:
+            start = measure.crossing(t, columns["v(en)"], corner["vdd"] / 2)
+        except MeasureError as error:
+            raise DatasheetError(f"{name} at {corner['name']}: {error}") from None
+        found[mode] = {group: group_lost_time(t, columns, start, outputs) * 1e6 for group, outputs in GROUPS.items()}
     return found
 
 
@@ -664,9 +681,17 @@ def enable_section(data):
              {c: number(v["fast"]) for c, v in data["enable"].items()}, "enable, peak_fast_pct"),
             ("Peak after an enable step, sleep range (%)",
              {c: number(v["sleep"]) for c, v in data["enable"].items()}, "enable, peak_sleep_pct"),
+        ] + [
+            (f"Lost time of an on-time, {group}, {mode} range (us)",
+             {c: f"{v[mode][group]:.3f}" for c, v in data["lost"].items()}, "enable, from the waveforms")
+            for group in GROUPS for mode in RANGES
         ]),
         "",
-        "A peak is the largest current after the step over the final value.",
+        "A peak is the largest current after the step over the final value. The lost time is the charge that an "
+        "output misses while it starts, expressed as the time that its settled current takes to deliver it, the "
+        "largest of its group. A duty-cycled output misses this charge at every on-time. The sources follow PG as "
+        "soon as the core starts, while the sinks also wait for NGD to charge, so the two groups are given apart. "
+        "The charge error against the EN period and duty is in the records (see Records).",
         "",
     ] + high_lines(data)
 
@@ -688,10 +713,16 @@ def switch_section(data):
         "| switch, range_settle_us |",
         f"| Peak after a sleep-to-fast range step, each output | {span(switch['peak_pct'])} % "
         "| switch, range_peak_pct |",
+        f"| Excess charge of a sleep-to-fast range step, each output | {span(switch['charge_fc'])} fC "
+        "| switch, range_charge_fc |",
         f"| Largest shift of the other outputs when an output enable steps | {number(switch['dip_pct'])} % "
         "| switch, oe_dip_pct |",
         f"| Return of the other outputs to within 1 % | {number(switch['recovery_us'])} us "
         "| switch, oe_recovery_us |",
+        "",
+        "The excess charge is the integral of the pin current less its final fast-range value, from the step "
+        "until the output stays within 1 % of that value. Sinks and sources alike are taken in the direction of "
+        "their settled current, so a current above its final value counts positive and a dip negative.",
         "",
     ]
 
@@ -799,7 +830,8 @@ def records_section(data):
     return [
         "## Records", "",
         "Records too long for CI are made with the model and are kept in "
-        "[Long records from the model](records.md).",
+        "[Long records from the model](records.md). They include the charge error of a duty-cycled output against "
+        "the EN period and duty, for the sinks and the sources apart, from the lost time of the enable runs.",
         "",
     ]
 
@@ -847,7 +879,7 @@ def main(argv):
         plot_switch(data, arguments.output / PLOTS[3], picture, SWITCH_LIMIT_UA)
         plot_ripple(data, arguments.output / PLOTS[4], picture)
         (arguments.output / "datasheet.md").write_text(text)
-    except (DatasheetError, CrossingError, ModelError, MeasureError) as error:
+    except (DatasheetError, CrossingError, ModelError, MeasureError, RecordError) as error:
         print(f"error: datasheet: {error}", file=sys.stderr)
         return 1
     except KeyError as error:

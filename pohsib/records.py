@@ -6,7 +6,7 @@ import numpy as np
 
 from pohsib import measure
 from pohsib.measure import MeasureError
-from pohsib.model import OUTPUTS, UNITS, Model, ModelError
+from pohsib.model import OUTPUTS, SINKS, SOURCES, UNITS, Model, ModelError
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 NOMINAL = {"fast": 5.0e-6, "sleep": 0.5e-6}
@@ -16,8 +16,15 @@ PERIODS = [10e-6, 20e-6, 50e-6, 100e-6, 1e-3, 10e-3]
 DUTIES = [0.1, 0.25, 0.5, 0.9]
 CURRENTS = [f"i(v{k})" for k in OUTPUTS]
 
+# the sources follow PG as the core starts, the sinks wait for NGD as well, so each
+# polarity keeps its own lost charge
+GROUPS = {"sinks": SINKS, "sources": SOURCES}
+
 # the enable bench holds EN low for 2 us on a clamped core before its step
 OFF_MIN = 2e-6
+
+# on-times of the lost-time plot, about five times the settling of the sinks
+SPAN = 6e-6
 
 
 class RecordError(Exception):
@@ -57,8 +64,8 @@ def charge_error_pct(t, current, start, on_time):
     return (charge / (final * on_time) - 1) * 100
 
 
-def worst_charge_error(t, columns, start, on_time):
-    errors = [charge_error_pct(t, columns[name], start, on_time) for name in CURRENTS]
+def worst_charge_error(t, columns, start, on_time, outputs=OUTPUTS):
+    errors = [charge_error_pct(t, columns[f"i(v{k})"], start, on_time) for k in outputs]
     return max(errors, key=abs)
 
 
@@ -99,29 +106,51 @@ def lost_time(t, current, start):
     return (t[-1] - start) - charge / final
 
 
+def group_lost_time(t, columns, start, outputs):
+    """The largest lost time of the outputs, s."""
+    if not outputs:
+        raise RecordError("no outputs in the group")
+    return max(lost_time(t, columns[f"i(v{k})"], start) for k in outputs)
+
+
+def lost_curve(t, current, start, spans):
+    """Lost time of on-times of each span after the edge, s: the span less its charge over the settled current."""
+    spans = np.asarray(spans, dtype=float)
+    final = measure.final_value(t, current, start)
+    if final == 0:
+        raise RecordError("the settled current is zero")
+    return np.array([span - delivered_charge(t, current, start, span)[0] / final for span in spans])
+
+
 def period_text(period):
     return f"{period * 1e6:g} us" if period < 1e-3 else f"{period * 1e3:g} ms"
 
 
-def charge_table(enable):
-    lines = ["", "| Corner | Range | Lost time (us) |", "|---|---|---|"]
+def lost_table(enable):
+    lines = ["", "| Corner | Range | Sinks, lost time (us) | Sources, lost time (us) |", "|---|---|---|---|"]
     for corner, runs in enable.items():
         for range_name, (t, columns, start) in runs.items():
-            lost = max(lost_time(t, columns[name], start) for name in CURRENTS)
-            lines.append(f"| {corner} | {range_name} | {lost * 1e6:.3f} |")
+            lost = [group_lost_time(t, columns, start, outputs) * 1e6 for outputs in GROUPS.values()]
+            lines.append(f"| {corner} | {range_name} | " + " | ".join(f"{value:.3f}" for value in lost) + " |")
+    return lines
+
+
+def error_tables(enable):
+    lines = []
     for corner, runs in enable.items():
         for range_name, (t, columns, start) in runs.items():
             lines += ["", f"Charge error per on-time, {range_name} range, {corner}, % of the settled current", "",
-                      "| Period | " + " | ".join(f"{duty * 100:g} % duty" for duty in DUTIES) + " |",
-                      "|---" * (len(DUTIES) + 1) + "|"]
+                      "| Period | Outputs | " + " | ".join(f"{duty * 100:g} % duty" for duty in DUTIES) + " |",
+                      "|---" * (len(DUTIES) + 2) + "|"]
             for period in PERIODS:
-                cells = []
-                for duty in DUTIES:
-                    if (1 - duty) * period < OFF_MIN:
-                        cells.append("not modelled")
-                    else:
-                        cells.append(f"{worst_charge_error(t, columns, start, duty * period):+.2f}")
-                lines.append(f"| {period_text(period)} | " + " | ".join(cells) + " |")
+                for group, outputs in GROUPS.items():
+                    cells = []
+                    for duty in DUTIES:
+                        if (1 - duty) * period < OFF_MIN:
+                            cells.append("not modelled")
+                        else:
+                            cells.append(f"{worst_charge_error(t, columns, start, duty * period, outputs):+.2f}")
+                    lines.append(f"| {period_text(period)} | {group} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -160,6 +189,28 @@ def plot(models, path):
     plt.close(figure)
 
 
+def plot_charge(enable, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    spans = np.linspace(0.05e-6, SPAN, 200)
+    figure, panels = plt.subplots(1, len(UNITS), figsize=(6.4, 4.0), dpi=100, squeeze=False)
+    for axes, range_name in zip(panels[0], UNITS):
+        for corner, color in zip(CORNERS, ["tab:green", "tab:blue", "tab:red"]):
+            t, columns, start = enable[corner][range_name]
+            for (group, outputs), style in zip(GROUPS.items(), ["-", "--"]):
+                lost = np.max([lost_curve(t, columns[f"i(v{k})"], start, spans) for k in outputs], axis=0)
+                axes.plot(spans * 1e6, lost * 1e6, style, color=color, linewidth=1.0, label=f"{corner}, {group}")
+        axes.set_xlabel("on-time (us)")
+        axes.set_ylabel(f"lost time, {range_name} range (us)")
+        axes.grid(True, alpha=0.3)
+    panels[0][0].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m pohsib.records")
     parser.add_argument("--records", type=Path, required=True)
@@ -186,12 +237,18 @@ def main(argv):
                   "extracted core. Each on-time is taken to start from the clamped core that the bench starts "
                   "from, held for 2 us, so an off-time shorter than 2 us is not modelled. The charge after EN falls "
                   "is left out. An on-time loses the charge that the settled current delivers in the lost time "
-                  "below, taken as the largest of the six outputs, so its error falls as one over the on-time. "
-                  "Each cell of the tables after it gives the output with the largest error."]
-        lines += charge_table(enable)
+                  "below, so its error falls as one over the on-time. The sinks and the sources are given apart, "
+                  "because the sources follow PG as soon as the core starts while the sinks also wait for NGD to "
+                  "charge, and each figure is the largest of its group. The plot shows how the lost time builds "
+                  "up over an on-time."]
+        lines += lost_table(enable)
+        lines += ["", "![Lost time against on-time, from the enable runs](records_charge.png)", "",
+                  "Each cell of the tables below gives the output of its group with the largest error."]
+        lines += error_tables(enable)
         args.output.mkdir(parents=True, exist_ok=True)
         (args.output / "records.md").write_text("\n".join(lines) + "\n")
         plot(models, args.output / "records_current.png")
+        plot_charge(enable, args.output / "records_charge.png")
     except (RecordError, ModelError, MeasureError, OSError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

@@ -69,10 +69,15 @@ def results(tmp_path):
     (run_folder(spec, "supply", "ff_hot") / "post.log").write_text(
         printed("idd_off_na", [0.33]) + printed("iout_off_na", [0.002, 0.002, 0.002, 0.002, -0.0138, 0.0138]))
 
-    t = np.array([0.0, 1e-6, 1.01e-6, 2e-6, 12e-6])
-    for mode, current in (("fast", 5e-6), ("sleep", 0.5e-6)):
-        en = np.array([0.0, 0.0, 3.3, 3.3, 3.3])
-        write_table(spec / "enable" / "tt" / f"enable_{mode}.txt", t, [en] + [np.array([0, 0, 0, current, current])] * 6)
+    # EN crosses half the supply at 1.005 us, the sinks ramp from 1.21 to 2 us and the sources from 1.01 to
+    # 1.21 us, so the sinks lose 0.6 us and the sources 0.105 us
+    t = np.array([0.0, 1e-6, 1.01e-6, 1.21e-6, 2e-6, 12e-6])
+    for corner, vdd in (("tt", 3.3), ("ss_cold", 2.7), ("ff_hot", 3.6)):
+        for mode, current in (("fast", 5e-6), ("sleep", 0.5e-6)):
+            en = np.array([0.0, 0.0, vdd, vdd, vdd, vdd])
+            sink = current * np.array([0, 0, 0, 0, 1, 1])
+            source = current * np.array([0, 0, 0, 1, 1, 1])
+            write_table(spec / "enable" / corner / f"enable_{mode}.txt", t, [en] + [sink] * 4 + [source] * 2)
 
     switch = run_folder(spec, "switch", "tt")
     shutil.copy(CASES / "switch.post.log", switch / "post.log")
@@ -181,6 +186,9 @@ def test_generator_writes_the_datasheet_and_plots(results, output, capsys):
     assert "| Powered-down output current (nA) | not run | not run | -0.0138 | supply, iout_off_na |" in text
     assert "| Peak after an enable step, fast range (%) | 199.6 | 199.6 | 199.6 | enable, peak_fast_pct |" in text
     assert "| Settling to 1 % after a fast-to-sleep range step | 1.234 us |" in text
+    assert "| Excess charge of a sleep-to-fast range step, each output | 100 to 730 fC |" in text
+    assert "| Lost time of an on-time, sinks, fast range (us) | 0.600 | 0.600 | 0.600 | enable, from the waveforms |" in text
+    assert "| Lost time of an on-time, sources, sleep range (us) | 0.105 | 0.105 | 0.105 |" in text
     assert "| Temperature of the check (C) | 57 | 57 | 57 | model |" in text
     assert "the highest drain-source voltage of sg13_hv" in text
     for name in datasheet.PLOTS:
@@ -208,6 +216,7 @@ def test_records_take_precedence_and_name_their_revision(results, output, tmp_pa
     ("extracted/spec/values.csv", "cannot read"),
     ("revision.txt", "revision.txt"),
     ("extracted/spec/line/ss_cold/line_dc.txt", "line_dc.txt"),
+    ("extracted/spec/enable/ff_hot/enable_sleep.txt", "enable_sleep.txt"),
     ("extracted/spec/match/tt_sample_2/post.log", "tt_sample_2 holds no post.log"),
 ])
 def test_a_missing_file_fails(results, output, capsys, path, message):
@@ -243,3 +252,12 @@ def test_a_garbled_values_line_fails(results, output, capsys):
     values.write_text(values.read_text().replace("0.160663", "0.16x"))
     assert generate(results, output) == 1
     assert "values.csv:2: cannot read" in capsys.readouterr().err
+
+
+def test_an_enable_run_without_an_edge_fails(results, output, capsys):
+    path = results / "extracted" / "spec" / "enable" / "ss_cold" / "enable_fast.txt"
+    table = np.loadtxt(path)
+    table[:, 1] = 0.0
+    np.savetxt(path, table)
+    assert generate(results, output) == 1
+    assert "enable_fast.txt at ss_cold: no rising crossing" in capsys.readouterr().err

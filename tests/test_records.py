@@ -112,3 +112,78 @@ def test_lost_time_known_answer():
 def test_period_text():
     assert records.period_text(50e-6) == "50 us"
     assert records.period_text(1e-3) == "1 ms"
+
+
+# polarity
+
+def step_at(delay):
+    # a 20 ns ramp centred on the delay, so the lost time is exactly the delay
+    return 5e-6 * np.clip((T - 1e-6 - delay) / 20e-9 + 0.5, 0.0, 1.0)
+
+
+def polarity_columns(sink_delays, source_delays):
+    delays = dict(zip(records.SINKS, sink_delays)) | dict(zip(records.SOURCES, source_delays))
+    return {f"i(v{k})": step_at(delays[k]) for k in OUTPUTS}
+
+
+def test_each_polarity_keeps_its_own_lost_time():
+    # sinks 1 us late, sources 0.2 us, with the latest output first and last in turn
+    for sinks, sources in (([1e-6, 0.5e-6, 0.5e-6, 0.5e-6], [0.2e-6, 0.1e-6]),
+                           ([0.5e-6, 0.5e-6, 0.5e-6, 1e-6], [0.1e-6, 0.2e-6])):
+        columns = polarity_columns(sinks, sources)
+        assert records.group_lost_time(T, columns, 1e-6, records.SINKS) == pytest.approx(1e-6, rel=0.01)
+        assert records.group_lost_time(T, columns, 1e-6, records.SOURCES) == pytest.approx(0.2e-6, rel=0.02)
+
+
+def test_lost_table_gives_sinks_and_sources_apart():
+    columns = polarity_columns([1e-6] * 4, [0.2e-6] * 2)
+    lines = records.lost_table({"tt": {"fast": (T, columns, 1e-6)}})
+    assert lines[1] == "| Corner | Range | Sinks, lost time (us) | Sources, lost time (us) |"
+    assert lines[3] == "| tt | fast | 1.000 | 0.200 |"
+
+
+def test_worst_charge_error_stays_inside_its_group():
+    columns = polarity_columns([1e-6] * 4, [0.2e-6] * 2)
+    assert records.worst_charge_error(T, columns, 1e-6, 10e-6, records.SINKS) == pytest.approx(-10.0, abs=0.05)
+    assert records.worst_charge_error(T, columns, 1e-6, 10e-6, records.SOURCES) == pytest.approx(-2.0, abs=0.05)
+    assert records.worst_charge_error(T, columns, 1e-6, 10e-6) == pytest.approx(-10.0, abs=0.05)
+
+
+def test_error_tables_hold_a_line_for_each_polarity():
+    columns = polarity_columns([1e-6] * 4, [0.2e-6] * 2)
+    lines = records.error_tables({"tt": {"fast": (T, columns, 1e-6)}})
+    assert "| 100 us | sinks | -10.00 | -4.00 | -2.00 | -1.11 |" in lines
+    assert "| 100 us | sources | -2.00 | -0.80 | -0.40 | -0.22 |" in lines
+    assert "| 10 us | sources | -20.00 | -8.00 | -4.00 | not modelled |" in lines
+
+
+def test_lost_curve_builds_up_to_the_lost_time():
+    curve = records.lost_curve(T, step_at(1e-6), 1e-6, [0.5e-6, 1e-6, 4e-6, 30e-6])
+    assert curve == pytest.approx([0.5e-6, 1e-6, 1e-6, 1e-6], rel=0.01)
+
+
+def test_an_empty_group_fails():
+    with pytest.raises(RecordError, match="no outputs"):
+        records.group_lost_time(T, polarity_columns([1e-6] * 4, [0.2e-6] * 2), 1e-6, [])
+
+
+def test_records_written_from_runs(tmp_path):
+    folder = tmp_path / "records"
+    for corner in records.CORNERS:
+        model = folder / corner / "spec" / "model" / corner
+        model.mkdir(parents=True)
+        flat(0.51e-6).save(model / "model.json", corner=corner, temp=27.0, netlist="extracted")
+        enable = folder / "enable" / corner / "spec" / "enable" / corner
+        enable.mkdir(parents=True)
+        en = 3.3 * np.clip((T - 1e-6) / 20e-9 + 0.5, 0.0, 1.0)
+        for range_name, size in (("fast", 5e-6), ("sleep", 0.5e-6)):
+            columns = [en] + [step_at(1e-6 if k in records.SINKS else 0.2e-6) * size / 5e-6 for k in OUTPUTS]
+            np.savetxt(enable / f"enable_{range_name}.txt",
+                       np.column_stack([array for column in columns for array in (T, column)]))
+    (folder / "revision.txt").write_text("abc1234\n")
+    assert records.main(["records", "--records", str(folder), "--output", str(tmp_path / "doc")]) == 0
+    text = (tmp_path / "doc" / "records.md").read_text()
+    assert "at revision abc1234." in text
+    assert "| ss_cold | sleep | 1.000 | 0.200 |" in text
+    for name in ("records_current.png", "records_charge.png"):
+        assert (tmp_path / "doc" / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
