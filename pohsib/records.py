@@ -23,7 +23,7 @@ GROUPS = {"sinks": SINKS, "sources": SOURCES}
 # the enable bench holds EN low for 2 us on a clamped core before its step
 OFF_MIN = 2e-6
 
-# on-times of the lost-time plot, about five times the settling of the sinks
+# on-times of the lost-time plot, past the settling of every output
 SPAN = 6e-6
 
 
