@@ -12,6 +12,7 @@ from pohsib import measure
 from pohsib.crossings import CrossingError, load_config, worst
 from pohsib.measure import MeasureError
 from pohsib.model import OUTPUTS, SINKS, SOURCES, UNITS, V_REF, Model, ModelError
+from pohsib.records import GROUPS, RecordError, group_lost_time
 from pohsib.results import limit_text, read_values
 
 CURRENTS = [f"i(v{k})" for k in OUTPUTS]
@@ -318,6 +319,7 @@ def collect(inputs, config_path):
     steps = 4 * (outputs - 1)
     data["switch"] = {"to_sleep_us": max(settle[:outputs]), "to_fast_us": max(settle[outputs:]),
                       "peak_pct": inputs.figure("switch", top, "range_peak_pct", outputs),
+                      "charge_fc": inputs.figure("switch", top, "range_charge_fc", outputs),
                       "dip_pct": max(inputs.figure("switch", top, "oe_dip_pct", steps)),
                       "recovery_us": max(inputs.figure("switch", top, "oe_recovery_us", steps))}
 
@@ -343,6 +345,7 @@ def collect(inputs, config_path):
         data["records_revision"] = inputs.revision(inputs.records)
 
     data["waveforms"] = waveforms(inputs, names, top, next(c["vdd"] for c in corners if c["name"] == top))
+    data["lost"] = {corner["name"]: lost_times(inputs, corner) for corner in corners}
     data["sources"] = inputs.sources(config_path)
     return data
 
@@ -387,6 +390,20 @@ def waveforms(inputs, names, top, vdd):
             raise DatasheetError(f"enable_{mode}.txt at {top}: {error}") from None
         found["enable"][mode] = (t, columns, start)
     found["switch"] = inputs.table("switch", top, "switch.txt", CURRENTS)
+    return found
+
+
+def lost_times(inputs, corner):
+    """{range: {group: us}}, the settled charge that an on-time loses as the outputs start, from the enable run."""
+    found = {}
+    for mode in RANGES:
+        name = f"enable_{mode}.txt"
+        t, columns = inputs.table("enable", corner["name"], name, ["v(en)"] + CURRENTS)
+        try:
+            start = measure.crossing(t, columns["v(en)"], corner["vdd"] / 2)
+        except MeasureError as error:
+            raise DatasheetError(f"{name} at {corner['name']}: {error}") from None
+        found[mode] = {group: group_lost_time(t, columns, start, outputs) * 1e6 for group, outputs in GROUPS.items()}
     return found
 
 
@@ -525,22 +542,26 @@ def parameter_table(data):
     return "\n".join(lines)
 
 
-def document(data, note):
-    corners = data["corners"]
-    names = [corner["name"] for corner in corners]
-    top = typical(corners)
-    run = f"`make results` at {data['revision']}"
+def results_run(data):
+    return f"`make results` at {data['revision']}"
+
+
+def records_run(data):
     fits = set(data["fits"].values())
-    records = fits.pop() if len(fits) == 1 else "the runs that the parameter table names"
+    return fits.pop() if len(fits) == 1 else "the runs that the parameter table names"
+
+
+def high_lines(data):
+    """The note on the corners above the kit's drain-source voltage, as it follows a table."""
+    high = high_note(data["corners"])
+    return [high, ""] if high else []
+
+
+def introduction(data):
+    corners = data["corners"]
     vdds = [corner["vdd"] for corner in corners]
     temps = [corner["temp"] for corner in corners]
-    high = high_note(corners)
-    spread = data["spread"]
-    switch = data["switch"]
-    sampled = [row for row in data["rows"] if "samples" in row]
-
-    text = [note, "", "# POHSIB datasheet", ""]
-    text += [
+    return [
         "POHSIB is a duty-cycled bias generator for a battery-charger and buck PMIC on IHP SG13G2. It delivers "
         "four sink currents (SNK0 to SNK3) and two source currents (SRC0, SRC1) of 5.0 uA in the fast range or "
         f"0.5 uA in the sleep range, from a {min(vdds):g} to {max(vdds):g} V battery rail over {min(temps):g} to "
@@ -558,9 +579,20 @@ def document(data, note):
         "Every figure in this datasheet is untrimmed, and each is marked extracted, schematic or model with the run "
         "that made it. Extracted figures simulate pohsib_core from its drawn layout with its capacitance extracted, "
         "and bias_enable as a schematic. Model figures come from the Python model described under Model. Figures "
-        f"that name no other run come from {run}.",
+        f"that name no other run come from {results_run(data)}.",
         "",
-        "## Pins", "", data["pins"], "",
+    ]
+
+
+def pins_section(data):
+    return ["## Pins", "", data["pins"], ""]
+
+
+def conditions_section(data):
+    corners = data["corners"]
+    vdds = [corner["vdd"] for corner in corners]
+    temps = [corner["temp"] for corner in corners]
+    text = [
         "## Operating conditions", "",
         "| Condition | Range |", "|---|---|",
         f"| Supply VDD | {min(vdds):g} to {max(vdds):g} V |",
@@ -577,9 +609,11 @@ def document(data, note):
         passives = " and ".join(dict.fromkeys(corner.get(key, "typical") for key in ("res", "cap")))
         text.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C "
                     f"| {passives} |")
-    text += ["", high, ""] if high else [""]
+    return text + [""] + high_lines(data)
 
-    text += [
+
+def control_section(data):
+    return [
         "## Control inputs", "",
         "Every control pin (EN, RANGE, OESNK0 to OESNK3, OESRC0 and OESRC1) must be driven all the way to its rail, "
         "VSS or VDD. EN drives the gate of the power-down clamp on PG directly, and that clamp is a PMOS with its "
@@ -588,21 +622,29 @@ def document(data, note):
         "enables drive the drain switches and the inverters that make their complements, which are fully on or "
         "off only at the rails.",
         "",
+    ]
+
+
+def specification_section(data):
+    sampled = [row for row in data["rows"] if "samples" in row]
+    run = results_run(data)
+    return [
         "## Specification", "",
         "The table gives every row of the specification and of the project's own configuration, with its limit and "
         "its figure at each corner. A row with a two-sided limit, or with none, shows its least and greatest figure "
         "over the outputs and modes, and any other row its worst. A stretch row is printed and gates nothing. "
-        f"Mismatch rows are statistics over {samples(sampled, 'match')} fixed-seed samples at {top}. Rows marked "
-        "extracted simulate the whole circuit with the extracted core. Rows marked model come from the model bench, "
-        "which compares the Python model with those transistors and estimates their noise from .noise. Every "
-        f"figure is from {run}.",
+        f"Mismatch rows are statistics over {samples(sampled, 'match')} fixed-seed samples at "
+        f"{typical(data['corners'])}. Rows marked extracted simulate the whole circuit with the extracted core. Rows "
+        "marked model come from the model bench, which compares the Python model with those transistors and "
+        f"estimates their noise from .noise. Every figure is from {run}.",
         "",
         data["spec"], "",
-    ]
-    if high:
-        text += [high, ""]
+    ] + high_lines(data)
 
-    text += [
+
+def supply_section(data):
+    run = results_run(data)
+    return [
         "## Characteristics", "",
         "The figures in this section are printed by the benches but held by no row. Each is the greatest over the "
         f"six outputs, extracted, from {run}, unless it says otherwise.",
@@ -613,36 +655,56 @@ def document(data, note):
         f"{V_REF:g} V, with the sinks and the sources each averaged. Extracted, {run}. The sweep above "
         f"{KIT_VDS_MAX:g} V runs beyond the highest drain-source voltage of sg13_hv that the kit's model file states.",
         "",
+    ]
+
+
+def temperature_section(data):
+    temps = [corner["temp"] for corner in data["corners"]]
+    return [
         "### Temperature", "",
         "![Output current against temperature](datasheet_temperature.png)", "",
         f"Output current at {V_REF:g} V over {min(temps):g} to {max(temps):g} C in both ranges, from the model fitted "
-        f"at each corner, which keeps that corner's process and passives. Model, from {records}.",
+        f"at each corner, which keeps that corner's process and passives. Model, from {records_run(data)}.",
         "",
+    ]
+
+
+def enable_section(data):
+    return [
         "### Enable", "",
         "![Output currents after an EN step](datasheet_enable.png)", "",
-        f"Output currents after an EN step at {top}, fast range on the left and sleep range on the right, with the "
-        f"sinks and the sources each averaged. Extracted, enable bench, {run}.",
+        f"Output currents after an EN step at {typical(data['corners'])}, fast range on the left and sleep range on "
+        f"the right, with the sinks and the sources each averaged. Extracted, enable bench, {results_run(data)}.",
         "",
         corner_table(data, [
             ("Peak after an enable step, fast range (%)",
              {c: number(v["fast"]) for c, v in data["enable"].items()}, "enable, peak_fast_pct"),
             ("Peak after an enable step, sleep range (%)",
              {c: number(v["sleep"]) for c, v in data["enable"].items()}, "enable, peak_sleep_pct"),
+        ] + [
+            (f"Lost time of an on-time, {group}, {mode} range (us)",
+             {c: f"{v[mode][group]:.3f}" for c, v in data["lost"].items()}, "enable, from the waveforms")
+            for group in GROUPS for mode in RANGES
         ]),
         "",
-        "A peak is the largest current after the step over the final value.",
+        "A peak is the largest current after the step over the final value. The lost time is the charge that an "
+        "output misses while it starts, expressed as the time that its settled current takes to deliver it, the "
+        "largest of its group. A duty-cycled output misses this charge at every on-time. The sources follow PG as "
+        "soon as the core starts, while the sinks also wait for NGD to charge, so the two groups are given apart. "
+        "The charge error against the EN period and duty is in the records (see Records).",
         "",
-    ]
-    if high:
-        text += [high, ""]
+    ] + high_lines(data)
 
-    text += [
+
+def switch_section(data):
+    switch = data["switch"]
+    return [
         "### Range and output-enable steps", "",
         "![Output currents through range and output-enable steps](datasheet_switch.png)", "",
-        f"Output currents at {top} after EN rises at 1 us, as RANGE falls at 10 us and rises at 20 us, OESNK0 falls "
-        f"at 30 us and rises at 40 us, and OESRC1 falls at 50 us and rises at 60 us. The axis is cut at "
-        f"{SWITCH_LIMIT_UA:g} uA, so the short peaks after the sleep-to-fast step run off the top. Extracted, "
-        f"switch bench, {run}.",
+        f"Output currents at {typical(data['corners'])} after EN rises at 1 us, as RANGE falls at 10 us and rises "
+        "at 20 us, OESNK0 falls at 30 us and rises at 40 us, and OESRC1 falls at 50 us and rises at 60 us. The axis "
+        f"is cut at {SWITCH_LIMIT_UA:g} uA, so the short peaks after the sleep-to-fast step run off the top. "
+        f"Extracted, switch bench, {results_run(data)}.",
         "",
         "| Figure | Value | Bench, figure |", "|---|---|---|",
         f"| Settling to 1 % after a fast-to-sleep range step | {number(switch['to_sleep_us'])} us "
@@ -651,15 +713,26 @@ def document(data, note):
         "| switch, range_settle_us |",
         f"| Peak after a sleep-to-fast range step, each output | {span(switch['peak_pct'])} % "
         "| switch, range_peak_pct |",
+        f"| Excess charge of a sleep-to-fast range step, each output | {span(switch['charge_fc'])} fC "
+        "| switch, range_charge_fc |",
         f"| Largest shift of the other outputs when an output enable steps | {number(switch['dip_pct'])} % "
         "| switch, oe_dip_pct |",
         f"| Return of the other outputs to within 1 % | {number(switch['recovery_us'])} us "
         "| switch, oe_recovery_us |",
         "",
+        "The excess charge is the integral of the pin current less its final fast-range value, from the step "
+        "until the output stays within 1 % of that value. Sinks and sources alike are taken in the direction of "
+        "their settled current, so a current above its final value counts positive and a dip negative.",
+        "",
+    ]
+
+
+def ripple_section(data):
+    return [
         "### Supply ripple", "",
         "![Output ripple against ripple frequency](datasheet_ripple.png)", "",
         "Output ripple, peak to peak, for 100 mV peak to peak on the supply in the fast range, the greatest over "
-        f"the six outputs at each corner. Extracted, ripple bench, {run}.",
+        f"the six outputs at each corner. Extracted, ripple bench, {results_run(data)}.",
         "",
         corner_table(data, [
             (f"Ripple at {label} (%)", {c: number(v[frequency]) for c, v in data["ripple"].items()}, f"ripple, {name}")
@@ -667,16 +740,17 @@ def document(data, note):
                                            (1e6, "1 MHz", "ripple_1m_pct"))
         ]),
         "",
-    ]
-    if high:
-        text += [high, ""]
+    ] + high_lines(data)
 
-    text += [
+
+def mismatch_section(data):
+    spread = data["spread"]
+    text = [
         "### Mismatch and leakage", "",
-        f"Over {spread['samples']} fixed-seed mismatch samples at {top}, the fast-range current of an output has a "
-        f"mean of {number(spread['mean_ua'])} uA and a sigma of {number(spread['sigma_ua'])} uA "
+        f"Over {spread['samples']} fixed-seed mismatch samples at {typical(data['corners'])}, the fast-range current "
+        f"of an output has a mean of {number(spread['mean_ua'])} uA and a sigma of {number(spread['sigma_ua'])} uA "
         f"({number(100 * spread['sigma_ua'] / spread['mean_ua'])} %), taken over the six outputs of every sample "
-        f"(match bench, iout_fast_ua). Extracted, {run}.",
+        f"(match bench, iout_fast_ua). Extracted, {results_run(data)}.",
         "",
         "With EN low, each output still passes the leakage below (supply bench, iout_off_na, read in its EN-low "
         "window). The supply bench runs only at the corners of its rows.",
@@ -685,11 +759,15 @@ def document(data, note):
                              "supply, iout_off_na")]),
         "",
     ]
-    if any(name in data["leakage"] for name in (c["name"] for c in high_corners(corners))):
-        text += [high, ""]
+    if any(name in data["leakage"] for name in (c["name"] for c in high_corners(data["corners"]))):
+        text += high_lines(data)
+    return text
 
+
+def model_section(data):
     model = data["model"]
-    text += [
+    names = [corner["name"] for corner in data["corners"]]
+    text = [
         "## Model", "",
         "The Python model predicts the output current over the whole operating area, and records too long for CI "
         "use it. Each output k delivers",
@@ -705,17 +783,15 @@ def document(data, note):
         "The model bench fits the parameters at each corner from runs of the core alone, swept over the supply and "
         "stepped in temperature, and from one unit of each output, its pin held 1.0 V from the other rail as a "
         "diode load holds it, swept over the supply so that its drain voltage follows the supply. Each column keeps "
-        f"its corner's process and passives. Model, from {records}.",
+        f"its corner's process and passives. Model, from {records_run(data)}.",
         "",
         parameter_table(data), "",
-    ]
-    if high:
-        text += [high, ""]
+    ] + high_lines(data)
     text += [
         "The model bench then compares the model with the whole circuit at the same corner, swept over the supply "
         "in both ranges. The temperature error is taken at a temperature that the fit did not use. The noise is an "
         "estimate from .noise, integrated from 0.1 Hz to 100 kHz, because the devices of ngspice are silent in "
-        f"transient. Each figure is the worst over the six outputs, from {run}.",
+        f"transient. Each figure is the worst over the six outputs, from {results_run(data)}.",
         "",
         corner_table(data, [
             ("Current error, fast range (%)", {c: number(v["error_pct"]["fast"]) for c, v in model.items()},
@@ -737,20 +813,38 @@ def document(data, note):
         ]),
         "",
     ]
-    if high:
-        text += [high, ""]
+    return text + high_lines(data)
 
-    text += [
+
+def layout_section(data):
+    return [
         "## Layout", "",
         "![pohsib_core layout](pohsib_core_layout.png)", "",
         "The drawn cell pohsib_core holds the loop, the compensation branch, the start-up injector and the "
         "distribution array. bias_enable stays a schematic outside it.",
         "",
+    ]
+
+
+def records_section(data):
+    return [
         "## Records", "",
         "Records too long for CI are made with the model and are kept in "
-        "[Long records from the model](records.md).",
+        "[Long records from the model](records.md). They include the charge error of a duty-cycled output against "
+        "the EN period and duty, for the sinks and the sources apart, from the lost time of the enable runs.",
         "",
     ]
+
+
+SECTIONS = [introduction, pins_section, conditions_section, control_section, specification_section,
+            supply_section, temperature_section, enable_section, switch_section, ripple_section, mismatch_section,
+            model_section, layout_section, records_section]
+
+
+def document(data, note):
+    text = [note, "", "# POHSIB datasheet", ""]
+    for section in SECTIONS:
+        text += section(data)
     return "\n".join(text)
 
 PLOTS = ["datasheet_supply.png", "datasheet_temperature.png", "datasheet_enable.png", "datasheet_switch.png",
@@ -785,7 +879,7 @@ def main(argv):
         plot_switch(data, arguments.output / PLOTS[3], picture, SWITCH_LIMIT_UA)
         plot_ripple(data, arguments.output / PLOTS[4], picture)
         (arguments.output / "datasheet.md").write_text(text)
-    except (DatasheetError, CrossingError, ModelError, MeasureError) as error:
+    except (DatasheetError, CrossingError, ModelError, MeasureError, RecordError) as error:
         print(f"error: datasheet: {error}", file=sys.stderr)
         return 1
     except KeyError as error:
