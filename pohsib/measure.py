@@ -186,6 +186,40 @@ def settle_time(t, y, start, nominal, band=0.01):
     return float(entry - times[0])
 
 
+def on_time_ends(t, enable, y, level, width):
+    """Time-average of y over the `width` that ends at each fall of enable through `level`.
+
+    Every on-time must begin with a rise after the trace starts and end with a fall
+    before it stops, and must be longer than `width`.
+    """
+    t, enable = _trace(t, enable)
+    t, y = _trace(t, y)
+    level = _number(level, "level")
+    width = _number(width, "width")
+    if width <= 0:
+        raise MeasureError(f"width must be positive, got {width:g}")
+
+    above = enable >= level
+    if above[0]:
+        raise MeasureError("enable is already high where the trace starts")
+    edges = np.flatnonzero(np.diff(above.astype(int)))
+    if edges.size == 0:
+        raise MeasureError(f"enable never crosses {level:g}")
+
+    # pairs of rise and fall, an unfinished last on-time included so that it fails
+    ends = []
+    for rise in edges[0::2]:
+        begin = crossing(t, enable, level, rising=True, after=t[rise])
+        try:
+            end = crossing(t, enable, level, rising=False, after=begin)
+        except MeasureError:
+            raise MeasureError(f"the on-time from {begin:g} has no fall") from None
+        if end - begin <= width:
+            raise MeasureError(f"the on-time from {begin:g} lasts {end - begin:g}, not more than the width {width:g}")
+        ends.append(window_mean(t, y, end - width, end))
+    return ends
+
+
 def line_sensitivity(vdd, current, v_ref=3.3):
     """Current spread over the supply sweep, in %/V of the current at v_ref."""
     vdd = _array(vdd, "supply sweep")

@@ -36,10 +36,28 @@ def settling(t, columns, start, mode):
 
 
 def enable(folder, vdd):
+    settled = {}
     for mode in ("fast", "sleep"):
         t, columns = measure.read_table(folder / f"enable_{mode}.txt", ["v(en)"] + CURRENTS)
         start = measure.crossing(t, columns["v(en)"], vdd / 2)
         settling(t, columns, start, mode)
+        settled[mode] = {current: measure.final_value(t, columns[current], start) for current in CURRENTS}
+
+    # five EN pulses in the fast range, each on-time read over its last 0.1 us against the
+    # settled current of the step
+    pulses = 5
+    t, columns = measure.read_table(folder / "enable_duty.txt", ["v(en)"] + CURRENTS)
+    ends = {current: measure.on_time_ends(t, columns["v(en)"], columns[current], vdd / 2, 0.1e-6) for current in CURRENTS}
+    found = len(ends[CURRENTS[0]])
+    if found != pulses:
+        raise MeasureError(f"enable_duty.txt holds {found} on-times, not {pulses}")
+    for pulse in range(pulses):
+        shares = []
+        for current in CURRENTS:
+            final = settled["fast"][current]
+            reference = final if abs(final) >= NOMINAL["fast"] / 2 else NOMINAL["fast"]
+            shares.append(100 * ends[current][pulse] / reference)
+        emit("duty_end_pct", min(shares))
 
 
 def ramp(folder, vdd):

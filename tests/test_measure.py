@@ -9,6 +9,7 @@ from pohsib.measure import (
     crossing,
     final_value,
     line_sensitivity,
+    on_time_ends,
     pair_pct,
     peak_pct,
     peak_to_peak_pct,
@@ -130,6 +131,55 @@ def test_crossing_rejects_garbled_trace():
         crossing([0, 2, 1], [0, 1, 0], 0.5)
     with pytest.raises(MeasureError):
         crossing([0, 1, 2], [0, math.nan, 1], 0.5)
+
+
+# on_time_ends
+
+def test_on_time_ends_reads_before_each_fall():
+    t, enable = pulses([(1.0, 3.0), (5.0, 7.0)])
+    t, enable = np.concatenate((t, [9.0])), np.concatenate((enable, [0.0]))
+    ramp = t.copy()
+    # falls through 0.5 at 3.1 and 7.1, so the windows are [2.6, 3.1] and [6.6, 7.1]
+    assert on_time_ends(t, enable, ramp, 0.5, 0.5) == pytest.approx([2.85, 6.85])
+    assert on_time_ends(t, enable, -ramp, 0.5, 0.5) == pytest.approx([-2.85, -6.85])
+
+
+def test_on_time_ends_unequal_pulses_in_both_orders():
+    t, enable = pulses([(1.0, 3.0), (5.0, 7.0)])
+    for low, high in ((0.2, 0.9), (0.9, 0.2)):
+        y = np.where(t < 4.0, low, high)
+        assert on_time_ends(t, enable, y, 0.5, 0.5) == pytest.approx([low, high])
+
+
+@pytest.mark.parametrize("edges, width, message", [
+    ([(1.0, 3.0)], 2.5, "not more than the width"),
+    ([(1.0, 3.0)], 0.0, "positive"),
+])
+def test_on_time_ends_rejects_widths(edges, width, message):
+    t, enable = pulses(edges)
+    with pytest.raises(MeasureError, match=message):
+        on_time_ends(t, enable, np.ones_like(t), 0.5, width)
+
+
+def test_on_time_ends_rejects_bad_enables():
+    t, enable = pulses([(1.0, 3.0)])
+    ones = np.ones_like(t)
+    with pytest.raises(MeasureError, match="never crosses"):
+        on_time_ends(t, enable, ones, 1.5, 0.5)
+    with pytest.raises(MeasureError, match="already high"):
+        on_time_ends(t, 1 - enable, ones, 0.5, 0.5)
+
+    # the trace stops during an on-time
+    unfinished = t <= 2.0
+    with pytest.raises(MeasureError, match="has no fall"):
+        on_time_ends(t[unfinished], enable[unfinished], ones[unfinished], 0.5, 0.5)
+
+    with pytest.raises(MeasureError):
+        on_time_ends(t, enable, ones[:-1], 0.5, 0.5)
+    garbled = ones.copy()
+    garbled[3] = math.nan
+    with pytest.raises(MeasureError):
+        on_time_ends(t, enable, garbled, 0.5, 0.5)
 
 
 # final_value

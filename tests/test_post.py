@@ -26,6 +26,19 @@ def settling_output(t, start, final, tau):
 
 # enable
 
+def duty_file(folder, taus, pulses=5):
+    t = np.linspace(0, 22e-6, 4401)
+    en = np.zeros_like(t)
+    outputs = [np.zeros_like(t) for _ in post.CURRENTS]
+    for pulse in range(pulses):
+        rise = 2e-6 + 4e-6 * pulse
+        en += np.clip((t - rise) / 10e-9, 0, 1) - np.clip((t - rise - 2e-6) / 10e-9, 0, 1)
+        on = (t >= rise + 5e-9) & (t <= rise + 2.01e-6)
+        for output, tau in zip(outputs, taus[pulse]):
+            output[on] = 5e-6 * (1 - np.exp(-(t[on] - rise - 5e-9) / tau))
+    write_table(folder / "enable_duty.txt", t, [en * VDD] + outputs)
+
+
 def enable_files(folder, stuck=None):
     for mode, stop, final in (("fast", 23e-6, 5e-6), ("sleep", 203e-6, 0.5e-6)):
         t = np.linspace(0, stop, 20001)
@@ -34,6 +47,7 @@ def enable_files(folder, stuck=None):
         if stuck is not None:
             outputs[stuck] = np.zeros_like(t)
         write_table(folder / f"enable_{mode}.txt", t, [en] + outputs)
+    duty_file(folder, [[0.1e-6] * 6] * 5)
 
 
 def test_enable_settles_at_known_time(tmp_path, capsys):
@@ -70,6 +84,58 @@ def test_enable_stuck_output_is_not_settled(tmp_path, capsys):
     assert found["settle_sleep_us"][2] == pytest.approx(203 - 2.005, rel=1e-3)
     assert min(found["iout_min_pct"]) == 0
     assert found["peak_fast_pct"][2] == 0
+
+
+# share of the settled current at the end of an on-time of 2 us, read over its last 0.1 us
+SLOW_END_PCT = 100 * (1 - (np.exp(-1.9) - np.exp(-2.0)) / 0.1)
+
+
+def test_enable_duty_known_share(tmp_path, capsys):
+    enable_files(tmp_path)
+    post.enable(tmp_path, VDD)
+    assert figures(capsys)["duty_end_pct"] == pytest.approx([100] * 5, rel=1e-3)
+
+    # one output with a time constant of 1 us in the third on-time
+    taus = [[0.1e-6] * 6 for _ in range(5)]
+    taus[2][3] = 1e-6
+    duty_file(tmp_path, taus)
+    post.enable(tmp_path, VDD)
+    shares = figures(capsys)["duty_end_pct"]
+    assert shares[2] == pytest.approx(SLOW_END_PCT, rel=2e-3)
+    assert shares[:2] + shares[3:] == pytest.approx([100] * 4, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0, 5), (5, 0)])
+def test_enable_duty_takes_the_lowest_output_in_either_order(tmp_path, capsys, first, second):
+    enable_files(tmp_path)
+    taus = [[0.1e-6] * 6 for _ in range(5)]
+    taus[0][first] = 1e-6
+    taus[4][second] = 0.5e-6
+    duty_file(tmp_path, taus)
+    post.enable(tmp_path, VDD)
+    shares = figures(capsys)["duty_end_pct"]
+    assert shares[0] == pytest.approx(SLOW_END_PCT, rel=2e-3)
+    assert shares[4] == pytest.approx(100 * (1 - (np.exp(-3.8) - np.exp(-4.0)) / 0.2), rel=2e-3)
+
+
+def test_enable_duty_against_a_stuck_step_uses_the_nominal_current(tmp_path, capsys):
+    enable_files(tmp_path, stuck=1)
+    post.enable(tmp_path, VDD)
+    assert figures(capsys)["duty_end_pct"] == pytest.approx([100] * 5, rel=1e-3)
+
+
+def test_enable_duty_with_a_missing_on_time_fails(tmp_path):
+    enable_files(tmp_path)
+    duty_file(tmp_path, [[0.1e-6] * 6] * 4, pulses=4)
+    with pytest.raises(MeasureError, match="4 on-times"):
+        post.enable(tmp_path, VDD)
+
+
+def test_enable_without_the_duty_run_fails(tmp_path):
+    enable_files(tmp_path)
+    (tmp_path / "enable_duty.txt").unlink()
+    with pytest.raises(MeasureError, match="enable_duty"):
+        post.enable(tmp_path, VDD)
 
 
 def test_enable_short_window_fails(tmp_path):
