@@ -141,7 +141,7 @@ Every bench is a plain ngspice deck. The fixture holds pohsib's two instances it
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| enable | EN step with the supply held, both ranges | settle_fast_us, settle_sleep_us, iout_min_pct, peak_fast_pct, peak_sleep_pct |
+| enable | EN step with the supply held, both ranges, then five EN pulses of 2 us every 4 us in the fast range | settle_fast_us, settle_sleep_us, iout_min_pct, peak_fast_pct, peak_sleep_pct, duty_end_pct |
 | ramp | supply from 0 V to the corner's supply in 10 us, EN high | settle_fast_us, settle_sleep_us, iout_min_pct |
 | line | transient running point, then a DC sweep from 2.7 to 3.6 V, fast range | sens_pct_per_v for each output |
 | core | the same sweep in the analog configuration, core drawn, bias_enable as a schematic | sens_pct_per_v |
@@ -153,7 +153,7 @@ Every bench is a plain ngspice deck. The fixture holds pohsib's two instances it
 | residual | the injector's current while running, schematic only (no row) | startup_residual_na |
 | model | a command: the core and unit runs that fit the model, the whole circuit swept in both ranges, a check at an unfitted temperature and .noise (see Model) | error_pct, sens_error_pct_per_v, sens_pct_per_v, temp_error_pct, noise_na_rms |
 
-Settling is measured from the 50 % point of the EN edge, or from the end of the supply ramp, to the last time an output leaves a 1 % band around its final value. The final value is the mean over the last tenth of a window four times the limit. An output whose final value is below half its nominal current has not started, and its settling time is reported as the whole window. A peak is the largest current after the step over the final value.
+Settling is measured from the 50 % point of the EN edge, or from the end of the supply ramp, to the last time an output leaves a 1 % band around its final value. The final value is the mean over the last tenth of a window four times the limit. An output whose final value is below half its nominal current has not started, and its settling time is reported as the whole window. A peak is the largest current after the step over the final value. The pulsed run reads every output over the last 0.1 us of each on-time, and duty_end_pct is the smallest of them as a share of the output's settled current from the step.
 
 The loop-gain bench finds MN2 (gate on X, between PG and NG) and the MP2 units (gate on PG, drain on X) by their nets, because extraction renumbers the devices and splits MN2 into its fingers. The start-up residual is a device current, which a capacitance-only extraction neither keeps nor moves, so it is read from the schematic by `make residual`.
 
