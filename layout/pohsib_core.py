@@ -36,7 +36,7 @@ DN
 TRACK = {
     "NGD": 0, "VSS": 1, "DF3": 2, "DS3": 3, "DF2": 5, "DS2": 6, "DF1": 8, "DS1": 9,
     "DF0": 11, "DS0": 12, "QF1": 14, "QS1": 15, "QF0": 17, "QS0": 18, "X": 20, "VDD": 21, "PG": 22,
-    "NG": 2, "S": 3, "EN": 4, "ENB": 5,
+    "NG": 2, "S": 3, "EN": 4, "ENB": 5, "S3": 6,
     "QR0": 19, "SRC0": 20, "OESRCB0": 21, "OESRC0": 22,
     "OESRC1": 24, "OESRCB1": 25, "SRC1": 26, "QR1": 27, "RANGEB": 28, "RANGE": 29,
     "DR0": 1, "DR1": 0, "DR2": -1, "DR3": -2, "SNK0": -4, "OESNK0": -5, "SNK1": -7, "OESNK1": -8,
@@ -71,7 +71,8 @@ PORTS_RIGHT = ["EN", "ENB"]
 # from the left, gate; the top rows hang from the n-well tie, the bottom rows stand on a
 # substrate tie
 LOOP_TOP = [
-    ("XMPU", "pmosHV", 0.3, 10, 1, 4, ["VDD", "S1", "S2", "S3", "S"], "ENB"),
+    ("XMPU4", "pmosHV", 0.3, 10, 1, 1, ["S3", "S"], "ENB"),
+    ("XMPU", "pmosHV", 0.3, 10, 1, 3, ["VDD", "S1", "S2", "S3"], "VSS"),
     ("XCLPG", "pmosHV", 0.3, 4, 1, 1, ["VDD", "PG"], "EN"),
     ("XMS", "pmosHV", 0.3, 1, 1, 1, ["VDD", "NG"], "PG"),
 ]
@@ -83,7 +84,7 @@ LOOP_BOTTOM = [
     ("XCLNG", "nmosHV", 1, 0.45, 1, 1, ["VSS", "NG"], "ENB"),
     ("XMOFF", "nmosHV", 10, 2, 2, 1, ["VSS", "S", "VSS"], "NG"),
     ("XMCL", "nmosHV", 1, 0.45, 1, 1, ["VSS", "S"], "ENB"),
-    ("XMINJ", "nmosHV", 0.5, 10, 1, 1, ["VSS", "PG"], "S"),
+    ("XMINJ", "nmosHV", 0.5, 2, 1, 1, ["NG", "PG"], "S"),
 ]
 RESISTOR_STRIPS = 8
 RESISTOR = {"w": "1u", "l": "43u", "b": 0}
@@ -401,6 +402,19 @@ def side_device(entry, x, row, metal, bottom=None, ground=None):
         drop(gate, x - 0.55, bar, 3)
 
 
+def clear_of_metal3(xc, y1, y2, margin=0.5):
+    """no Metal3 of another wire within margin of a vertical at xc between y1 and y2"""
+    return all(abs(box.center().x - xc) > margin + box.width() / 2 or box.top < y1 or box.bottom > y2
+               for box, net in wires[3])
+
+
+def top_row_clear(entry, x):
+    """the gate and column drops of a top-row device at x miss the Metal3 drawn so far"""
+    name, kind, w, l, fingers, series, columns, gate = entry
+    drops = [(x + 0.25, gate)] + [(x + 0.95 + index * (l + 0.38), net) for index, net in enumerate(columns)]
+    return all(net not in TRACK or clear_of_metal3(xc, track_y(net) - 0.5, NTAP_Y) for xc, net in drops)
+
+
 # loop region
 loop_left = array_right + 3.0
 x = loop_left + 1.5
@@ -414,6 +428,8 @@ rect(1, loop_left + 0.2, RAIL_Y + 0.5, loop_left + 0.8, LOCAL_TAP_Y + 0.5, "VSS"
 # the top row drops on Metal3 to pass over the columns of the bottom row
 x = loop_left + 1.5
 for entry in LOOP_TOP:
+    while not top_row_clear(entry, x):
+        x += 0.1
     side_device(entry, x + 0.8, "top", 3)
     x += side_width(entry) + DEVICE_GAP
 loop_right = max(loop_right, x)
@@ -466,11 +482,6 @@ for entry in CANCEL_TOP:
     side_device(entry, x + 0.8, "top", 3)
 cancel_left = x
 
-
-def clear_of_metal3(xc, y1, y2, margin=0.5):
-    """no Metal3 of another wire within margin of a vertical at xc between y1 and y2"""
-    return all(abs(box.center().x - xc) > margin + box.width() / 2 or box.top < y1 or box.bottom > y2
-               for box, net in wires[3])
 
 
 # the NMOS row slides each device left until its gate riser passes the PMOS row's drops
