@@ -95,11 +95,13 @@ XINS0_P OESNKB0 OESNK0 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.6
 XDRS0_N OESNKD0 OESNKB0 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDRS0_P OESNKD0 OESNKB0 DRS0_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDRS0_B DRS0_1 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDRS0_E DRS0_1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sink 0 charge cancellation: the NAND of the fast group's two switch gates drives 55 fF into
 * NGD, about the gate-channel charge that the ten units take from NGD as their bus falls to VSS;
 * its pull-up is starved like the driver's, so it rises as slowly as the units discharge the bus
 XCNS0_B CNS0_2 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XCNS0_E CNS0_2 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNS0_PR CNS0 RANGED CNS0_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCNS0_PO CNS0 OESNKD0 CNS0_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCNS0_NO CNS0 OESNKD0 CNS0_1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -150,11 +152,13 @@ XINS1_P OESNKB1 OESNK1 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.6
 XDRS1_N OESNKD1 OESNKB1 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDRS1_P OESNKD1 OESNKB1 DRS1_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDRS1_B DRS1_1 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDRS1_E DRS1_1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sink 1 charge cancellation: the NAND of the fast group's two switch gates drives 55 fF into
 * NGD, about the gate-channel charge that the ten units take from NGD as their bus falls to VSS;
 * its pull-up is starved like the driver's, so it rises as slowly as the units discharge the bus
 XCNS1_B CNS1_2 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XCNS1_E CNS1_2 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNS1_PR CNS1 RANGED CNS1_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCNS1_PO CNS1 OESNKD1 CNS1_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCNS1_NO CNS1 OESNKD1 CNS1_1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -205,11 +209,13 @@ XINS2_P OESNKB2 OESNK2 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.6
 XDRS2_N OESNKD2 OESNKB2 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDRS2_P OESNKD2 OESNKB2 DRS2_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDRS2_B DRS2_1 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDRS2_E DRS2_1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sink 2 charge cancellation: the NAND of the fast group's two switch gates drives 55 fF into
 * NGD, about the gate-channel charge that the ten units take from NGD as their bus falls to VSS;
 * its pull-up is starved like the driver's, so it rises as slowly as the units discharge the bus
 XCNS2_B CNS2_2 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XCNS2_E CNS2_2 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNS2_PR CNS2 RANGED CNS2_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCNS2_PO CNS2 OESNKD2 CNS2_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCNS2_NO CNS2 OESNKD2 CNS2_1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -260,11 +266,13 @@ XINS3_P OESNKB3 OESNK3 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.6
 XDRS3_N OESNKD3 OESNKB3 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDRS3_P OESNKD3 OESNKB3 DRS3_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDRS3_B DRS3_1 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDRS3_E DRS3_1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sink 3 charge cancellation: the NAND of the fast group's two switch gates drives 55 fF into
 * NGD, about the gate-channel charge that the ten units take from NGD as their bus falls to VSS;
 * its pull-up is starved like the driver's, so it rises as slowly as the units discharge the bus
 XCNS3_B CNS3_2 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XCNS3_E CNS3_2 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNS3_PR CNS3 RANGED CNS3_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCNS3_PO CNS3 OESNKD3 CNS3_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCNS3_NO CNS3 OESNKD3 CNS3_1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -296,6 +304,7 @@ XCNQ0_PO CNQ0 OESRCB0 CNQ0_1 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2
 XCNQ0_NR CNQ0 RANGEB CNQ0_2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNQ0_NO CNQ0 OESRCB0 CNQ0_2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNQ0_B CNQ0_2 NGD VSS VSS sg13_hv_nmos w=0.3u l=2.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XCNQ0_E CNQ0_2 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCCQ0 PG CNQ0 cap_cmim w=3.4u l=3.4u
 
 * source 1, unit 0 alone in the sleep group, units 1 to 9 in the fast group
@@ -323,6 +332,7 @@ XCNQ1_PO CNQ1 OESRCB1 CNQ1_1 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2
 XCNQ1_NR CNQ1 RANGEB CNQ1_2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNQ1_NO CNQ1 OESRCB1 CNQ1_2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNQ1_B CNQ1_2 NGD VSS VSS sg13_hv_nmos w=0.3u l=2.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XCNQ1_E CNQ1_2 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCCQ1 PG CNQ1 cap_cmim w=3.4u l=3.4u
 
 * complements for the source switches; each pull-down is starved by a 0.3/2.5 on NGD, so that
@@ -330,18 +340,25 @@ XCCQ1 PG CNQ1 cap_cmim w=3.4u l=3.4u
 * source through its units' gate-drain charge
 XINR_N RANGEB RANGE XINR_1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINR_B XINR_1 NGD VSS VSS sg13_hv_nmos w=0.3u l=2.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XINR_E XINR_1 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINR_P RANGEB RANGE VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XINQ0_N OESRCB0 OESRC0 XINQ0_1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINQ0_B XINQ0_1 NGD VSS VSS sg13_hv_nmos w=0.3u l=2.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XINQ0_E XINQ0_1 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINQ0_P OESRCB0 OESRC0 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XINQ1_N OESRCB1 OESRC1 XINQ1_1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINQ1_B XINQ1_1 NGD VSS VSS sg13_hv_nmos w=0.3u l=2.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XINQ1_E XINQ1_1 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINQ1_P OESRCB1 OESRC1 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * slow copy of RANGE for the sink range switches, driven like the output enables
+* every starved device has a bypass that conducts while EN is low: PG and NGD are clamped
+* then, and a driver or gate left floating in power-down switched at the next EN rise and
+* put its capacitor's charge into the line (sinks at 500 % in the sleep range)
 XDRR_N RANGED RANGEB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDRR_P RANGED RANGEB DRR_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDRR_B DRR_1 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDRR_E DRR_1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * power-down clamp of NGD, weak for the same reason as the PG clamp
 XCLNGD NGD ENB VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u

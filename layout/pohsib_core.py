@@ -107,6 +107,7 @@ SWITCH_TOP = [
 # other from the array; their bias gates (PG, NGD) reach Metal4 straps, not tracks
 CANCEL_TOP = [
     ("XDRR_B", "pmosHV", 0.3, 1, 1, 1, ["VDD", "DRR_1"], "PG"),
+    ("XDRR_E", "pmosHV", 1, 0.4, 1, 1, ["VDD", "DRR_1"], "EN"),
     ("XDRR_P", "pmosHV", 2, 0.4, 1, 1, ["DRR_1", "RANGED"], "RANGEB"),
 ]
 CANCEL_BOTTOM = [("XDRR_N", "nmosHV", 1, 0.45, 1, 1, ["VSS", "RANGED"], "RANGEB")]
@@ -114,8 +115,10 @@ for k in range(4):
     CANCEL_TOP += [
         (f"XINS{k}_P", "pmosHV", 2, 0.4, 1, 1, ["VDD", f"OESNKB{k}"], f"OESNK{k}"),
         (f"XDRS{k}_B", "pmosHV", 0.3, 1, 1, 1, ["VDD", f"DRS{k}_1"], "PG"),
+        (f"XDRS{k}_E", "pmosHV", 1, 0.4, 1, 1, ["VDD", f"DRS{k}_1"], "EN"),
         (f"XDRS{k}_P", "pmosHV", 2, 0.4, 1, 1, [f"DRS{k}_1", f"OESNKD{k}"], f"OESNKB{k}"),
         (f"XCNS{k}_B", "pmosHV", 0.3, 1, 1, 1, ["VDD", f"CNS{k}_2"], "PG"),
+        (f"XCNS{k}_E", "pmosHV", 1, 0.4, 1, 1, ["VDD", f"CNS{k}_2"], "EN"),
         (f"XCNS{k}_PR", "pmosHV", 2, 0.4, 1, 1, [f"CNS{k}_2", f"CNS{k}"], "RANGED"),
         (f"XCNS{k}_PO", "pmosHV", 2, 0.4, 1, 1, [f"CNS{k}_2", f"CNS{k}"], f"OESNKD{k}"),
     ]
@@ -132,6 +135,7 @@ for k in range(2):
     ]
     CANCEL_BOTTOM += [
         (f"XCNQ{k}_B", "nmosHV", 0.3, 2.5, 1, 1, ["VSS", f"CNQ{k}_2"], "NGD"),
+        (f"XCNQ{k}_E", "nmosHV", 1, 0.45, 1, 1, ["VSS", f"CNQ{k}_2"], "ENB"),
         (f"XCNQ{k}_NR", "nmosHV", 1, 0.45, 1, 1, [f"CNQ{k}_2", f"CNQ{k}"], "RANGEB"),
         (f"XCNQ{k}_NO", "nmosHV", 1, 0.45, 1, 1, [f"CNQ{k}_2", f"CNQ{k}"], f"OESRCB{k}"),
     ]
@@ -149,6 +153,7 @@ for k in range(4):
 for name, out, inp in (("XINR", "RANGEB", "RANGE"), ("XINQ0", "OESRCB0", "OESRC0"), ("XINQ1", "OESRCB1", "OESRC1")):
     SWITCH_BOTTOM += [
         (f"{name}_B", "nmosHV", 0.3, 2.5, 1, 1, ["VSS", f"{name}_1"], "NGD"),
+        (f"{name}_E", "nmosHV", 1, 0.45, 1, 1, ["VSS", f"{name}_1"], "ENB"),
         (f"{name}_N", "nmosHV", 1, 0.45, 1, 1, [f"{name}_1", out], inp),
     ]
 
@@ -470,10 +475,15 @@ rect("tm1", via_x - 0.82, cap_y + 9.0, via_x + 0.82, via_y + 0.82)
 landings["X"].append(via_x)
 
 # Metal4 straps that bring PG and NGD over the switch region, from their first gate taps
-straps = {"PG": track_y("PG"), "NGD": track_y("NGD")}
-strap_right = gap_x(GATE_TAP_GAPS[0])
-stack(strap_right, straps["PG"], 2, 4, "PG")
-stack(strap_right, straps["NGD"], 3, 4, "NGD")
+straps = {"PG": track_y("PG"), "NGD": track_y("NGD"), "EN": track_y("EN"), "ENB": track_y("ENB")}
+strap_right = {"PG": gap_x(GATE_TAP_GAPS[0]), "NGD": gap_x(GATE_TAP_GAPS[0])}
+stack(strap_right["PG"], straps["PG"], 2, 4, "PG")
+stack(strap_right["NGD"], straps["NGD"], 3, 4, "NGD")
+
+# EN and ENB come over the array from their gate drops in the loop region
+for line in ("EN", "ENB"):
+    strap_right[line] = min(landings[line])
+    stack(strap_right[line], straps[line], 3, 4, line)
 
 # switch drivers and cancellation beside the array, PMOS above NMOS
 x = array_left - 3.0
@@ -488,7 +498,7 @@ cancel_left = x
 x = array_left - 3.0
 for entry in CANCEL_BOTTOM:
     x -= side_width(entry) + DEVICE_GAP
-    reach = straps["NGD"] if entry[7] in straps else track_y(entry[7])
+    reach = straps[entry[7]] if entry[7] in straps else track_y(entry[7])
     while not clear_of_metal3(x + 0.25, NMOS_Y, reach + 0.5):
         x -= 0.1
     side_device(entry, x + 0.8, "bottom", 1, NMOS_Y, RAIL_Y + 0.5)
@@ -499,12 +509,12 @@ cancel_left = min(cancel_left, x)
 x = array_left - 4.0
 for name, side, line, driven in CANCEL_CAPS:
     x -= side + 3.0
-    cap_bottom = track_y("NGD") + 2.0 if line == "NGD" else straps["PG"] - 2.5 - side
+    cap_bottom = RAIL_Y + 1.5
     place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, cap_bottom)
     plate_x = x + side - 0.5
     while not clear_of_metal3(plate_x, track_y(driven) - 0.5, track_y(driven) + 0.5):
         plate_x -= 0.1
-    rect(5, plate_x - 0.5, track_y(driven) - 0.2, plate_x + 0.5, cap_bottom - 0.6)
+    rect(5, plate_x - 0.5, cap_bottom + side + 0.6, plate_x + 0.5, track_y(driven) + 0.2)
     stack(plate_x, track_y(driven), 2, 5, driven)
     landings[driven].append(plate_x)
     via_x = x + 1.2
@@ -512,12 +522,7 @@ for name, side, line, driven in CANCEL_CAPS:
     stack(via_x, via_y, 4, 5, line)
     square(5, via_x, via_y, 0.8)
     square("tv1", via_x, via_y, 0.42)
-    if line == "NGD":
-        rect("tm1", via_x - 1.0, via_y - 1.0, via_x + 1.0, cap_bottom + 2.5)
-    else:
-        rect("tm1", via_x - 1.0, cap_bottom + side - 2.5, via_x + 1.0, via_y + 1.0)
-    strap_users = straps.setdefault("users", [])
-    strap_users.append(via_x)
+    rect("tm1", via_x - 1.0, cap_bottom + side - 2.5, via_x + 1.0, via_y + 1.0)
 caps_left = x
 
 # switches, the PMOS ones beside the drivers and the NMOS ones beyond them
@@ -535,8 +540,9 @@ for entry in SWITCH_BOTTOM:
 core_left = x - 2.0
 
 # the straps reach every gate and top plate that uses them
-for line in ("PG", "NGD"):
-    rect(4, core_left + 1.0, straps[line] - 0.3, strap_right + 0.2, straps[line] + 0.3)
+for line in ("PG", "NGD", "EN", "ENB"):
+    half = 0.3 if line in ("PG", "NGD") else 0.15
+    rect(4, core_left + 1.0, straps[line] - half, strap_right[line] + 0.2, straps[line] + half)
 core_right = max(loop_right, resistor_x + length + 2.0, via_x + 2.0) + 1.0
 edge_left, edge_right = core_left - 1.0, core_right + 1.0
 
