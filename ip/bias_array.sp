@@ -88,13 +88,15 @@ XSWS0 SNK0 OESNKD0 DS0 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u 
 XSWR0 DR0 RANGED DF0 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSWF0 SNK0 OESNKD0 DR0 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* sink 0 switch driver; its pull-up is starved to about 1.5 uA by a 0.3/1 on PG, so that the
-* bus follows a gate ramp of some tens of ns and NGD is never moved faster than it can settle
+* sink 0 switch driver; its pull-up is starved to about 5 uA by a 1/1 on PG, so that the bus
+* follows a gate ramp of some tens of ns and NGD is never moved faster than it can settle
+* the pull-down is a 0.3/4, because a faster fall coupled 0.17 V into the next driver's gate,
+* and a sink switch with only about 1 V of gate drive lost 40 % of its current
 XINS0_N OESNKB0 OESNK0 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINS0_P OESNKB0 OESNK0 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDRS0_N OESNKD0 OESNKB0 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDRS0_N OESNKD0 OESNKB0 VSS VSS sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XDRS0_P OESNKD0 OESNKB0 DRS0_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDRS0_B DRS0_1 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDRS0_B DRS0_1 PG VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDRS0_E DRS0_1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sink 0 charge cancellation: the NAND of the fast group's two switch gates drives 55 fF into
@@ -145,13 +147,15 @@ XSWS1 SNK1 OESNKD1 DS1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u 
 XSWR1 DR1 RANGED DF1 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSWF1 SNK1 OESNKD1 DR1 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* sink 1 switch driver; its pull-up is starved to about 1.5 uA by a 0.3/1 on PG, so that the
-* bus follows a gate ramp of some tens of ns and NGD is never moved faster than it can settle
+* sink 1 switch driver; its pull-up is starved to about 5 uA by a 1/1 on PG, so that the bus
+* follows a gate ramp of some tens of ns and NGD is never moved faster than it can settle
+* the pull-down is a 0.3/4, because a faster fall coupled 0.17 V into the next driver's gate,
+* and a sink switch with only about 1 V of gate drive lost 40 % of its current
 XINS1_N OESNKB1 OESNK1 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINS1_P OESNKB1 OESNK1 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDRS1_N OESNKD1 OESNKB1 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDRS1_N OESNKD1 OESNKB1 VSS VSS sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XDRS1_P OESNKD1 OESNKB1 DRS1_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDRS1_B DRS1_1 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDRS1_B DRS1_1 PG VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDRS1_E DRS1_1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sink 1 charge cancellation: the NAND of the fast group's two switch gates drives 55 fF into
@@ -202,13 +206,15 @@ XSWS2 SNK2 OESNKD2 DS2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u 
 XSWR2 DR2 RANGED DF2 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSWF2 SNK2 OESNKD2 DR2 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* sink 2 switch driver; its pull-up is starved to about 1.5 uA by a 0.3/1 on PG, so that the
-* bus follows a gate ramp of some tens of ns and NGD is never moved faster than it can settle
+* sink 2 switch driver; its pull-up is starved to about 5 uA by a 1/1 on PG, so that the bus
+* follows a gate ramp of some tens of ns and NGD is never moved faster than it can settle
+* the pull-down is a 0.3/4, because a faster fall coupled 0.17 V into the next driver's gate,
+* and a sink switch with only about 1 V of gate drive lost 40 % of its current
 XINS2_N OESNKB2 OESNK2 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINS2_P OESNKB2 OESNK2 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDRS2_N OESNKD2 OESNKB2 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDRS2_N OESNKD2 OESNKB2 VSS VSS sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XDRS2_P OESNKD2 OESNKB2 DRS2_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDRS2_B DRS2_1 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDRS2_B DRS2_1 PG VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDRS2_E DRS2_1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sink 2 charge cancellation: the NAND of the fast group's two switch gates drives 55 fF into
@@ -259,13 +265,15 @@ XSWS3 SNK3 OESNKD3 DS3 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u 
 XSWR3 DR3 RANGED DF3 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSWF3 SNK3 OESNKD3 DR3 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* sink 3 switch driver; its pull-up is starved to about 1.5 uA by a 0.3/1 on PG, so that the
-* bus follows a gate ramp of some tens of ns and NGD is never moved faster than it can settle
+* sink 3 switch driver; its pull-up is starved to about 5 uA by a 1/1 on PG, so that the bus
+* follows a gate ramp of some tens of ns and NGD is never moved faster than it can settle
+* the pull-down is a 0.3/4, because a faster fall coupled 0.17 V into the next driver's gate,
+* and a sink switch with only about 1 V of gate drive lost 40 % of its current
 XINS3_N OESNKB3 OESNK3 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINS3_P OESNKB3 OESNK3 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDRS3_N OESNKD3 OESNKB3 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDRS3_N OESNKD3 OESNKB3 VSS VSS sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XDRS3_P OESNKD3 OESNKB3 DRS3_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDRS3_B DRS3_1 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDRS3_B DRS3_1 PG VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDRS3_E DRS3_1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sink 3 charge cancellation: the NAND of the fast group's two switch gates drives 55 fF into
@@ -355,9 +363,9 @@ XINQ1_P OESRCB1 OESRC1 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.6
 * every starved device has a bypass that conducts while EN is low: PG and NGD are clamped
 * then, and a driver or gate left floating in power-down switched at the next EN rise and
 * put its capacitor's charge into the line (sinks at 500 % in the sleep range)
-XDRR_N RANGED RANGEB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDRR_N RANGED RANGEB VSS VSS sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XDRR_P RANGED RANGEB DRR_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDRR_B DRR_1 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDRR_B DRR_1 PG VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDRR_E DRR_1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * power-down clamp of NGD, weak for the same reason as the PG clamp

@@ -106,15 +106,15 @@ SWITCH_TOP = [
 # switch drivers and charge cancellation, PMOS above and NMOS below, one output after the
 # other from the array; their bias gates (PG, NGD) reach Metal4 straps, not tracks
 CANCEL_TOP = [
-    ("XDRR_B", "pmosHV", 0.3, 1, 1, 1, ["VDD", "DRR_1"], "PG"),
+    ("XDRR_B", "pmosHV", 1, 1, 1, 1, ["VDD", "DRR_1"], "PG"),
     ("XDRR_E", "pmosHV", 1, 0.4, 1, 1, ["VDD", "DRR_1"], "EN"),
     ("XDRR_P", "pmosHV", 2, 0.4, 1, 1, ["DRR_1", "RANGED"], "RANGEB"),
 ]
-CANCEL_BOTTOM = [("XDRR_N", "nmosHV", 1, 0.45, 1, 1, ["VSS", "RANGED"], "RANGEB")]
+CANCEL_BOTTOM = [("XDRR_N", "nmosHV", 0.3, 4, 1, 1, ["VSS", "RANGED"], "RANGEB")]
 for k in range(4):
     CANCEL_TOP += [
         (f"XINS{k}_P", "pmosHV", 2, 0.4, 1, 1, ["VDD", f"OESNKB{k}"], f"OESNK{k}"),
-        (f"XDRS{k}_B", "pmosHV", 0.3, 1, 1, 1, ["VDD", f"DRS{k}_1"], "PG"),
+        (f"XDRS{k}_B", "pmosHV", 1, 1, 1, 1, ["VDD", f"DRS{k}_1"], "PG"),
         (f"XDRS{k}_E", "pmosHV", 1, 0.4, 1, 1, ["VDD", f"DRS{k}_1"], "EN"),
         (f"XDRS{k}_P", "pmosHV", 2, 0.4, 1, 1, [f"DRS{k}_1", f"OESNKD{k}"], f"OESNKB{k}"),
         (f"XCNS{k}_B", "pmosHV", 0.3, 1, 1, 1, ["VDD", f"CNS{k}_2"], "PG"),
@@ -124,7 +124,7 @@ for k in range(4):
     ]
     CANCEL_BOTTOM += [
         (f"XINS{k}_N", "nmosHV", 1, 0.45, 1, 1, ["VSS", f"OESNKB{k}"], f"OESNK{k}"),
-        (f"XDRS{k}_N", "nmosHV", 1, 0.45, 1, 1, ["VSS", f"OESNKD{k}"], f"OESNKB{k}"),
+        (f"XDRS{k}_N", "nmosHV", 0.3, 4, 1, 1, ["VSS", f"OESNKD{k}"], f"OESNKB{k}"),
         (f"XCNS{k}_NR", "nmosHV", 1, 0.45, 1, 1, ["VSS", f"CNS{k}_1"], "RANGED"),
         (f"XCNS{k}_NO", "nmosHV", 1, 0.45, 1, 1, [f"CNS{k}_1", f"CNS{k}"], f"OESNKD{k}"),
     ]
