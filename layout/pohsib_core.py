@@ -42,12 +42,12 @@ TRACK = {
     "DR0": 1, "DR1": 0, "DR2": -1, "DR3": -2, "SNK0": -4, "OESNK0": -5, "SNK1": -7, "OESNK1": -8,
     "SNK2": -10, "OESNK2": -11, "SNK3": -13, "OESNK3": -14,
     "RANGED": -16, "CNQ0": -17, "CNQ1": -18,
-    "DRR_1": 30, "XINR_1": -31, "XINQ0_1": -32, "XINQ1_1": -33, "CNQ0_1": 30, "CNQ1_1": 31, "CNQ0_2": -31,
-    "CNQ1_2": -32,
+    "DRR_1": 30, "XINR_1": -35, "XINQ0_1": -36, "XINQ1_1": -37, "CNQ0_1": 30, "CNQ1_1": 31, "CNQ0_2": -35,
+    "CNQ1_2": -36,
 }
 for k in range(4):
-    TRACK.update({f"OESNKB{k}": -19 - 3 * k, f"OESNKD{k}": -20 - 3 * k, f"CNS{k}": -21 - 3 * k,
-                  f"DRS{k}_1": 31 + k % 2, f"CNS{k}_2": 33 + k % 2, f"CNS{k}_1": -33 - k % 2})
+    TRACK.update({f"OESNKB{k}": -19 - 4 * k, f"OESNKD{k}": -20 - 4 * k, f"CNS{k}": -21 - 4 * k,
+                  f"DRS{k}_1": 31 + k % 2, f"CNS{k}_2": 33 + k % 2, f"CNS{k}_1": -37 - k % 2})
 
 # shield tracks between the nets of different outputs, each as long as the nets it
 # separates, with the place of its tie: the right end of the array, the gap between the
@@ -62,6 +62,10 @@ SHIELD = {
     -9: ("VSS", "XSWF1", ["SNK1", "OESNK1", "SNK2", "OESNK2"]),
     -12: ("VSS", "XSWF2", ["SNK2", "OESNK2", "SNK3", "OESNK3"]),
 }
+# between the drivers of different sinks, since a driver's falling edge coupled into the
+# next driver's gate through their parallel tracks
+for k in range(3):
+    SHIELD[-22 - 4 * k] = ("VSS", "switches", [f"CNS{k}", f"OESNKB{k + 1}"])
 
 PORTS_LEFT = ["SNK0", "SNK1", "SNK2", "SNK3", "SRC0", "SRC1", "OESNK0", "OESNK1", "OESNK2",
               "OESNK3", "OESRC0", "OESRC1", "RANGE"]
