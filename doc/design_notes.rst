@@ -206,3 +206,97 @@ many iterations without convergence" and the later ones with "ac input not found
 bench now adds a source of its own with an AC value of 1 that nothing else uses, since
 only the output noise is read. Each .noise run adds two plots, so the bench selects the
 spectrum plot of each run by its number before it writes it out.
+
+Output-enable kick
+------------------
+
+When one output enable stepped, the other outputs moved by 25.2 % at tt and 27.1 % at
+ff_hot and took 0.73 us to return within 1 % (switch bench on the extraction of commit
+c3e53d2). The switched group's units go from saturation to the triode region as their
+bus falls to the rail, so their channel charge grows by about a third of their gate
+oxide times their overdrive, and that charge is taken from NGD (sinks) or PG (sources).
+On the schematic, which has no wiring on the lines, the same step gave 74 %.
+
+Two parts were found in plain ngspice runs of a shortened switch deck on that
+extraction. The level kick is the charge itself, about 220 fC on NGD for ten sink units.
+The source kick was mostly an edge: a re-enabled source bus fell from VDD to its pin in
+about 1 ns, PG followed by 32 mV in the same nanosecond, and the other source lost 25 %
+for a few ns through its own units' gate-drain charge, although a lower PG raises its
+current in steady state.
+
+A first capacitor, driven at full speed by the complement of the fast group's switches,
+cut the level kick but left 16 % on the sinks and the source edge untouched, because
+it put its charge in at the edge while the units take theirs as the bus moves. Shaping
+both edges with ideal resistors to about 50 ns brought every kick to 5 to 8 %. Long
+0.3/10 devices in place of the resistors gave the same figures, but 39 of them would
+have taken the core to about 0.036 mm2.
+
+The edges are now paced by copies of the bias current. Each sink switch has a driver
+whose pull-up is starved by a 1/1 PMOS on PG, the source complements have their
+pull-downs starved by a 0.3/2.5 NMOS on NGD, and a slow copy of RANGE drives the sink
+range switches. The NAND of each sink's fast-group switch gates drives 55 fF of MIM into
+NGD, and the AND of each source's drives 18 fF into PG, both through starved devices
+of their own, so the cancelling charge arrives as the bus moves. Since the units'
+discharge and these edges follow the same bias current, the timing holds over the
+corners. The fast group's capacitor is sized for all ten units, so in the sleep range,
+where only the sleep unit switches, nothing is cancelled and the kick stays as small as
+one unit makes it. The largest kick is 6.4 % at tt, 5.2 % at ss_cold and 6.6 % at
+ff_hot, back within 1 % in 0.24, 0.22 and 0.20 us (switch bench on the extraction of
+commit 31d18f9).
+
+Starved nodes in power-down
+---------------------------
+
+The first starved drivers floated while EN was low, because PG is clamped to VDD and NGD
+to VSS then. In the sleep range each sink's NAND output sat low through power-down and
+rose as PG came down at the next EN rise, which put 220 fC into NGD, and the sinks
+reached 471 to 544 % of their current after the enable step (enable bench at tt on the
+extraction of commit 16f94b4). Every starved device now has a minimum-size bypass that
+conducts while EN is low, so every driver and gate holds its logic level in power-down
+and nothing switches at the EN rise. The peak after an enable step is now 107 % at most
+(enable bench at the three corners on the extraction of commit 277f9e4).
+
+Coupling between the sink drivers
+---------------------------------
+
+With the drivers drawn, disabling SNK0 took 40 % from SNK1 for about 5 ns at tt (switch
+bench on the extraction of commit 961753d). SNK0's driver output fell in 0.6 ns and
+coupled 0.17 V into SNK1's driver output through 2.9 fF of parallel tracks. A sink
+switch has only about 1 V of gate drive, because its source sits 1 V below VDD, so that
+dip nearly turned it off, and its starved pull-up needed 15 ns to restore it. Moving
+the cancellation capacitors from over the bus tracks to over the NMOS drivers left the
+dip where it was. The pull-down of each driver is now a 0.3/4 device, the starved
+pull-up delivers about 5 uA, and grounded shield tracks lie between the driver tracks of
+different sinks. A plain ngspice run of the extraction of commit 961753d with the first
+two changes gave 4.5 % at tt, and the switch bench with all three gives 6.4 % (commit
+31d18f9).
+
+Enable peak from the injector
+-----------------------------
+
+After an EN step the sources reached 193 % of their final current at tt on the
+schematic and 199.6 % on the extraction, for about 0.1 us (enable bench, commit c3e53d2).
+The injector sank up to 13.6 uA from PG into VSS, which added to the loop's own current
+in MP1, so PG fell 0.2 V below its running value before NG rose and the shut-off device
+pulled S down. The injector now returns its current into NG, where it takes the place
+of MN2's current in R, so the mirror carries no more than the loop's own current and PG
+stays above its running value. The injected current also raises NG at once, so the
+shut-off device ends the injection as soon as it begins to regulate. A 4/2 shut-off
+device at ff_hot left S at 1.8 V and the core running on the injector, so it stays
+10/2. The peak is 100 % at tt, ss_cold, ff_hot and ff_hot_low on the schematic (commit
+e833c38). The sinks settle up to 0.18 us later, because the dip of PG had been charging
+NGD through MP3.
+
+Pull-up stack kicked above the rail
+-----------------------------------
+
+Repeated EN steps at ss_cold with wcs passives stopped the schematic run with "timestep
+too small", at the fourth rise with 2 us steps and at the second with 10 us on-times
+every 100 us (node xcore.xstartup.s, commit ff7236e). All four pull-up devices of S had
+their gates on ENB. In power-down their middle nodes floated, each rise of ENB coupled
+them to 3.4 V, 0.7 V above VDD, where they stayed on the n-well junctions, and the next
+fall of ENB switched the channels on from that state. Only the device next to S is
+switched now, and the other three have their gates on VSS, so the middle nodes sit at
+VDD through power-down. The enable bench's five EN pulses and the 100 us case run
+through at every corner on the schematic, as do the 30 mismatch samples of the match
+bench at tt (commit e833c38).
