@@ -1,23 +1,43 @@
 * bias_array
 
-.subckt bias_array VDD VSS EN ENB PG RANGE OESNK0 OESNK1 OESNK2 OESNK3 OESRC0 OESRC1
+.subckt bias_array VDD VSS EN ENB PG NG RANGE OESNK0 OESNK1 OESNK2 OESNK3 OESRC0 OESRC1
 + SNK0 SNK1 SNK2 SNK3 SRC0 SRC1
 * every unit carries 0.5 uA
 * a PMOS unit is one 1/10 device, 0.8 % sigma at 0.5 uA
 * an NMOS unit is three 1/9 devices in series, since the models stop at L = 10 um,
 * 0.8 % sigma with the drain-end device weighted most
 
-* MP3, ten PMOS units feeding the sink reference
-XMP3_0 NGD PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP3_1 NGD PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP3_2 NGD PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP3_3 NGD PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP3_4 NGD PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP3_5 NGD PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP3_6 NGD PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP3_7 NGD PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP3_8 NGD PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP3_9 NGD PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* MP3, ten PMOS units feeding the sink reference through XMC
+XMP3_0 NC PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP3_1 NC PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP3_2 NC PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP3_3 NC PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP3_4 NC PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP3_5 NC PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP3_6 NC PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP3_7 NC PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP3_8 NC PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP3_9 NC PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* MP3 cascode, which holds MP3's drain at a fixed depth below VDD so that MP3 no longer
+* adds its channel-length slope to the sinks. At 10/1 its VSG is near 1.1 V, which leaves
+* MP3 at least 0.56 V (ss_cold) and XMC itself 0.8 V at 2.7 V.
+XMC NGD VB NC VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* VB about 1.8 V below VDD, from a 0.3/30 diode at 0.2 uA built as three 0.3/10 in series
+XMB1 VB1 VB VB0 VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMB2 VB2 VB VB1 VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMB3 VB VB VB2 VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* the diode current is taken from NG, because a sink on NGD would let VB reach the rail
+* before NGD is up, and XMC would then hold NGD down for good
+* 2/4 is long for a current that hardly moves with the supply, so that VB follows VDD
+XMBN VB NG VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* VB starts from VSS after power-down, so XMC conducts as soon as PG falls
+* the 1/2 switch drops about 7 mV, and its length keeps the leakage at 85 C below 0.5 nA
+XMBS VB0 ENB VDD VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBC VB ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * MND, ten NMOS units as the diode of line NGD
 XMND_0a NGD NGD MND_0_1 VSS sg13_hv_nmos w=1u l=9u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -32,15 +32,15 @@ XMN1 X NG VSS VSS sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * MN2 follower, 20/1 so that X stays more than 1 V below VDD at 2.7 V
 XMN2 PG X NG VSS sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
-* R, eight equal rppd segments of 1/43 (about 89 kOhm) for VGS over I1 + Is, 0.64 V over 7.2 uA
-XR0 NG R1 VSS rppd w=1u l=43u
-XR1 R1 R2 VSS rppd w=1u l=43u
-XR2 R2 R3 VSS rppd w=1u l=43u
-XR3 R3 R4 VSS rppd w=1u l=43u
-XR4 R4 R5 VSS rppd w=1u l=43u
-XR5 R5 R6 VSS rppd w=1u l=43u
-XR6 R6 R7 VSS rppd w=1u l=43u
-XR7 R7 VSS VSS rppd w=1u l=43u
+* R, eight equal rppd segments of 1/44 (about 91 kOhm) for VGS over I1 + Is, 0.64 V over 7.1 uA
+XR0 NG R1 VSS rppd w=1u l=44u
+XR1 R1 R2 VSS rppd w=1u l=44u
+XR2 R2 R3 VSS rppd w=1u l=44u
+XR3 R3 R4 VSS rppd w=1u l=44u
+XR4 R4 R5 VSS rppd w=1u l=44u
+XR5 R5 R6 VSS rppd w=1u l=44u
+XR6 R6 R7 VSS rppd w=1u l=44u
+XR7 R7 VSS VSS rppd w=1u l=44u
 
 * dominant pole at X, 10x10 um MIM for about 70 degrees of phase margin
 XCX X VSS cap_cmim w=10u l=10u
