@@ -8,7 +8,7 @@ OUTPUT = "build/gds/pohsib_core.gds"
 
 # unit order along the arrays, left to right
 
-PMOS_DRAIN = {"MP1": "PG", "MP2": "X", "MP3": "NGD", "SRC0s": "QS0", "SRC0f": "QF0",
+PMOS_DRAIN = {"MP1": "PG", "MP2": "X", "MP3": "NC", "SRC0s": "QS0", "SRC0f": "QF0",
               "SRC1s": "QS1", "SRC1f": "QF1", "DP": "VDD"}
 PMOS_ROW = """
 DP
@@ -36,7 +36,7 @@ DN
 TRACK = {
     "NGD": 0, "VSS": 1, "DF3": 2, "DS3": 3, "DF2": 5, "DS2": 6, "DF1": 8, "DS1": 9,
     "DF0": 11, "DS0": 12, "QF1": 14, "QS1": 15, "QF0": 17, "QS0": 18, "X": 20, "VDD": 21, "PG": 22,
-    "NG": 2, "S": 3, "EN": 4, "ENB": 5, "S3": 6,
+    "NG": 2, "S": 3, "EN": 4, "ENB": 5, "S3": 6, "VB": 7, "VB0": 8, "NC": 19,
     "QR0": 19, "SRC0": 20, "OESRCB0": 21, "OESRC0": 22,
     "OESRC1": 24, "OESRCB1": 25, "SRC1": 26, "QR1": 27, "RANGEB": 28, "RANGE": 29,
     "DR0": 1, "DR1": 0, "DR2": -1, "DR3": -2, "SNK0": -4, "OESNK0": -5, "SNK1": -7, "OESNK1": -8,
@@ -78,7 +78,10 @@ LOOP_TOP = [
     ("XMPU4", "pmosHV", 0.3, 10, 1, 1, ["S3", "S"], "ENB"),
     ("XMPU", "pmosHV", 0.3, 10, 1, 3, ["VDD", "S1", "S2", "S3"], "VSS"),
     ("XCLPG", "pmosHV", 0.3, 4, 1, 1, ["VDD", "PG"], "EN"),
-    ("XMS", "pmosHV", 0.3, 1, 1, 1, ["VDD", "NG"], "PG"),
+    ("XMS", "pmosHV", 0.3, 1.05, 1, 1, ["VDD", "NG"], "PG"),
+    ("XMC", "pmosHV", 10, 1, 4, 1, ["NGD", "NC", "NGD", "NC", "NGD"], "VB"),
+    ("XMBS", "pmosHV", 1, 2, 1, 1, ["VDD", "VB0"], "ENB"),
+    ("XMB", "pmosHV", 0.3, 10, 1, 3, ["VB0", "VB1", "VB2", "VB"], "VB"),
 ]
 LOOP_BOTTOM = [
     ("XCLNGD", "nmosHV", 0.3, 2, 1, 1, ["VSS", "NGD"], "ENB"),
@@ -89,9 +92,11 @@ LOOP_BOTTOM = [
     ("XMOFF", "nmosHV", 10, 2, 2, 1, ["VSS", "S", "VSS"], "NG"),
     ("XMCL", "nmosHV", 1, 0.45, 1, 1, ["VSS", "S"], "ENB"),
     ("XMINJ", "nmosHV", 0.5, 2, 1, 1, ["NG", "PG"], "S"),
+    ("XMBN", "nmosHV", 2, 4, 1, 1, ["VSS", "VB"], "NG"),
+    ("XMBC", "nmosHV", 1, 0.45, 1, 1, ["VSS", "VB"], "ENB"),
 ]
 RESISTOR_STRIPS = 8
-RESISTOR = {"w": "1u", "l": "43u", "b": 0}
+RESISTOR = {"w": "1u", "l": "44u", "b": 0}
 CAPACITOR = {"w": "10u", "l": "10u"}
 
 SWITCH_TOP = [
@@ -115,8 +120,9 @@ CANCEL_TOP = [
     ("XDRR_P", "pmosHV", 2, 0.4, 1, 1, ["DRR_1", "RANGED"], "RANGEB"),
 ]
 CANCEL_BOTTOM = [("XDRR_N", "nmosHV", 0.3, 4, 1, 1, ["VSS", "RANGED"], "RANGEB")]
+CANCEL_TOP_FAR = []
 for k in range(4):
-    CANCEL_TOP += [
+    (CANCEL_TOP if k < 2 else CANCEL_TOP_FAR).extend([
         (f"XINS{k}_P", "pmosHV", 2, 0.4, 1, 1, ["VDD", f"OESNKB{k}"], f"OESNK{k}"),
         (f"XDRS{k}_B", "pmosHV", 1, 1, 1, 1, ["VDD", f"DRS{k}_1"], "PG"),
         (f"XDRS{k}_E", "pmosHV", 1, 0.4, 1, 1, ["VDD", f"DRS{k}_1"], "EN"),
@@ -125,7 +131,7 @@ for k in range(4):
         (f"XCNS{k}_E", "pmosHV", 1, 0.4, 1, 1, ["VDD", f"CNS{k}_2"], "EN"),
         (f"XCNS{k}_PR", "pmosHV", 2, 0.4, 1, 1, [f"CNS{k}_2", f"CNS{k}"], "RANGED"),
         (f"XCNS{k}_PO", "pmosHV", 2, 0.4, 1, 1, [f"CNS{k}_2", f"CNS{k}"], f"OESNKD{k}"),
-    ]
+    ])
     CANCEL_BOTTOM += [
         (f"XINS{k}_N", "nmosHV", 1, 0.45, 1, 1, ["VSS", f"OESNKB{k}"], f"OESNK{k}"),
         (f"XDRS{k}_N", "nmosHV", 0.3, 4, 1, 1, ["VSS", f"OESNKD{k}"], f"OESNKB{k}"),
@@ -541,7 +547,18 @@ for entry in SWITCH_BOTTOM:
     x -= side_width(entry) + DEVICE_GAP
     side_device(entry, x + 0.8, "bottom", 1, NMOS_Y, RAIL_Y + 0.5)
     switch_x[entry[0]] = x
-core_left = x - 2.0
+core_left_switches = x
+
+# the far PMOS slide left until their drops pass the gates of the switches below
+shield_risers = [switch_x[tie] - 0.55 for supply, tie, beside in SHIELD.values() if tie in switch_x]
+x = switch_gap_x - 1.0
+for entry in CANCEL_TOP_FAR:
+    x -= side_width(entry) + DEVICE_GAP
+    while not top_row_clear(entry, x) or min(abs(x + 0.25 + offset - riser) for riser in shield_risers
+                                             for offset in [0.0] + [0.7 + i * (entry[3] + 0.38) for i in range(len(entry[6]))]) < 0.6:
+        x -= 0.1
+    side_device(entry, x + 0.8, "top", 3)
+core_left = min(x, core_left_switches) - 2.0
 
 # the straps reach every gate and top plate that uses them
 for line in ("PG", "NGD", "EN", "ENB"):
