@@ -8,7 +8,9 @@ bench, row or run that now covers the case. Severity is serious where a binding 
 the start-up of the core was at stake.
 
 A second reading of the revised plan added case S1. A review of the layout, crossings
-and model plan added R12 to R17, and a review of the first circuit added C1 to C3.
+and model plan added R12 to R17, and a review of the first circuit added C1 to C3. A
+review of the plan for the work past the specification (cleaner dynamics, the production
+trim and the whole macro) added T1 to T5.
 
 .. list-table::
    :header-rows: 1
@@ -24,16 +26,17 @@ and model plan added R12 to R17, and a review of the first circuit added C1 to C
      - A minimum-length sense PMOS on PG carries several unit currents with a steep
        drain slope, so the outputs fall by about 2 %/V and the core current drops out of
        its 10 % window.
-     - The sense device is sized from the slope equation (0.3/1 um, about 2.2 uA at
-       tt) and R is sized for I1 plus Is.
+     - The sense device is sized from the slope equation (0.3/1.05 um, about 2.05 uA at
+       tt, since MP3 was cascoded) and R is sized for I1 plus Is.
      - line_fast and iout_typ, line bench at every corner
    * - R2
      - serious
      - Any start-up current left flowing through MP1 follows the supply steeply and adds
        directly to the line slope, and a short shut-off device never cuts off cleanly.
      - A long, wide shut-off device on NG, and an injector gated by S, which sits within
-       30 mV of VSS once the loop runs, so the injector is held at VGS = 0. The injector
-       was first a stack with a series device and is now one 0.5/10 device (case C2).
+       30 mV of VSS once the loop runs, so the injector is held at VGS = 0 or below. The
+       injector was first a stack with a series device, then one 0.5/10 device to VSS
+       (case C2), and is now one 0.5/2 device that returns its current into NG.
      - line_fast, and startup_residual_na of the residual bench on the schematic
        (0.0017 pA at tt and 0.37 pA at ff_hot, ``make residual`` at commit 825a714)
    * - R3
@@ -171,3 +174,47 @@ and model plan added R12 to R17, and a review of the first circuit added C1 to C
      - Weak PG and NGD clamps remove the power-down spike. The peaks after an enable
        and a range step are printed for the datasheet.
      - peak_fast_pct and peak_sleep_pct (enable bench), range_peak_pct (switch bench)
+   * - T1
+     - serious
+     - With every TRIM pin low as the untrimmed default and each high pin adding a
+       segment, the default is the highest current, so a part that reads low (4.951 uA at
+       ss with wcs passives) cannot be raised, and a part at ff with wcs rppd stays
+       18.6 % low.
+     - The default code sits inside the range: a fixed diode of about 6 units and about 4
+       units of segments on through the complements of their bits, for a range of 0.76 to
+       1.32 or wider.
+     - not covered yet, since the trim is not built (listed in signoff/pending)
+   * - T2
+     - serious
+     - One code serves six outputs whose systematic spread, own mismatch and a shared
+       sink-against-source term put the worst of six about 0.6 % from the mean, so 1.5 %
+       steps leave an output about 1.3 % off, and runs near the default code never show it.
+     - The mean of the six outputs is trimmed within 1 %, the spread is left to the
+       mismatch rows, the steps are 0.75 % or less (seven bits), and the trim search runs
+       over the 30 mismatch samples.
+     - not covered yet, since the trim is not built (listed in signoff/pending)
+   * - T3
+     - serious
+     - Capacitance added to PG or NGD cuts the output-enable kick as 1/C and stretches its
+       recovery as C, so 5 % needs five times the line's charge, about 1.8 us back to 1 %,
+       and on NGD enough charge to break enable settling.
+     - The switched charge is cancelled at the switch, by capacitors driven from the
+       complement of each fast group's switches, with the switch and cancellation edges
+       paced by copies of the bias current.
+     - oe_kick and oe_recovery (switch bench) at every corner on the extraction, and the
+       enable settling figures
+   * - T4
+     - serious
+     - Equal cells for every trim bit add about 7.6 pF to PG, 600 devices and 0.011 mm2,
+       and a sweep of all 128 codes takes 26 minutes a corner.
+     - A segmented code (whole units for the upper bits, narrow cells adding up to one
+       unit for the lower), each bit measured alone, no sweep of every code.
+     - not covered yet, since the trim is not built (listed in signoff/pending)
+   * - T5
+     - minor
+     - Halving the slope of MP3 leaves about 0.108 %/V on the ff_hot sinks and the ss_cold
+       sources, before the transistors' excess over the model, and a trimmed part moves
+       the sources' compensation further.
+     - MP3 is cascoded from a bias that follows VDD, which removes its slope, and the
+       sense device is resized for the new mean.
+     - line_flat (line bench, 0.12 %/V at every corner on the extraction)
