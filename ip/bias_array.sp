@@ -25,19 +25,22 @@ XMP3_9 NC PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC NGD VB NC VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * VB about 1.8 V below VDD, from a 0.3/30 diode at 0.2 uA built as three 0.3/10 in series
-XMB1 VB1 VB VB0 VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMB1 VB1 VB VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMB2 VB2 VB VB1 VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMB3 VB VB VB2 VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMB3 VBD VB VB2 VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * the diode current is taken from NG, because a sink on NGD would let VB reach the rail
 * before NGD is up, and XMC would then hold NGD down for good
 * 2/4 is long for a current that hardly moves with the supply, so that VB follows VDD
 XMBN VB NG VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* VB starts from VSS after power-down, so XMC conducts as soon as PG falls
-* the 1/2 switch drops about 7 mV, and its length keeps the leakage at 85 C below 0.5 nA
-XMBS VB0 ENB VDD VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* in power-down VB and NC are clamped to VSS, so that XMC conducts as soon as PG falls and no
+* node of the branch floats, and the switch opens the diode's path to VB
+* a floating NC at -40 C slowed the matrix factorization of some mismatch samples tenfold
+* the switch sees a gate drive of VDD - VB whatever the supply, 1/2 for low leakage at 85 C
+XMBS VBD EN VB VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBC VB ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCC NC ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * MND, ten NMOS units as the diode of line NGD
 XMND_0a NGD NGD MND_0_1 VSS sg13_hv_nmos w=1u l=9u as=0.34p ad=0.34p ps=2.68u pd=2.68u
