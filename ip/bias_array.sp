@@ -21,7 +21,7 @@ XMP3_9 NC PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * MP3 cascode, which holds MP3's drain at a fixed depth below VDD so that MP3 no longer
 * adds its channel-length slope to the sinks. At 10/1 its VSG is near 1.1 V, which leaves
-* MP3 at least 0.56 V (ss_cold) and XMC itself 0.8 V at 2.7 V.
+* MP3 0.56 V of VSD or more (ss_cold) and XMC itself 0.85 V or more at 2.7 V.
 XMC NGD VB NC VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * VB about 1.8 V below VDD, from a 0.3/30 diode at 0.2 uA built as three 0.3/10 in series
@@ -34,10 +34,10 @@ XMB3 VBD VB VB2 VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * 2/4 is long for a current that hardly moves with the supply, so that VB follows VDD
 XMBN VB NG VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* in power-down VB and NC are clamped to VSS, so that XMC conducts as soon as PG falls and no
-* node of the branch floats, and the switch opens the diode's path to VB
-* a floating NC at -40 C slowed the matrix factorization of some mismatch samples tenfold
-* the switch sees a gate drive of VDD - VB whatever the supply, 1/2 for low leakage at 85 C
+* power-down clamps of VB and NC, and the switch that opens the diode's path to VB
+* VB starts from VSS, so XMC conducts as soon as PG falls. NC is clamped as well, because
+* left floating at -40 C it slowed some mismatch samples tenfold.
+* the switch's gate drive is VDD - VB at any supply, and 1/2 keeps its leakage low at 85 C
 XMBS VBD EN VB VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBC VB ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCC NC ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
