@@ -300,3 +300,47 @@ switched now, and the other three have their gates on VSS, so the middle nodes s
 VDD through power-down. The enable bench's five EN pulses and the 100 us case run
 through at every corner on the schematic, as do the 30 mismatch samples of the match
 bench at tt (commit e833c38).
+
+Sink slope of MP3
+-----------------
+
+MP3's drain sat on NGD, so its VSD moved one for one with the rail, and its
+channel-length slope, about +0.11 %/V against the diode MP1 at tt, reached the sinks
+alone. The line bench gave +0.160 %/V on the sinks and -0.096 %/V on the sources (tt,
+schematic, commit ff7236e). A cascode XMC now holds MP3's drain at a fixed depth below
+VDD. Its gate VB is set by a 0.3/30 PMOS diode (three 0.3/10 in series) at 0.2 uA, drawn
+by a 2/4 NMOS on NG, so VB follows VDD. MP3's own slope fell to about 0.01 %/V in plain
+ngspice sweeps of the device currents, the sense device became 0.3/1.05 and R 8 x 44 um,
+and the worst output is 0.090 %/V over the three corners (line bench, schematic, commit
+5f04c9a).
+
+A 10/0.5 cascode with its gate on PG was tried first. It left MP3 0.385 V of VSD, below
+its 0.39 V saturation voltage, and the sinks stayed at +0.154 %/V (plain ngspice sweep
+at tt on the circuit of ff7236e with the cascode added). A 1/1 bias sink on NG moved the
+bias current by 14 %/V, so VDD - VB changed by 86 mV over the sweep and MP3 kept a
+quarter of its slope. The 2/4 sink moves by 3 %/V, which leaves 15 mV.
+
+Cascode branch in power-down
+----------------------------
+
+With no clamp, VB rested near the rail in power-down, and XMC waited until NG had come
+up and pulled VB down, so settle_fast grew from 1.78 to 1.99 us at tt (enable bench,
+schematic, circuit of 5799a53). VB is now clamped to VSS in power-down and a 1/2 NMOS
+switch opens the diode's path to VB. A PMOS switch at the diode's top gave 1.79 nA of
+idd_off at ff_hot, where the NMOS switch at its drain gives 0.56 nA (supply bench,
+schematic, commit 5f04c9a).
+
+NC, between MP3 and XMC, floated in power-down. One mismatch sample of the match bench
+at ss_cold then took more than 12 CPU minutes against about 1.5 for the others, with
+every matrix factorization of the first 0.9 us twelve times as slow (circuit of 5799a53).
+NC is now clamped to VSS in power-down as well, and the first ten samples at ss_cold
+take 90 to 110 s each (commit 5f04c9a).
+
+Sense-length fault
+------------------
+
+Once MP3's slope was removed, a sense device that is too long could no longer take the
+outputs past 0.3 %/V at tt: 0.3/2 in place of 0.3/1.05 gives 0.23 %/V. The planted
+model fault now draws the sense device too short, 0.3/0.7, and the model then predicts
+0.537 %/V at tt while it still agrees with the transistors within 0.018 %/V (model bench
+at tt, schematic, commit 9370312 with the patch applied).

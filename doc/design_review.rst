@@ -69,8 +69,9 @@ trim and the whole macro) added T1 to T5.
      - serious
      - The sinks carry the slope of MP3 as well as their own, so one sense current cannot
        null both polarities.
-     - The sense current nulls the mean slope, and the difference is budgeted.
-     - line_fast for each output, line_fast_typ
+     - The sense current nulls the mean slope, and the difference was budgeted. MP3 is
+       now cascoded (case T5), so the sinks carry no slope of its own.
+     - line_fast for each output, line_fast_typ, line_flat
    * - R7
      - serious
      - Two-minute bench runs and a fault that reruns 30 samples take CI to about

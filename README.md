@@ -2,7 +2,9 @@
 
 POHSIB is a duty-cycled bias generator for a battery-charger and buck PMIC on IHP SG13G2. It delivers four sink and two source currents of 5.0 uA in the fast range or 0.5 uA in the sleep range to the PMIC's comparators and error amplifiers, from a 2.7 to 3.6 V battery rail over -40 to 85 C. It uses sg13_hv MOS, rppd and cap_cmim devices only.
 
-The core is a VGS-over-rppd self-biased loop with a simple PMOS mirror. A sense PMOS tied to the supply injects a current into the top of the resistor whose supply slope cancels the mean channel-length slope of the output mirrors, so the delivered current stays flat while the battery rail moves. This nonlinear current compensation follows Zawawi, Choi and Kim, "High PSRR Wide Supply Range Dual-Voltage Reference Circuit for Bio-Implantable Applications" (Section 2 and Appendix A).
+The core is a VGS-over-rppd self-biased loop with a simple PMOS mirror. A sense PMOS tied to the supply injects a current into the top of the resistor whose supply slope cancels the mean channel-length slope of the output mirrors, so the delivered current stays flat while the battery rail moves. MP3, the PMOS copy that feeds the sinks' NMOS diode, is cascoded from a bias that follows VDD, so the sinks carry no slope of its own and both polarities stay within about 0.1 %/V.
+
+Range and output enables switch the drains of the output units, never their gates. A group that is switched off takes gate-channel charge from its line (PG or NGD) as its bus falls to the rail, and gives it back when it is switched on. Each fast group therefore has a MIM capacitor into its line, driven by the complement of the group's two switches, that returns about the same charge, and the switch and capacitor edges are paced by copies of the bias current (starved drivers), so the charge is returned while the bus moves. A step of one output enable moves the other outputs by 7 % at most, back within 1 % in 0.26 us. This nonlinear current compensation follows Zawawi, Choi and Kim, "High PSRR Wide Supply Range Dual-Voltage Reference Circuit for Bio-Implantable Applications" (Section 2 and Appendix A).
 
 ## Block diagram
 
@@ -16,10 +18,12 @@ The core is a VGS-over-rppd self-biased loop with a simple PMOS mirror. A sense 
   |  bias_comp      sense PMOS, gate PG, drain NG              |
   |  bias_loop      MP1/MP2 mirror on PG, MN1 on NG,           |
   |                 MN2 follower onto R, MIM at X      PG --+  |
-  |  bias_array     MP3 -> MND diode (line NGD)   <---------+  |
+  |  bias_array     MP3 -> cascode XMC -> MND diode (NGD) <-+  |
   |                 4 sinks x 10 NMOS units on NGD          |  |
   |                 2 sources x 10 PMOS units on PG <-------+  |
-  |                 drain switches for RANGE and OE            |
+  |                 drain switches for RANGE and OE, driven    |
+  |                 by starved edges, and the capacitors that  |
+  |                 cancel their groups' charge on NGD and PG  |
   +------------------------------------------------------------+
      SNK0   SNK1   SNK2   SNK3        SRC0   SRC1
 ```
@@ -149,11 +153,11 @@ Every bench is a plain ngspice deck. The fixture holds pohsib's two instances it
 | match | EN step, then each output enable low in turn in both ranges | iout_fast_ua, ratio, pair figures, iout_disabled_na, enabled_shift_pct |
 | supply | powered down, then running in the fast range | idd_off_na, iout_off_na, overhead_ua |
 | ripple | 100 mV peak to peak on the supply at 10 kHz, 100 kHz and 1 MHz | ripple_10k_pct, ripple_pct, ripple_1m_pct |
-| switch | RANGE and output-enable steps while running (no row) | range_settle_us, range_peak_pct, oe_dip_pct, oe_recovery_us |
+| switch | RANGE and output-enable steps while running, fast range | range_settle_us, range_peak_pct, range_charge_fc, oe_dip_pct, oe_recovery_us |
 | residual | the injector's current while running, schematic only (no row) | startup_residual_na |
 | model | a command: the core and unit runs that fit the model, the whole circuit swept in both ranges, a check at an unfitted temperature and .noise (see Model) | error_pct, sens_error_pct_per_v, sens_pct_per_v, temp_error_pct, noise_na_rms |
 
-Settling is measured from the 50 % point of the EN edge, or from the end of the supply ramp, to the last time an output leaves a 1 % band around its final value. The final value is the mean over the last tenth of a window four times the limit. An output whose final value is below half its nominal current has not started, and its settling time is reported as the whole window. A peak is the largest current after the step over the final value. The pulsed run reads every output over the last 0.1 us of each on-time, and duty_end_pct is the smallest of them as a share of the output's settled current from the step.
+Settling is measured from the 50 % point of the EN edge, or from the end of the supply ramp, to the last time an output leaves a 1 % band around its final value. The final value is the mean over the last tenth of a window four times the limit. An output whose final value is below half its nominal current has not started, and its settling time is reported as the whole window. A peak is the largest current after the step over the final value. The excess charge of a range step (range_charge_fc) is the integral of the pin current less its final value, from the step until the output stays within the 1 % band, with sinks and sources both taken in the direction of their settled current, so a current above its final value counts positive. The output-enable figures are those of the five outputs that stay enabled: oe_dip_pct is the largest excursion from the current before the step, and oe_recovery_us the time until the output stays within 1 % of its final value, the mean over the last microsecond of the 10 us that follow the step. The pulsed run reads every output over the last 0.1 us of each on-time, and duty_end_pct is the smallest of them as a share of the output's settled current from the step.
 
 The loop-gain bench finds MN2 (gate on X, between PG and NG) and the MP2 units (gate on PG, drain on X) by their nets, because extraction renumbers the devices and splits MN2 into its fingers. The start-up residual is a device current, which a capacitance-only extraction neither keeps nor moves, so it is read from the schematic by `make residual`.
 
@@ -212,7 +216,7 @@ Python code runs on python3 with numpy, scipy, matplotlib and pytest from PyPI (
 | ip/ | one SPICE subcircuit a block, and the levels pohsib_core and pohsib |
 | layout/ | the layout script of pohsib_core and the script of its picture |
 | bench/ | one ngspice deck a bench, with the common fixture of loads, ammeters and pin drivers |
-| pohsib/ | measurement, loop-gain, model, wiring, crossing, records, datasheet and table code |
+| pohsib/ | deck plumbing, measurement, loop-gain, model, wiring, crossing, records, datasheet and table code |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, which CI does not run |
 | tests/ | unit tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
