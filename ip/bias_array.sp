@@ -37,8 +37,10 @@ XMBN VB NG VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * power-down clamps of VB and NC, and the switch that opens the diode's path to VB
 * VB starts from VSS, so XMC conducts as soon as PG falls. NC is clamped as well, because
 * left floating at -40 C it slowed some mismatch samples tenfold.
-* the switch's gate drive is VDD - VB at any supply, and 1/2 keeps its leakage low at 85 C
-XMBS VBD EN VB VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the switch's gate drive is VDD - VB at any supply; it is minimum length, because at 1/2
+* the power-down operating point of some extracted decks (loopgain at tt, model at ff_hot)
+* would not converge
+XMBS VBD EN VB VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBC VB ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCC NC ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -92,7 +92,7 @@ LOOP_BOTTOM = [
     ("XMCL", "nmosHV", 1, 0.45, 1, 1, ["VSS", "S"], "ENB"),
     ("XMINJ", "nmosHV", 0.5, 2, 1, 1, ["NG", "PG"], "S"),
     ("XMBN", "nmosHV", 2, 4, 1, 1, ["VSS", "VB"], "NG"),
-    ("XMBS", "nmosHV", 1, 2, 1, 1, ["VB", "VBD"], "EN"),
+    ("XMBS", "nmosHV", 1, 0.45, 1, 1, ["VB", "VBD"], "EN"),
     ("XMBC", "nmosHV", 1, 0.45, 1, 1, ["VSS", "VB"], "ENB"),
     ("XMCC", "nmosHV", 1, 0.45, 1, 1, ["VSS", "NC"], "ENB"),
 ]

@@ -89,20 +89,20 @@ Three crossings of the ranges were also run once by `make crossings` (ff at 2.7 
 
 ![pohsib_core layout](doc/pohsib_core_layout.png)
 
-pohsib_core is drawn by layout/pohsib_core.py from the kit's PCells, 283.1 by 64.8 um (0.0184 mm2). A PMOS row of 52 units (MP1, MP2, MP3, SRC0 and SRC1, ten each, and a dummy at each end) sits in one n-well at the top, the NMOS array of 52 three-device stacks (MND and SNK0 to SNK3) at the bottom, and one horizontal Metal2 track for each drain net between them. The loop (MN1, MN2, R as eight rppd strips, the MIM at X, the sense and start-up devices and the clamps) is on the right, and the drain switches with their inverters are on the left. PG runs over the n-well beside a VDD track, so its wiring goes to the rail that it follows, and NGD runs beside a VSS track away from the switched buses. Grounded shield tracks separate the buses, pins and enables of different outputs, because a bus swings by about 2 V when its output is enabled and would otherwise kick its neighbour.
+pohsib_core is drawn by layout/pohsib_core.py from the kit's PCells, 455.8 by 64.8 um (0.0296 mm2). A PMOS row of 52 units (MP1, MP2, MP3, SRC0 and SRC1, ten each, and a dummy at each end) sits in one n-well at the top, the NMOS array of 52 three-device stacks (MND and SNK0 to SNK3) at the bottom, and one horizontal Metal2 track for each drain net between them. The loop (MN1, MN2, R as eight rppd strips, the MIM at X, the sense and start-up devices, the MP3 cascode with its bias, and the clamps) is on the right. On the left, next to the arrays, are the switch drivers and the cancellation gates, PMOS above and NMOS below, with the six cancellation capacitors over the NMOS drivers, where only driven nodes lie beneath them, and beyond them the drain switches with their inverters. PG, NGD, EN and ENB reach the gates on the left over Metal4 straps, and grounded shield tracks run between the driver tracks of different sinks, because a driver's falling edge otherwise coupled into the next sink's switch gate. PG runs over the n-well beside a VDD track, so its wiring goes to the rail that it follows, and NGD runs beside a VSS track away from the switched buses. Grounded shield tracks separate the buses, pins and enables of different outputs, because a bus swings by about 2 V when its output is enabled and would otherwise kick its neighbour.
 
 The unit order is common-centroid, as the placement table at the top of the script reads: every group of ten has its centroid at the centre of its row, the sleep units sit on the centre, and MP1 and MP2 alternate. The script refuses a table that breaks these rules. Note that the kit's mismatch model has no position term, so the order cannot move any mismatch row in simulation, and it can only be judged by reading the table.
 
-The extracted wiring of the heavy lines, from `make wiring` at commit 825a714:
+The extracted wiring of the heavy lines, from `make wiring` at commit 1b73534:
 
 | Net | Wiring fF | To VDD fF | To VSS fF | Budget fF |
 |---|---|---|---|---|
-| PG | 147.7 | 134.1 | 6.1 | 500 |
-| NGD | 345.2 | 5.6 | 318.5 | 500 |
-| X | 48.1 | 24.4 | 13.5 | |
-| NG | 23.8 | 0.6 | 14.9 | |
+| PG | 192.7 | 150.9 | 14.6 | 500 |
+| NGD | 389.6 | 8.9 | 330.3 | 500 |
+| X | 60.9 | 22.8 | 12.9 | |
+| NG | 31.1 | 0.5 | 16.9 | |
 
-NGD also carries about 6.3 pF of gate oxide of the sink units, which the extraction keeps in the devices.
+NGD also carries about 6.3 pF of gate oxide of the sink units and MND, which the extraction keeps in the devices, and 0.22 pF of cancellation MIM, about 6.9 pF in all. PG carries 507 um2 of gate (2.37 pF at 4.67 fF/um2), 36 fF of cancellation MIM and the wiring above, 2.6 pF against the design's budget of 4 pF, which leaves 1.4 pF for the trim.
 
 ## Model
 
@@ -132,12 +132,12 @@ The parameters on the extracted core (`make results` at commit f2c04ec):
 
 ## Verification
 
-The project needs `signoff`, the sign-off command installed on the machine. Two configurations are signed off, and only a run whose last line is SIGNOFF PASS is signed off. A check that is not met stands in `signoff/pending` with its reason, and a run with such a row ends in SIGNOFF OPEN. Every row of the specification is met and every part is built, so the list holds one item only, whose reason starts with 'tool:'. It records that signoff labels the rows of signoff/pohsib.toml as met on the schematic although pohsib_core is simulated from its extraction, and no check depends on it.
+The project needs `signoff`, the sign-off command installed on the machine. Two configurations are signed off, and only a run whose last line is SIGNOFF PASS is signed off. A check that is not met stands in `signoff/pending` with its reason, and a run with such a row ends in SIGNOFF OPEN. Every row of the specification is met, and no row of signoff/pohsib.toml is on the list. The list holds the parts not built yet (the production trim with review cases T1, T2 and T4, and the drawn macro), the design budgets still missed (enable settling of 2.5 us at ff_hot, the range-step charge, the output-enable kick in the sleep range), and one item whose reason starts with 'tool:'. That item records that signoff labels the rows of signoff/pohsib.toml as met on the schematic although pohsib_core is simulated from its extraction, and no check depends on it.
 
 | Configuration | Kind | What it checks |
 |---|---|---|
 | signoff/pohsib_core.toml | analog | the drawn core alone: zero DRC errors in the kit's deck, an LVS match against the schematic, capacitance extraction, the row core_line at every corner, and the planted layout fault |
-| signoff/pohsib.toml | models | the whole circuit with the extracted core: every row of the specification at tt, ss_cold and ff_hot, the mismatch samples, the project's rows (oe_isolation and the model's rows model_slope, model_temperature, model_line and model_line_typ), and the planted circuit faults |
+| signoff/pohsib.toml | models | the whole circuit with the extracted core: every row of the specification at tt, ss_cold and ff_hot, the mismatch samples, the project's rows (oe_isolation, line_flat, oe_kick, oe_recovery, enable_peak_fast, enable_peak_sleep and the model's rows model_slope, model_temperature, model_line and model_line_typ), and the planted circuit faults |
 
 Each configuration includes its locked limits (`signoff/pohsib_core.limits.toml`, `signoff/pohsib.limits.toml`). The GDS is not committed, so `make layout` draws it before either run.
 
@@ -167,7 +167,7 @@ Four faults are planted by `signoff run` in copies of the project, and each copy
 |---|---|---|
 | the clamp of the injector gate S takes EN in place of ENB | schematic and layout table | enable_started at ss_cold |
 | the switches of SRC1 take the complement of OESRC0 | schematic and layout table | iout_disabled |
-| the sense device XMS is drawn and netlisted at 0.3/2 in place of 0.3/1 | schematic and layout table | model_line_typ at tt, 0.34 %/V (`signoff run` in CI at commit 18154a6) |
+| the sense device XMS is drawn and netlisted at 0.3/0.7 in place of 0.3/1.05 | schematic and layout table | model_line_typ at tt, 0.537 %/V (model bench at tt on the schematic of commit 9370312 with the patch applied) |
 | the clamp of X takes EN in place of ENB | layout table alone | LVS |
 
 The time of one bench run on one thread, from `make table` at commit 825a714, and of the layout steps, from `make layout` and `signoff run signoff/pohsib_core.toml --only drc,lvs,pex` at the same commit:
