@@ -117,6 +117,9 @@ XSWF0 SNK0 OESNKD0 DR0 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u 
 * follows a gate ramp of some tens of ns and NGD is never moved faster than it can settle
 * the pull-down is a 0.3/4, because a faster fall coupled 0.17 V into the next driver's gate,
 * and a sink switch with only about 1 V of gate drive lost 40 % of its current
+* every starved device has a minimum-size bypass on EN or ENB, because PG and NGD are clamped
+* in power-down, and a driver left floating there switched at the next EN rise and put its
+* capacitor's charge into the line (sinks at 500 % in the sleep range)
 XINS0_N OESNKB0 OESNK0 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINS0_P OESNKB0 OESNK0 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDRS0_N OESNKD0 OESNKB0 VSS VSS sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -126,7 +129,8 @@ XDRS0_E DRS0_1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd
 
 * sink 0 charge cancellation: the NAND of the fast group's two switch gates drives 55 fF into
 * NGD, about the gate-channel charge that the ten units take from NGD as their bus falls to VSS;
-* its pull-up is starved like the driver's, so it rises as slowly as the units discharge the bus
+* its pull-up is starved to about 1.5 uA by a 0.3/1 on PG, so it rises as slowly as the units
+* discharge the bus
 XCNS0_B CNS0_2 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XCNS0_E CNS0_2 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNS0_PR CNS0 RANGED CNS0_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -172,10 +176,7 @@ XSWS1 SNK1 OESNKD1 DS1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u 
 XSWR1 DR1 RANGED DF1 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSWF1 SNK1 OESNKD1 DR1 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* sink 1 switch driver; its pull-up is starved to about 5 uA by a 1/1 on PG, so that the bus
-* follows a gate ramp of some tens of ns and NGD is never moved faster than it can settle
-* the pull-down is a 0.3/4, because a faster fall coupled 0.17 V into the next driver's gate,
-* and a sink switch with only about 1 V of gate drive lost 40 % of its current
+* sink 1 switch driver, sized as sink 0's
 XINS1_N OESNKB1 OESNK1 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINS1_P OESNKB1 OESNK1 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDRS1_N OESNKD1 OESNKB1 VSS VSS sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -183,9 +184,7 @@ XDRS1_P OESNKD1 OESNKB1 DRS1_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps
 XDRS1_B DRS1_1 PG VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDRS1_E DRS1_1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* sink 1 charge cancellation: the NAND of the fast group's two switch gates drives 55 fF into
-* NGD, about the gate-channel charge that the ten units take from NGD as their bus falls to VSS;
-* its pull-up is starved like the driver's, so it rises as slowly as the units discharge the bus
+* sink 1 charge cancellation, sized as sink 0's
 XCNS1_B CNS1_2 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XCNS1_E CNS1_2 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNS1_PR CNS1 RANGED CNS1_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -231,10 +230,7 @@ XSWS2 SNK2 OESNKD2 DS2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u 
 XSWR2 DR2 RANGED DF2 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSWF2 SNK2 OESNKD2 DR2 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* sink 2 switch driver; its pull-up is starved to about 5 uA by a 1/1 on PG, so that the bus
-* follows a gate ramp of some tens of ns and NGD is never moved faster than it can settle
-* the pull-down is a 0.3/4, because a faster fall coupled 0.17 V into the next driver's gate,
-* and a sink switch with only about 1 V of gate drive lost 40 % of its current
+* sink 2 switch driver, sized as sink 0's
 XINS2_N OESNKB2 OESNK2 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINS2_P OESNKB2 OESNK2 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDRS2_N OESNKD2 OESNKB2 VSS VSS sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -242,9 +238,7 @@ XDRS2_P OESNKD2 OESNKB2 DRS2_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps
 XDRS2_B DRS2_1 PG VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDRS2_E DRS2_1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* sink 2 charge cancellation: the NAND of the fast group's two switch gates drives 55 fF into
-* NGD, about the gate-channel charge that the ten units take from NGD as their bus falls to VSS;
-* its pull-up is starved like the driver's, so it rises as slowly as the units discharge the bus
+* sink 2 charge cancellation, sized as sink 0's
 XCNS2_B CNS2_2 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XCNS2_E CNS2_2 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNS2_PR CNS2 RANGED CNS2_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -290,10 +284,7 @@ XSWS3 SNK3 OESNKD3 DS3 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u 
 XSWR3 DR3 RANGED DF3 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSWF3 SNK3 OESNKD3 DR3 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* sink 3 switch driver; its pull-up is starved to about 5 uA by a 1/1 on PG, so that the bus
-* follows a gate ramp of some tens of ns and NGD is never moved faster than it can settle
-* the pull-down is a 0.3/4, because a faster fall coupled 0.17 V into the next driver's gate,
-* and a sink switch with only about 1 V of gate drive lost 40 % of its current
+* sink 3 switch driver, sized as sink 0's
 XINS3_N OESNKB3 OESNK3 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINS3_P OESNKB3 OESNK3 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDRS3_N OESNKD3 OESNKB3 VSS VSS sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -301,9 +292,7 @@ XDRS3_P OESNKD3 OESNKB3 DRS3_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps
 XDRS3_B DRS3_1 PG VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDRS3_E DRS3_1 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* sink 3 charge cancellation: the NAND of the fast group's two switch gates drives 55 fF into
-* NGD, about the gate-channel charge that the ten units take from NGD as their bus falls to VSS;
-* its pull-up is starved like the driver's, so it rises as slowly as the units discharge the bus
+* sink 3 charge cancellation, sized as sink 0's
 XCNS3_B CNS3_2 PG VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XCNS3_E CNS3_2 EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNS3_PR CNS3 RANGED CNS3_2 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -357,9 +346,7 @@ XSWQS1 SRC1 OESRCB1 QS1 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u 
 XSWQR1 QR1 RANGEB QF1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSWQF1 SRC1 OESRCB1 QR1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* source 1 charge cancellation: the AND of the fast group's switch gates drives 18 fF into PG;
-* its pull-down is starved to about 1.5 uA by a 0.3/2.5 on NGD, to follow the units as they
-* charge their bus to VDD
+* source 1 charge cancellation, sized as source 0's
 XCNQ1_PR CNQ1_1 RANGEB VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNQ1_PO CNQ1 OESRCB1 CNQ1_1 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCNQ1_NR CNQ1 RANGEB CNQ1_2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -385,9 +372,6 @@ XINQ1_E XINQ1_1 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u
 XINQ1_P OESRCB1 OESRC1 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * slow copy of RANGE for the sink range switches, driven like the output enables
-* every starved device has a bypass that conducts while EN is low: PG and NGD are clamped
-* then, and a driver or gate left floating in power-down switched at the next EN rise and
-* put its capacitor's charge into the line (sinks at 500 % in the sleep range)
 XDRR_N RANGED RANGEB VSS VSS sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XDRR_P RANGED RANGEB DRR_1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDRR_B DRR_1 PG VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
