@@ -44,40 +44,45 @@ Control pins swing between VSS and VDD.
 
 ## Results
 
-Every figure below is untrimmed and comes from `make results` at commit f2c04ec. The schematic columns simulate the five blocks as transistors with junction areas and no wire loads, and the extracted columns simulate pohsib_core from its drawn layout (capacitance extracted) with bias_enable as a schematic. A range gives the least and the greatest figure of the six outputs. Mismatch rows are over 30 fixed-seed samples at tt. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, rppd and MIM at wcs) and ff_hot (3.6 V, 85 C, rppd and MIM at bcs). At ff_hot the devices see 3.6 V, above the 3.3 V that the kit's model file states as the highest drain-source voltage of sg13_hv.
+Every figure below is untrimmed and comes from `make results` at commit bd4fbab. The next commit moved the power-down switch of the cascode bias back to the top of its diode, because in this run the extracted loop-gain bench at tt could not solve its power-down point, so its cells are empty; at commit 2d8fa96 that bench gives the figures in the note below the table. The schematic columns simulate the five blocks as transistors with junction areas and no wire loads, and the extracted columns simulate pohsib_core from its drawn layout (capacitance extracted) with bias_enable as a schematic. A range gives the least and the greatest figure of the six outputs. Mismatch rows are over 30 fixed-seed samples at tt. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, rppd and MIM at wcs) and ff_hot (3.6 V, 85 C, rppd and MIM at bcs). At ff_hot the devices see 3.6 V, above the 3.3 V that the kit's model file states as the highest drain-source voltage of sg13_hv.
 
 | Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|---|
-| line_fast | at most 1 %/V | 0.1604 | 0.1607 | 0.1675 | 0.1678 | 0.153 | 0.1535 |
-| line_fast_typ (stretch) | at most 0.3 %/V | 0.1604 | 0.1607 |  |  |  |  |
-| ripple (stretch) | at most 1 % | 0.05894 | 0.1345 | 0.06542 | 0.1361 | 0.06383 | 0.1434 |
-| settle_fast | at most 5 us | 1.777 | 1.931 | 1.715 | 1.873 | 1.949 | 2.109 |
-| settle_sleep | at most 50 us | 1.947 | 2.113 | 1.856 | 2.032 | 2.2 | 2.374 |
-| enable_started | at least 50 % | 101.1 | 100.7 | 105.9 | 105.4 | 94.03 | 93.6 |
-| ramp_settle_fast | at most 5 us | 0 | 0 | 0 | 0 | 0 | 0 |
-| ramp_settle_sleep | at most 50 us | 0 | 0.01481 | 0 | 0.01 | 0 | 0.01989 |
-| ramp_started | at least 50 % | 101.1 | 100.7 | 105.9 | 105.4 | 94.03 | 93.6 |
-| loop_gain | at most 1 | 0.08607 | 0.0852 | 0.06682 | 0.06533 | 0.1132 | 0.1128 |
-| phase_margin | at least 45 deg | 70.05 | 71.58 | 69.67 | 71.07 | 70.49 | 72.16 |
+| line_fast | at most 1 %/V | 0.08116 | 0.08181 | 0.0898 | 0.09096 | 0.07624 | 0.07698 |
+| line_fast_typ (stretch) | at most 0.3 %/V | 0.08116 | 0.08181 |  |  |  |  |
+| ripple (stretch) | at most 1 % | 0.05543 | 0.1751 | 0.06003 | 0.1749 | 0.0597 | 0.1865 |
+| settle_fast | at most 5 us | 2.028 | 2.255 | 1.883 | 2.107 | 2.241 | 2.48 |
+| settle_sleep | at most 50 us | 2.218 | 2.452 | 2.017 | 2.277 | 2.515 | 2.77 |
+| enable_started | at least 50 % | 100.5 | 100 | 104.9 | 104.4 | 93.47 | 93.04 |
+| ramp_settle_fast | at most 5 us | 0 | 0 | 0 | 0 | 0 | 0.001739 |
+| ramp_settle_sleep | at most 50 us | 0.2056 | 0.266 | 0.122 | 0.1361 | 0.2628 | 0.3446 |
+| ramp_started | at least 50 % | 100.5 | 100 | 104.9 | 104.4 | 93.47 | 93.04 |
+| loop_gain | at most 1 | 0.08584 |  | 0.06661 |  | 0.1129 |  |
+| phase_margin | at least 45 deg | 67.89 |  | 67.55 |  | 68.3 |  |
 | ratio | 9.7 to 10.3 | 9.996 to 9.998 | 9.996 to 9.998 | 9.995 to 9.997 | 9.995 to 9.997 | 9.994 to 9.997 | 9.994 to 9.997 |
-| ratio_sigma_sink | at most 0.01 | 0.004993 | 0.005479 |  |  |  |  |
-| ratio_sigma_source | at most 0.01 | 0.006128 | 0.005993 |  |  |  |  |
-| mismatch_fast_sink | at most 1 % | 0.2502 | 0.265 |  |  |  |  |
-| mismatch_fast_source | at most 1 % | 0.2239 | 0.2713 |  |  |  |  |
-| mismatch_sleep_sink | at most 2 % | 1.003 | 0.686 |  |  |  |  |
-| mismatch_sleep_source | at most 2 % | 0.7689 | 0.965 |  |  |  |  |
-| iout_typ | 4.5 to 5.5 uA | 5.057 to 5.075 | 5.035 to 5.052 |  |  |  |  |
-| iout_corners | 2.5 to 7.5 uA | 5.057 to 5.075 | 5.035 to 5.052 | 5.293 to 5.301 | 5.268 to 5.276 | 4.701 to 4.723 | 4.68 to 4.701 |
-| iout_disabled | at most 50 nA | 0.2093 | 0.447 | 0.1528 | 0.3357 | 0.3219 | 0.5989 |
-| overhead | at most 40 uA | 18.11 | 18.04 |  |  |  |  |
-| idd_off | at most 20 nA |  |  |  |  | 0.551 | 0.3285 |
-| model_agreement | at most 2 % | 0.04489 | 0.04501 | 0.03583 | 0.0359 | 0.06607 | 0.06616 |
-| noise_estimate (stretch) | none | 0.1577 to 1.466 | 0.1571 to 1.46 | 0.155 to 1.447 | 0.1543 to 1.44 | 0.1558 to 1.445 | 0.1553 to 1.44 |
-| oe_isolation | at most 1 % | 0.001633 | 0.007334 | 0.0008882 | 0.001994 | 0.00571 | 0.01154 |
-| model_slope | at most 0.05 %/V | 0.01683 | 0.01686 | 0.02014 | 0.01997 | 0.01897 | 0.01895 |
-| model_temperature | at most 2 % | 0.0283 | 0.03219 | 0.03572 | 0.03422 | 0.03845 | 0.04323 |
-| model_line | at most 0.7 %/V | 0.1648 | 0.1653 | 0.1474 | 0.1478 | 0.172 | 0.1725 |
-| model_line_typ | at most 0.3 %/V | 0.1648 | 0.1653 |  |  |  |  |
+| ratio_sigma_sink | at most 0.01 | 0.005395 | 0.005408 |  |  |  |  |
+| ratio_sigma_source | at most 0.01 | 0.005218 | 0.0055 |  |  |  |  |
+| mismatch_fast_sink | at most 1 % | 0.2296 | 0.2716 |  |  |  |  |
+| mismatch_fast_source | at most 1 % | 0.3089 | 0.2831 |  |  |  |  |
+| mismatch_sleep_sink | at most 2 % | 0.7663 | 0.7753 |  |  |  |  |
+| mismatch_sleep_source | at most 2 % | 0.8409 | 0.8294 |  |  |  |  |
+| iout_typ | 4.5 to 5.5 uA | 5.024 to 5.027 | 5.002 to 5.004 |  |  |  |  |
+| iout_corners | 2.5 to 7.5 uA | 5.024 to 5.027 | 5.002 to 5.004 | 5.247 to 5.253 | 5.221 to 5.229 | 4.674 to 4.682 | 4.652 to 4.66 |
+| iout_disabled | at most 50 nA | 0.2094 | 0.5203 | 0.1529 | 0.3901 | 0.3222 | 0.6857 |
+| overhead | at most 40 uA | 18.08 | 17.99 |  |  |  |  |
+| idd_off | at most 20 nA |  |  |  |  | 1.508 | 1.109 |
+| model_agreement | at most 2 % | 0.04983 | 0.04995 | 0.05128 | 0.05483 | 0.08243 | 0.08343 |
+| noise_estimate (stretch) | none | 0.1487 to 1.369 | 0.1481 to 1.364 | 0.1463 to 1.354 | 0.1456 to 1.347 | 0.1469 to 1.349 | 0.1464 to 1.344 |
+| oe_isolation | at most 1 % | 0.001119 | 0.009602 | 0.000894 | 0.002051 | 0.001786 | 0.01591 |
+| line_flat | at most 0.12 %/V | 0.08116 | 0.08181 | 0.0898 | 0.09096 | 0.07624 | 0.07698 |
+| oe_kick | at most 10 % | 13.49 | 6.499 | 16.86 | 4.832 | 12.07 | 7.205 |
+| oe_recovery | at most 0.5 us | 0.2975 | 0.2559 | 0.2512 | 0.2375 | 0.159 | 0.2017 |
+| enable_peak_fast | at most 130 % | 100 | 100.9 | 100 | 101.4 | 100 | 100 |
+| enable_peak_sleep | at most 130 % | 100 | 104.2 | 100.1 | 105.2 | 100 | 101 |
+| model_slope | at most 0.05 %/V | 0.01685 | 0.01688 | 0.01982 | 0.01964 | 0.01901 | 0.01917 |
+| model_temperature | at most 2 % | 0.03409 | 0.03419 | 0.04417 | 0.04596 | 0.04379 | 0.04917 |
+| model_line | at most 0.7 %/V | 0.08594 | 0.0868 | 0.09542 | 0.09538 | 0.09525 | 0.09615 |
+| model_line_typ | at most 0.3 %/V | 0.08594 | 0.0868 |  |  |  |  |
 
 The model rows compare the Python model, fitted from runs of the core alone at the same corner, with the whole circuit on the same netlist (see Model below). The noise estimate is the output-current noise of a .noise run integrated from 0.1 Hz to 100 kHz, 0.16 nA in the sleep range and 1.46 nA in the fast range. It is an estimate, because ngspice's devices are silent in transient.
 
