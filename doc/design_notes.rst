@@ -344,3 +344,19 @@ outputs past 0.3 %/V at tt: 0.3/2 in place of 0.3/1.05 gives 0.23 %/V. The plant
 model fault now draws the sense device too short, 0.3/0.7, and the model then predicts
 0.537 %/V at tt while it still agrees with the transistors within 0.018 %/V (model bench
 at tt, schematic, commit 9370312 with the patch applied).
+
+Power-down point of the cascode bias
+------------------------------------
+
+With the diode's power-down switch as an NMOS at its drain, the diode stack stood fully on
+from VDD to an open switch while VB was clamped to VSS. The power-down operating point at
+the start of some extracted decks then did not converge: the loop-gain bench at tt
+stopped with "timestep too small" at node VB (make results at commit bd4fbab), and the
+model bench at ff_hot the same way one commit earlier, with the switch at 1/2 in place of
+1/0.45. The same deck ran through with the switch shortened, without it, or with a
+nodeset on the stack, so the fault was numerical, and shortening the switch only moved it
+to the other bench. The switch is now a 1/2 PMOS at the top of the diode, as first
+drawn, so the whole stack rests at VSS in power-down, and every bench converges at the
+three corners (loopgain and model benches on the extraction of commit 2d8fa96). It leaks
+more in power-down than the NMOS switch, about 1.8 nA against 0.56 nA at ff_hot on the
+schematic, within the 10 nA budget of the design.

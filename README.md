@@ -84,6 +84,8 @@ Every figure below is untrimmed and comes from `make results` at commit bd4fbab.
 | model_line | at most 0.7 %/V | 0.08594 | 0.0868 | 0.09542 | 0.09538 | 0.09525 | 0.09615 |
 | model_line_typ | at most 0.3 %/V | 0.08594 | 0.0868 |  |  |  |  |
 
+On the extraction of commit 2d8fa96 the loop-gain bench gives a loop gain of 0.085, 0.065 and 0.113 and a phase margin of at least 70.0, 69.4 and 70.6 degrees at tt, ss_cold and ff_hot (`signoff sim` of the loopgain bench at the three corners). The schematic columns have no wiring on the lines, so their output-enable kick (up to 16.9 %) is larger than the extraction's, and only the extraction is held to the oe_kick row.
+
 The model rows compare the Python model, fitted from runs of the core alone at the same corner, with the whole circuit on the same netlist (see Model below). The noise estimate is the output-current noise of a .noise run integrated from 0.1 Hz to 100 kHz, 0.16 nA in the sleep range and 1.46 nA in the fast range. It is an estimate, because ngspice's devices are silent in transient.
 
 The figures that no row holds (output peaks after enable and range steps, ripple against frequency, the absolute-current sigma, the range-switch recovery and the powered-down output current) are in the datasheet, doc/datasheet.md, with the run that made each.
@@ -125,13 +127,15 @@ where n is 10 in the fast range and 1 in the sleep range, and s_k is the output'
 
 The bench then sweeps the whole circuit with its diode loads from 2.7 to 3.6 V in both ranges, and prints the model's worst current error (error_pct), the difference of its line sensitivity from the circuit's (sens_error_pct_per_v, signed slopes, so a slope of the wrong sign is seen), and the line sensitivity that it predicts (sens_pct_per_v). It checks the temperature term on the whole circuit at 3.3 V and a temperature that the fit did not use, 30 C above the corner's or below it at ff_hot (temp_error_pct). Each sweep is checked against a running transient, so a sweep that finds the zero-current state fails. The .noise runs use the SPARSE solver, because KLU breaks .noise.
 
-The parameters on the extracted core (`make results` at commit f2c04ec):
+The parameters on the extracted core (`make results` at commit bd4fbab):
 
 | Corner | I_u sink / source uA | tc1 ppm/K | tc2 ppm/K2 | s_core %/V | s_mp3 %/V | s_k sink / source %/V |
 |---|---|---|---|---|---|---|
-| tt | 0.5053 / 0.5035 | -1207 | -3.31 | -0.099 | 0.182 | 0.264 / -0.009 |
-| ss_cold | 0.4967 / 0.4951 | -1150 | -3.03 | -0.113 | 0.216 | 0.261 / -0.011 |
-| ff_hot | 0.5145 / 0.5125 | -1281 | -3.66 | -0.094 | 0.154 | 0.266 / -0.004 |
+| tt | 0.5004 / 0.5002 | -1210 | -3.35 | -0.072 | 0.076 | 0.159 / -0.009 |
+| ss_cold | 0.4914 / 0.4913 | -1152 | -3.07 | -0.085 | 0.111 | 0.156 / -0.011 |
+| ff_hot | 0.5102 / 0.5097 | -1287 | -3.68 | -0.068 | 0.050 | 0.164 / -0.004 |
+
+Note that s_mp3 is the sinks' slope less the sources' in the core run, so it holds whatever differs between the polarities, not only MP3's own channel-length slope, which the cascode has cut to about 0.01 %/V.
 
 `make records` runs the model over the whole operating area and writes doc/records.md: the current error from 2.7 to 3.6 V and -40 to 85 C in both ranges, and the charge error of a duty-cycled output against the EN period and duty, taken from the enable settling. An on-time loses the charge of about 1 us at the settled current (0.96 to 1.15 us over the corners and ranges, `make records` at commit a4492e9), so a 100 us on-time delivers about 1 % less than its settled current would.
 
