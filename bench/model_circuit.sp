@@ -19,4 +19,4 @@ Voesrc1 oesrc1_drv vbat 0
 
 * start every run at the running point, never at the zero-current state
 .nodeset v(xcore.pg)={vbat_level-1.25} v(xcore.ng)=0.65 v(xcore.xloop.x)=1.45
-+ v(xcore.xarray.ngd)=1.15 v(xcore.xstartup.s)=0
++ v(xcore.xarray.ngd)=1.15 v(xcore.s)=0

@@ -9,7 +9,7 @@ Ven en_drv vbat dc 0 pwl(0 {-vdd} 1u {-vdd} 1.01u 0)
 
 * start the sweep at the running point, never at the zero-current state
 .nodeset v(xcore.pg)={vdd-1.25} v(xcore.ng)=0.65 v(xcore.xloop.x)=1.45
-+ v(xcore.xarray.ngd)=1.15 v(xcore.xstartup.s)=0
++ v(xcore.xarray.ngd)=1.15 v(xcore.s)=0
 
 .control
 save i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1)

@@ -1,6 +1,6 @@
 * bias_array
 
-.subckt bias_array VDD VSS EN ENB PG NG RANGE OESNK0 OESNK1 OESNK2 OESNK3 OESRC0 OESRC1
+.subckt bias_array VDD VSS EN ENB PG NG S RANGE OESNK0 OESNK1 OESNK2 OESNK3 OESRC0 OESRC1
 + SNK0 SNK1 SNK2 SNK3 SRC0 SRC1
 * every unit carries 0.5 uA
 * a PMOS unit is one 1/10 device, 0.8 % sigma at 0.5 uA
@@ -42,6 +42,11 @@ XMBN VB NG VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBS VB0 ENB VDD VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBC VB ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCC NC ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* VB held at VSS while the injector runs (S high) as well, because the diode otherwise
+* pulled VB up before NG had come up, shut XMC off, and the sources reached 229 % after an
+* enable step in the sleep range
+XMBK VB S VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * MND, ten NMOS units as the diode of line NGD
 XMND_0a NGD NGD MND_0_1 VSS sg13_hv_nmos w=1u l=9u as=0.34p ad=0.34p ps=2.68u pd=2.68u

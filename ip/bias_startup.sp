@@ -1,6 +1,6 @@
 * bias_startup
 
-.subckt bias_startup VDD VSS EN ENB PG NG
+.subckt bias_startup VDD VSS EN ENB PG NG S
 * pull-up of the injector gate S, four 0.3/10 in series to hold it near 0.8 uA
 * only the device at S is switched: with every gate on ENB the middle nodes floated in
 * power-down, were kicked 0.7 V above VDD by each rise of ENB, and the next EN rise stopped

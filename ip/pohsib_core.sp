@@ -4,7 +4,7 @@
 + SNK0 SNK1 SNK2 SNK3 SRC0 SRC1
 Xloop VDD VSS EN ENB PG NG bias_loop
 Xcomp VDD PG NG bias_comp
-Xstartup VDD VSS EN ENB PG NG bias_startup
-Xarray VDD VSS EN ENB PG NG RANGE OESNK0 OESNK1 OESNK2 OESNK3 OESRC0 OESRC1
+Xstartup VDD VSS EN ENB PG NG S bias_startup
+Xarray VDD VSS EN ENB PG NG S RANGE OESNK0 OESNK1 OESNK2 OESNK3 OESRC0 OESRC1
 + SNK0 SNK1 SNK2 SNK3 SRC0 SRC1 bias_array
 .ends pohsib_core

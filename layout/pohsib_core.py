@@ -95,6 +95,7 @@ LOOP_BOTTOM = [
     ("XMBN", "nmosHV", 2, 4, 1, 1, ["VSS", "VB"], "NG"),
     ("XMBC", "nmosHV", 1, 0.45, 1, 1, ["VSS", "VB"], "ENB"),
     ("XMCC", "nmosHV", 1, 0.45, 1, 1, ["VSS", "NC"], "ENB"),
+    ("XMBK", "nmosHV", 1, 0.45, 1, 1, ["VSS", "VB"], "S"),
 ]
 RESISTOR_STRIPS = 8
 RESISTOR = {"w": "1u", "l": "44u", "b": 0}
