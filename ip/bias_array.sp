@@ -25,7 +25,7 @@ XMP3_9 NC PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC NGD VB NC VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * VB about 1.8 V below VDD, from a 0.3/30 diode at 0.2 uA built as three 0.3/10 in series
-XMB1 VB1 VB VB0 VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMB1 VB1 VB VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMB2 VB2 VB VB1 VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMB3 VB VB VB2 VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
@@ -34,18 +34,16 @@ XMB3 VB VB VB2 VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * 2/4 is long for a current that hardly moves with the supply, so that VB follows VDD
 XMBN VB NG VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* power-down switch of the diode at its top, and clamps of VB and NC
-* VB starts from VSS, so XMC conducts as soon as PG falls. NC is clamped as well, because
-* left floating at -40 C it slowed some mismatch samples tenfold.
-* the switch is a 1/2 PMOS at the top of the diode: an NMOS switch at its drain leaked less
-* in power-down, but left the power-down operating point of some extracted decks unsolved
-XMBS VB0 ENB VDD VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBC VB ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* power-down: VB rests at VDD, so the diode and XMC carry nothing and no node of the branch
+* is left between an open switch and a conducting stack, which left the power-down point
+* of some decks unsolved; NC is clamped to VSS, because left floating at -40 C it slowed
+* some mismatch samples tenfold
+XMBP VB EN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCC NC ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* VB held at VSS while the injector runs (S high) as well, because the diode otherwise
-* pulled VB up before NG had come up, shut XMC off, and the sources reached 229 % after an
-* enable step in the sleep range
+* VB held at VSS while the injector runs (S high), so that XMC conducts as soon as PG falls,
+* because a diode left to set VB alone shut XMC off until NG had come up, and the sources
+* reached 229 % after an enable step in the sleep range
 XMBK VB S VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * MND, ten NMOS units as the diode of line NGD

@@ -36,7 +36,7 @@ DN
 TRACK = {
     "NGD": 0, "VSS": 1, "DF3": 2, "DS3": 3, "DF2": 5, "DS2": 6, "DF1": 8, "DS1": 9,
     "DF0": 11, "DS0": 12, "QF1": 14, "QS1": 15, "QF0": 17, "QS0": 18, "X": 20, "VDD": 21, "PG": 22,
-    "NG": 2, "S": 3, "EN": 4, "ENB": 5, "S3": 6, "VB": 7, "VB0": 8, "NC": 19,
+    "NG": 2, "S": 3, "EN": 4, "ENB": 5, "S3": 6, "VB": 7, "NC": 19,
     "QR0": 19, "SRC0": 20, "OESRCB0": 21, "OESRC0": 22,
     "OESRC1": 24, "OESRCB1": 25, "SRC1": 26, "QR1": 27, "RANGEB": 28, "RANGE": 29,
     "DR0": 1, "DR1": 0, "DR2": -1, "DR3": -2, "SNK0": -4, "OESNK0": -5, "SNK1": -7, "OESNK1": -8,
@@ -80,8 +80,8 @@ LOOP_TOP = [
     ("XCLPG", "pmosHV", 0.3, 4, 1, 1, ["VDD", "PG"], "EN"),
     ("XMS", "pmosHV", 0.3, 1.05, 1, 1, ["VDD", "NG"], "PG"),
     ("XMC", "pmosHV", 10, 1, 4, 1, ["NGD", "NC", "NGD", "NC", "NGD"], "VB"),
-    ("XMBS", "pmosHV", 1, 2, 1, 1, ["VDD", "VB0"], "ENB"),
-    ("XMB", "pmosHV", 0.3, 10, 1, 3, ["VB0", "VB1", "VB2", "VB"], "VB"),
+    ("XMBP", "pmosHV", 1, 0.4, 1, 1, ["VDD", "VB"], "EN"),
+    ("XMB", "pmosHV", 0.3, 10, 1, 3, ["VDD", "VB1", "VB2", "VB"], "VB"),
 ]
 LOOP_BOTTOM = [
     ("XCLNGD", "nmosHV", 0.3, 2, 1, 1, ["VSS", "NGD"], "ENB"),
@@ -93,7 +93,6 @@ LOOP_BOTTOM = [
     ("XMCL", "nmosHV", 1, 0.45, 1, 1, ["VSS", "S"], "ENB"),
     ("XMINJ", "nmosHV", 0.5, 2, 1, 1, ["NG", "PG"], "S"),
     ("XMBN", "nmosHV", 2, 4, 1, 1, ["VSS", "VB"], "NG"),
-    ("XMBC", "nmosHV", 1, 0.45, 1, 1, ["VSS", "VB"], "ENB"),
     ("XMCC", "nmosHV", 1, 0.45, 1, 1, ["VSS", "NC"], "ENB"),
     ("XMBK", "nmosHV", 1, 0.45, 1, 1, ["VSS", "VB"], "S"),
 ]
