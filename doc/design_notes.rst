@@ -348,15 +348,21 @@ at tt, schematic, commit 9370312 with the patch applied).
 Power-down point of the cascode bias
 ------------------------------------
 
-With the diode's power-down switch as an NMOS at its drain, the diode stack stood fully on
-from VDD to an open switch while VB was clamped to VSS. The power-down operating point at
-the start of some extracted decks then did not converge: the loop-gain bench at tt
-stopped with "timestep too small" at node VB (make results at commit bd4fbab), and the
-model bench at ff_hot the same way one commit earlier, with the switch at 1/2 in place of
-1/0.45. The same deck ran through with the switch shortened, without it, or with a
-nodeset on the stack, so the fault was numerical, and shortening the switch only moved it
-to the other bench. The switch is now a 1/2 PMOS at the top of the diode, as first
-drawn, so the whole stack rests at VSS in power-down, and every bench converges at the
-three corners (loopgain and model benches on the extraction of commit 2d8fa96). It leaks
-more in power-down than the NMOS switch, about 1.8 nA against 0.56 nA at ff_hot on the
-schematic, within the 10 nA budget of the design.
+The cascode's bias diode was first switched off in power-down by an NMOS at its drain,
+with VB clamped to VSS, so the diode stack stood fully on from VDD to an open switch. The
+power-down operating point at the start of some extracted decks then did not converge:
+the loop-gain bench at tt stopped with "timestep too small" at node VB (make results at
+commit bd4fbab), and the model bench at ff_hot the same way with the switch at 1/2 in
+place of 1/0.45. Each change to the switch only moved the failure to another deck, and a
+PMOS switch at the top of the diode left the residual bench at tt unsolved on the
+schematic. It also brought back a peak of 229 % on the sleep-range sources after an
+enable step (enable bench at tt on the extraction of commit 2d8fa96), because the diode
+pulled VB up at once and shut XMC off until NG had come up.
+
+In power-down VB now rests at VDD through a 1/0.4 PMOS on EN, so the diode and XMC carry
+nothing and every node of the branch sits at a rail, and NC is clamped to VSS. While the
+injector runs, S holds VB at VSS through a 1/0.45 NMOS, so XMC conducts as soon as PG
+falls, and once NG is up and S is low the diode sets VB. Every bench converges at the
+three corners, the sleep peak is at most 104 %, and idd_off is 1.18 nA at ff_hot (enable,
+loopgain and supply benches on the extraction, residual and enable benches on the
+schematic, commit ae0bce7).

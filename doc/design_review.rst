@@ -38,7 +38,7 @@ trim and the whole macro) added T1 to T5.
        injector was first a stack with a series device, then one 0.5/10 device to VSS
        (case C2), and is now one 0.5/2 device that returns its current into NG.
      - line_fast, and startup_residual_na of the residual bench on the schematic
-       (0.0017 pA at tt and 0.37 pA at ff_hot, ``make residual`` at commit 825a714)
+       (1.3e-7 pA at tt and 3.8e-5 pA at ff_hot, residual bench at commit ae0bce7)
    * - R3
      - serious
      - With the sink gate line on NG the positive path of the loop outruns the negative

@@ -44,7 +44,7 @@ Control pins swing between VSS and VDD.
 
 ## Results
 
-Every figure below is untrimmed and comes from `make results` at commit bd4fbab. The next commit moved the power-down switch of the cascode bias back to the top of its diode, because in this run the extracted loop-gain bench at tt could not solve its power-down point, so its cells are empty; at commit 2d8fa96 that bench gives the figures in the note below the table. The schematic columns simulate the five blocks as transistors with junction areas and no wire loads, and the extracted columns simulate pohsib_core from its drawn layout (capacitance extracted) with bias_enable as a schematic. A range gives the least and the greatest figure of the six outputs. Mismatch rows are over 30 fixed-seed samples at tt. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, rppd and MIM at wcs) and ff_hot (3.6 V, 85 C, rppd and MIM at bcs). At ff_hot the devices see 3.6 V, above the 3.3 V that the kit's model file states as the highest drain-source voltage of sg13_hv.
+Every figure below is untrimmed and comes from `make results` at commit bd4fbab. The circuit was changed after that run only in how the cascode's bias rests in power-down and starts (see the design notes), because in this run the extracted loop-gain bench at tt could not solve its power-down point, so those cells are empty. The figures of the final circuit that the change can move are given below the table.
 
 | Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ Every figure below is untrimmed and comes from `make results` at commit bd4fbab.
 | model_line | at most 0.7 %/V | 0.08594 | 0.0868 | 0.09542 | 0.09538 | 0.09525 | 0.09615 |
 | model_line_typ | at most 0.3 %/V | 0.08594 | 0.0868 |  |  |  |  |
 
-On the extraction of commit 2d8fa96 the loop-gain bench gives a loop gain of 0.085, 0.065 and 0.113 and a phase margin of at least 70.0, 69.4 and 70.6 degrees at tt, ss_cold and ff_hot (`signoff sim` of the loopgain bench at the three corners). The schematic columns have no wiring on the lines, so their output-enable kick (up to 16.9 %) is larger than the extraction's, and only the extraction is held to the oe_kick row.
+With the final circuit (commit ae0bce7) the loop-gain bench on the extraction gives a loop gain of 0.085 and 0.113 and a phase margin of at least 70.0 and 70.6 degrees at tt and ff_hot, and 69.4 degrees at ss_cold at commit 2d8fa96, which had the same running circuit. On the extraction of commit ae0bce7 the enable peaks are at most 100.9 % (fast) and 104.1 % (sleep) at tt and 102.5 % at ff_hot, settling takes 2.27 and 2.47 us at tt and 2.49 and 2.78 us at ff_hot (fast and sleep), and idd_off is 1.18 nA at ff_hot. The schematic columns have no wiring on the lines, so their output-enable kick (up to 16.9 %) is larger than the extraction's, and only the extraction is held to the oe_kick row.
 
 The model rows compare the Python model, fitted from runs of the core alone at the same corner, with the whole circuit on the same netlist (see Model below). The noise estimate is the output-current noise of a .noise run integrated from 0.1 Hz to 100 kHz, 0.16 nA in the sleep range and 1.46 nA in the fast range. It is an estimate, because ngspice's devices are silent in transient.
 
