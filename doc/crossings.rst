@@ -7,7 +7,8 @@ The ranges of the specification also allow the combinations in between, and thre
 them are simulated once before the corners are taken as closed (POHSIB architecture,
 section Crossings). The stand-in bench of every block runs at each of them: enable for
 bias_loop and bias_startup, line for bias_comp, match for bias_array and supply for
-bias_enable, together with the loop-gain bench of the core.
+bias_enable, together with the loop-gain bench of the core and the switch bench, which
+holds the output-enable budgets of the design.
 
 =====================  =======  =======  ========  ===========
 Corner                 Process  VDD (V)  Temp (C)  res/cap/hbt
@@ -30,7 +31,7 @@ signoff/, so CI never runs it. The runs are made by::
 which calls ``signoff sim crossings/pohsib_crossings.toml BENCH --corner NAME
 --samples 0`` for each bench and corner, four at a time, with the logs and run folders in
 build/crossings/. ``--samples 0`` leaves out the mismatch rows, which are held at tt
-alone. The whole set takes about 2 minutes on 4 cores.
+alone. The whole set of 18 runs takes about 4 minutes on 4 cores.
 
 The table is then written to build/crossings/table.rst by ``python3 -m
 pohsib.crossings``. It reads the figures that each run printed (post.log of a deck,
@@ -53,39 +54,53 @@ prefix. The table script accepts exit status 1 only when the log names a missed 
 Results
 -------
 
-The table below is from ``make crossings`` at commit cea203f. The core is simulated from
+The table below is from ``make crossings`` at commit 4d5ba1a. The core is simulated from
 its extracted layout and bias_enable from its schematic, as in sign-off. Each cell gives
 the worst figure and whether it meets the row.
 
-==============  =========================  ===========  ====  ===============  =====================  ====================
-Row             Figure                     Limit        Unit  ff_hot_low       ss_cold_fast_passives  ff_hot_slow_passives
-==============  =========================  ===========  ====  ===============  =====================  ====================
-line_fast       line.sens_pct_per_v        at most 1    %/V   0.1535 met       0.1817 met             0.1495 met
-settle_fast     enable.settle_fast_us      at most 5    us    2.349 met        1.707 met              2.307 met
-settle_sleep    enable.settle_sleep_us     at most 50   us    2.624 met        1.829 met              2.639 met
-enable_started  enable.iout_min_pct        at least 50  %     93.67 met        131 met                74.42 met
-loop_gain       loopgain.gain              at most 1          0.1127 met       0.06905 met            0.1099 met
-phase_margin    loopgain.phase_margin_deg  at least 45  deg   72.16 met        68.93 met              74.35 met
-ratio           match.ratio                9.7 to 10.3        9.994 met        9.994 met              9.993 met
-iout_typ        match.iout_fast_ua         4.5 to 5.5   uA    4.684 not held   6.556 not held         3.721 not held
-iout_corners    match.iout_fast_ua         2.5 to 7.5   uA    4.684 met        6.556 met              3.721 met
-iout_disabled   match.iout_disabled_na     at most 50   nA    0.5905 met       0.3354 met             0.5999 met
-overhead        supply.overhead_ua         at most 40   uA    16.47 not held   23.05 not held         13.6 not held
-idd_off         supply.idd_off_na          at most 20   nA    0.2119 not held  0.0001107 not held     0.3285 met
-oe_isolation    match.enabled_shift_pct    at most 1    %     0.008969 met     0.001603 met           0.02195 met
-==============  =========================  ===========  ====  ===============  =====================  ====================
+=================  =========================  ============  ====  ===============  =====================  ====================
+Row                Figure                     Limit         Unit  ff_hot_low       ss_cold_fast_passives  ff_hot_slow_passives
+=================  =========================  ============  ====  ===============  =====================  ====================
+line_fast          line.sens_pct_per_v        at most 1     %/V   0.07699 met      0.09656 met            0.08083 met
+settle_fast        enable.settle_fast_us      at most 5     us    2.553 met        1.845 met              2.868 met
+settle_sleep       enable.settle_sleep_us     at most 50    us    2.847 met        1.987 met              3.234 met
+enable_started     enable.iout_min_pct        at least 50   %     93.1 met         129.8 met              74.02 met
+loop_gain          loopgain.gain              at most 1           0.1125 met       0.06883 met            0.1096 met
+phase_margin       loopgain.phase_margin_deg  at least 45   deg   70.6 met         67.37 met              72.78 met
+ratio              match.ratio                9.7 to 10.3         9.994 met        9.994 met              9.993 met
+iout_typ           match.iout_fast_ua         4.5 to 5.5    uA    4.655 not held   6.498 not held         3.701 not held
+iout_corners       match.iout_fast_ua         2.5 to 7.5    uA    4.655 met        6.498 met              3.701 met
+iout_disabled      match.iout_disabled_na     at most 50    nA    0.6758 met       0.3896 met             0.6879 met
+overhead           supply.overhead_ua         at most 40    uA    16.45 not held   22.93 not held         13.6 not held
+idd_off            supply.idd_off_na          at most 20    nA    0.8227 not held  3.842e-05 not held     1.177 met
+oe_isolation       match.enabled_shift_pct    at most 1     %     0.004116 met     0.001651 met           0.02467 met
+line_flat          line.sens_pct_per_v        at most 0.12  %/V   0.07699 met      0.09656 met            0.08083 met
+oe_kick            switch.oe_dip_pct          at most 10    %     4.432 met        4.043 met              10.61 missed
+oe_recovery        switch.oe_recovery_us      at most 0.5   us    0.3759 met       0.1442 met             0.7043 missed
+enable_peak_fast   enable.peak_fast_pct       at most 130   %     100 met          101.2 met              100.2 met
+enable_peak_sleep  enable.peak_sleep_pct      at most 130   %     100.9 met        104.5 met              110.5 met
+=================  =========================  ============  ====  ===============  =====================  ====================
 
-Every block runs and every held row is met at the three crossings, so none of them is
-added to the sign-off configuration and signoff/pending gains no row.
+Every block runs and every row of the specification is met at the three crossings, so
+none of them is added to the sign-off configuration. Two of the design's own rows are
+missed at ff_hot_slow_passives, the crossing with the smallest current: when SNK0 is
+enabled again the other sinks move by 10.6 % against a budget of 10 %, and after SNK0 is
+disabled they take 0.70 us to come back within 1 % against 0.5 us. The sinks hang on
+NGD, about 6.9 pF, which the MND units restore, and there each output carries 3.7 uA in
+place of 5.0 uA, so NGD is restored more slowly; this cause is read from the circuit and
+not yet tried by a run. The enable settling there is 2.87 us in the fast range and
+3.23 us in the sleep range, past the design's budget of 2.5 us, though far inside the
+specification's 5 and 50 us. These misses stand in signoff/pending (oe-kick-crossing and
+enable-settle-budget).
 
 The crossings bound the output current. The core current is VGS(MN1)/R less the sense
 current, and here R sits at the end opposite to the MOS. The fast-range output spans
-3.72 to 6.56 uA over the crossings, against 4.68 to 5.28 uA over tt, ss_cold and ff_hot
+3.70 to 6.50 uA over the crossings, against 4.65 to 5.23 uA over tt, ss_cold and ff_hot
 on the extracted core (``make results`` at the same commit). The margin of iout_corners
-is therefore 0.94 uA at the top (ss_cold_fast_passives) and 1.22 uA at the bottom
-(ff_hot_slow_passives), and the smallest started output of the enable bench (74.4 % of
-nominal) is also found at ff_hot_slow_passives. The line sensitivity, the settling, the
-loop gain and the phase margin move little from the locked corners.
+is therefore 1.00 uA at the top (ss_cold_fast_passives) and 1.20 uA at the bottom
+(ff_hot_slow_passives), and the smallest started output of the enable bench (74.0 % of
+nominal) is also found at ff_hot_slow_passives. The line sensitivity, the loop gain and
+the phase margin move little from the locked corners.
 
 The SG13G2 MOS corner library states 3.3 V as the maximum drain-source voltage of
 sg13_hv (section High Voltage (hv) MOS Transistors). Every figure of
@@ -95,6 +110,6 @@ crossing, so these figures rest on the model above the voltage that it states.
 What was not run
 ----------------
 
-Only the five benches above were run at the crossings. The ramp, ripple and switch
-benches and the mismatch samples were not. An earlier run at commit 939ddf7, on the
-schematics of the five blocks, met every held row as well.
+Only the six benches above were run at the crossings. The ramp, ripple and model benches
+and the mismatch samples were not. An earlier run at commit 939ddf7, on the schematics of
+the five blocks, met every held row as well.

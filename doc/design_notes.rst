@@ -373,17 +373,22 @@ Slow runs at -40 C
 A clean-clone CI run of commit f072528 took 1885 s on 8 cores, and ``make results`` at the
 same circuit took 30 minutes. Every bench at ss_cold ran three to six times as long as at
 tt on the extraction (ripple 861 s, model 534 s, loopgain 436 s, enable 367 s against 202,
-199, 90 and 94 s at tt, eight runs at a time). ngspice's own statistics for 3 us of the
-ripple deck's 1 MHz run at ss_cold gave the same 4306 iterations as with any of the fixes
-below, but 52 of its 74 s went into factoring the matrix; at tt with -40 C it was the same,
-and at ss with 27 C three times better. A 1 TOhm or 10 TOhm shunt on every node brought
-the factoring back to 2 to 3 s and 100 TOhm did not, so some pivots lie below ngspice's
-least accepted pivot of 1e-13 at -40 C, and the solver reorders the matrix again and again.
+199, 90 and 94 s at tt, eight runs at a time). ngspice's own statistics (rusage) for the
+first 5 us of the ripple deck's 1 MHz run on that extraction put 72 of 98 s into factoring
+the matrix at ss_cold, 71 of 134 s at tt with -40 C, 21 of 43 s at ss with 27 C and 3 of
+22 s at tt, with 6306 to 8693 iterations. A 1 TOhm or 10 TOhm shunt on every node
+brought the factoring back to 2 to 3 s and 100 TOhm did not, which points to pivots below
+ngspice's least accepted pivot of 1e-13 in the cold runs, so that the solver orders the
+matrix afresh again and again.
 
 The least pivot is now 1e-17 (pivtol in the [spice] options of both configurations). No
-shunt is added, so no node carries current that the circuit doesn't: the same run takes
-16 s with 2.3 s of factoring, at the same timepoints and with output currents within
-35 pA of the slow run's. The whole ripple bench at ss_cold takes 144 s in place of several
-minutes and prints the same ripple, 0.175 % (signoff sim at ss_cold, commit f072528 with
+shunt is added, so no node carries current that the circuit doesn't: the first 3 us of
+the same run at ss_cold take 16 s with 2.3 s of factoring in place of 74 s with 52 s, at
+the same timepoints and with output currents within 35 pA of the slow run's. The whole
+ripple bench at ss_cold takes 144 s, against 861 s in ``make results`` with eight runs at
+a time, and prints the same ripple, 0.175 % (signoff sim at ss_cold, commit f072528 with
 the option). A shunt of 10 TOhm on every node had worked as well, but it added 0.21 nA to
-idd_off at ff_hot (1.39 nA in place of 1.18 nA).
+idd_off at ff_hot (1.39 nA in place of 1.18 nA). ``make results`` at commit 4d5ba1a, with
+the option, took 16 minutes in place of 30. Against the run before it, no figure of the
+results table on the extraction moved by more than 0.2 % of itself; on the schematic the
+output-enable kick at ss_cold moved from 16.63 to 16.85 %.

@@ -44,70 +44,70 @@ Control pins swing between VSS and VDD.
 
 ## Results
 
-Every figure below is untrimmed and comes from `make results` at commit bd4fbab. The circuit was changed after that run only in how the cascode's bias rests in power-down and starts (see the design notes), because in this run the extracted loop-gain bench at tt could not solve its power-down point, so those cells are empty. The figures of the final circuit that the change can move are given below the table.
+Every figure below is untrimmed and comes from `make results` at commit 4d5ba1a, the circuit as committed. Every row is met on the extracted core at every corner. The schematic columns have no wiring on the lines, so their output-enable kick (up to 16.9 %) is larger than the extraction's, and only the extraction is held to the oe_kick row.
 
 | Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|---|
-| line_fast | at most 1 %/V | 0.08116 | 0.08181 | 0.0898 | 0.09096 | 0.07624 | 0.07698 |
+| line_fast | at most 1 %/V | 0.08116 | 0.08181 | 0.0898 | 0.09096 | 0.07625 | 0.07699 |
 | line_fast_typ (stretch) | at most 0.3 %/V | 0.08116 | 0.08181 |  |  |  |  |
-| ripple (stretch) | at most 1 % | 0.05543 | 0.1751 | 0.06003 | 0.1749 | 0.0597 | 0.1865 |
-| settle_fast | at most 5 us | 2.028 | 2.255 | 1.883 | 2.107 | 2.241 | 2.48 |
-| settle_sleep | at most 50 us | 2.218 | 2.452 | 2.017 | 2.277 | 2.515 | 2.77 |
+| ripple (stretch) | at most 1 % | 0.05539 | 0.1753 | 0.05996 | 0.1751 | 0.05967 | 0.1868 |
+| settle_fast | at most 5 us | 2.032 | 2.269 | 1.886 | 2.124 | 2.244 | 2.494 |
+| settle_sleep | at most 50 us | 2.222 | 2.47 | 1.997 | 2.295 | 2.505 | 2.784 |
 | enable_started | at least 50 % | 100.5 | 100 | 104.9 | 104.4 | 93.47 | 93.04 |
-| ramp_settle_fast | at most 5 us | 0 | 0 | 0 | 0 | 0 | 0.001739 |
-| ramp_settle_sleep | at most 50 us | 0.2056 | 0.266 | 0.122 | 0.1361 | 0.2628 | 0.3446 |
+| ramp_settle_fast | at most 5 us | 0 | 0 | 0 | 0 | 0 | 0.001759 |
+| ramp_settle_sleep | at most 50 us | 0.2063 | 0.2679 | 0.1276 | 0.159 | 0.2619 | 0.3448 |
 | ramp_started | at least 50 % | 100.5 | 100 | 104.9 | 104.4 | 93.47 | 93.04 |
-| loop_gain | at most 1 | 0.08584 |  | 0.06661 |  | 0.1129 |  |
-| phase_margin | at least 45 deg | 67.89 |  | 67.55 |  | 68.3 |  |
+| loop_gain | at most 1 | 0.08584 | 0.08496 | 0.06661 | 0.06513 | 0.1129 | 0.1125 |
+| phase_margin | at least 45 deg | 67.91 | 70 | 67.56 | 69.43 | 68.33 | 70.63 |
 | ratio | 9.7 to 10.3 | 9.996 to 9.998 | 9.996 to 9.998 | 9.995 to 9.997 | 9.995 to 9.997 | 9.994 to 9.997 | 9.994 to 9.997 |
-| ratio_sigma_sink | at most 0.01 | 0.005395 | 0.005408 |  |  |  |  |
-| ratio_sigma_source | at most 0.01 | 0.005218 | 0.0055 |  |  |  |  |
-| mismatch_fast_sink | at most 1 % | 0.2296 | 0.2716 |  |  |  |  |
-| mismatch_fast_source | at most 1 % | 0.3089 | 0.2831 |  |  |  |  |
-| mismatch_sleep_sink | at most 2 % | 0.7663 | 0.7753 |  |  |  |  |
-| mismatch_sleep_source | at most 2 % | 0.8409 | 0.8294 |  |  |  |  |
+| ratio_sigma_sink | at most 0.01 | 0.005395 | 0.006084 |  |  |  |  |
+| ratio_sigma_source | at most 0.01 | 0.005218 | 0.005508 |  |  |  |  |
+| mismatch_fast_sink | at most 1 % | 0.2296 | 0.2527 |  |  |  |  |
+| mismatch_fast_source | at most 1 % | 0.3089 | 0.2642 |  |  |  |  |
+| mismatch_sleep_sink | at most 2 % | 0.7663 | 0.8879 |  |  |  |  |
+| mismatch_sleep_source | at most 2 % | 0.8409 | 0.8282 |  |  |  |  |
 | iout_typ | 4.5 to 5.5 uA | 5.024 to 5.027 | 5.002 to 5.004 |  |  |  |  |
 | iout_corners | 2.5 to 7.5 uA | 5.024 to 5.027 | 5.002 to 5.004 | 5.247 to 5.253 | 5.221 to 5.229 | 4.674 to 4.682 | 4.652 to 4.66 |
-| iout_disabled | at most 50 nA | 0.2094 | 0.5203 | 0.1529 | 0.3901 | 0.3222 | 0.6857 |
+| iout_disabled | at most 50 nA | 0.2095 | 0.5203 | 0.1529 | 0.3901 | 0.3222 | 0.6857 |
 | overhead | at most 40 uA | 18.08 | 17.99 |  |  |  |  |
-| idd_off | at most 20 nA |  |  |  |  | 1.508 | 1.109 |
-| model_agreement | at most 2 % | 0.04983 | 0.04995 | 0.05128 | 0.05483 | 0.08243 | 0.08343 |
+| idd_off | at most 20 nA |  |  |  |  | 1.722 | 1.177 |
+| model_agreement | at most 2 % | 0.04983 | 0.04995 | 0.05128 | 0.05483 | 0.08243 | 0.08342 |
 | noise_estimate (stretch) | none | 0.1487 to 1.369 | 0.1481 to 1.364 | 0.1463 to 1.354 | 0.1456 to 1.347 | 0.1469 to 1.349 | 0.1464 to 1.344 |
-| oe_isolation | at most 1 % | 0.001119 | 0.009602 | 0.000894 | 0.002051 | 0.001786 | 0.01591 |
-| line_flat | at most 0.12 %/V | 0.08116 | 0.08181 | 0.0898 | 0.09096 | 0.07624 | 0.07698 |
-| oe_kick | at most 10 % | 13.49 | 6.499 | 16.86 | 4.832 | 12.07 | 7.205 |
-| oe_recovery | at most 0.5 us | 0.2975 | 0.2559 | 0.2512 | 0.2375 | 0.159 | 0.2017 |
-| enable_peak_fast | at most 130 % | 100 | 100.9 | 100 | 101.4 | 100 | 100 |
-| enable_peak_sleep | at most 130 % | 100 | 104.2 | 100.1 | 105.2 | 100 | 101 |
+| oe_isolation | at most 1 % | 0.001119 | 0.009599 | 0.000894 | 0.002051 | 0.001785 | 0.01591 |
+| line_flat | at most 0.12 %/V | 0.08116 | 0.08181 | 0.0898 | 0.09096 | 0.07625 | 0.07699 |
+| oe_kick | at most 10 % | 13.5 | 6.491 | 16.85 | 4.832 | 12.1 | 7.203 |
+| oe_recovery | at most 0.5 us | 0.2975 | 0.2559 | 0.2509 | 0.2375 | 0.1593 | 0.2015 |
+| enable_peak_fast | at most 130 % | 100 | 100.9 | 100 | 101.3 | 100 | 100 |
+| enable_peak_sleep | at most 130 % | 100 | 104.1 | 100.1 | 104.9 | 100 | 102.5 |
 | model_slope | at most 0.05 %/V | 0.01685 | 0.01688 | 0.01982 | 0.01964 | 0.01901 | 0.01917 |
-| model_temperature | at most 2 % | 0.03409 | 0.03419 | 0.04417 | 0.04596 | 0.04379 | 0.04917 |
-| model_line | at most 0.7 %/V | 0.08594 | 0.0868 | 0.09542 | 0.09538 | 0.09525 | 0.09615 |
+| model_temperature | at most 2 % | 0.03409 | 0.03418 | 0.04417 | 0.04596 | 0.04379 | 0.04917 |
+| model_line | at most 0.7 %/V | 0.08594 | 0.0868 | 0.09542 | 0.09538 | 0.09526 | 0.09616 |
 | model_line_typ | at most 0.3 %/V | 0.08594 | 0.0868 |  |  |  |  |
 
-With the final circuit (commit ae0bce7) the loop-gain bench on the extraction gives a loop gain of 0.085 and 0.113 and a phase margin of at least 70.0 and 70.6 degrees at tt and ff_hot, and 69.4 degrees at ss_cold at commit 2d8fa96, which had the same running circuit. On the extraction of commit ae0bce7 the enable peaks are at most 100.9 % (fast) and 104.1 % (sleep) at tt and 102.5 % at ff_hot, settling takes 2.27 and 2.47 us at tt and 2.49 and 2.78 us at ff_hot (fast and sleep), and idd_off is 1.18 nA at ff_hot. The schematic columns have no wiring on the lines, so their output-enable kick (up to 16.9 %) is larger than the extraction's, and only the extraction is held to the oe_kick row.
+The enable settling of the sleep range, 2.78 us at ff_hot on the extraction, is past the design's own budget of 2.5 us, though far inside the specification's 50 us; it stands in signoff/pending with the two repairs tried so far.
 
-The model rows compare the Python model, fitted from runs of the core alone at the same corner, with the whole circuit on the same netlist (see Model below). The noise estimate is the output-current noise of a .noise run integrated from 0.1 Hz to 100 kHz, 0.16 nA in the sleep range and 1.46 nA in the fast range. It is an estimate, because ngspice's devices are silent in transient.
+The model rows compare the Python model, fitted from runs of the core alone at the same corner, with the whole circuit on the same netlist (see Model below). The noise estimate is the output-current noise of a .noise run integrated from 0.1 Hz to 100 kHz, from 0.15 nA rms in the sleep range to 1.36 nA rms in the fast range at tt on the extraction. It is an estimate, because ngspice's devices are silent in transient.
 
 The figures that no row holds (output peaks after enable and range steps, ripple against frequency, the absolute-current sigma, the range-switch recovery and the powered-down output current) are in the datasheet, doc/datasheet.md, with the run that made each.
 
-Three crossings of the ranges were also run once by `make crossings` (ff at 2.7 V and 85 C, ss at 2.7 V and -40 C with the passives at bcs, ff at 3.6 V and 85 C with them at wcs). Every block runs and every held row is met there, and the fast-range current spans 3.72 to 6.56 uA there (doc/crossings.rst).
+Three crossings of the ranges were also run once by `make crossings` at commit 4d5ba1a (ff at 2.7 V and 85 C, ss at 2.7 V and -40 C with the passives at bcs, ff at 3.6 V and 85 C with them at wcs). Every block runs and every row of the specification is met there, and the fast-range current spans 3.70 to 6.50 uA there. At the crossing with the smallest current (ff, 3.6 V, 85 C, passives at wcs) the design's own budgets for the output-enable kick and its recovery are missed, 10.6 % and 0.70 us against 10 % and 0.5 us, and the enable settling takes 3.23 us in the sleep range (doc/crossings.rst).
 
 ## Layout
 
 ![pohsib_core layout](doc/pohsib_core_layout.png)
 
-pohsib_core is drawn by layout/pohsib_core.py from the kit's PCells, 455.8 by 64.8 um (0.0296 mm2). A PMOS row of 52 units (MP1, MP2, MP3, SRC0 and SRC1, ten each, and a dummy at each end) sits in one n-well at the top, the NMOS array of 52 three-device stacks (MND and SNK0 to SNK3) at the bottom, and one horizontal Metal2 track for each drain net between them. The loop (MN1, MN2, R as eight rppd strips, the MIM at X, the sense and start-up devices, the MP3 cascode with its bias, and the clamps) is on the right. On the left, next to the arrays, are the switch drivers and the cancellation gates, PMOS above and NMOS below, with the six cancellation capacitors over the NMOS drivers, where only driven nodes lie beneath them, and beyond them the drain switches with their inverters. PG, NGD, EN and ENB reach the gates on the left over Metal4 straps, and grounded shield tracks run between the driver tracks of different sinks, because a driver's falling edge otherwise coupled into the next sink's switch gate. PG runs over the n-well beside a VDD track, so its wiring goes to the rail that it follows, and NGD runs beside a VSS track away from the switched buses. Grounded shield tracks separate the buses, pins and enables of different outputs, because a bus swings by about 2 V when its output is enabled and would otherwise kick its neighbour.
+pohsib_core is drawn by layout/pohsib_core.py from the kit's PCells, 458.9 by 64.8 um (0.0298 mm2). A PMOS row of 52 units (MP1, MP2, MP3, SRC0 and SRC1, ten each, and a dummy at each end) sits in one n-well at the top, the NMOS array of 52 three-device stacks (MND and SNK0 to SNK3) at the bottom, and one horizontal Metal2 track for each drain net between them. The loop (MN1, MN2, R as eight rppd strips, the MIM at X, the sense and start-up devices, the MP3 cascode with its bias, and the clamps) is on the right. On the left, next to the arrays, are the switch drivers and the cancellation gates, PMOS above and NMOS below, with the six cancellation capacitors over the NMOS drivers, where only driven nodes lie beneath them, and beyond them the drain switches with their inverters. PG, NGD, EN and ENB reach the gates on the left over Metal4 straps, and grounded shield tracks run between the driver tracks of different sinks, because a driver's falling edge otherwise coupled into the next sink's switch gate. PG runs over the n-well beside a VDD track, so its wiring goes to the rail that it follows, and NGD runs beside a VSS track away from the switched buses. Grounded shield tracks separate the buses, pins and enables of different outputs, because a bus swings by about 2 V when its output is enabled and would otherwise kick its neighbour.
 
 The unit order is common-centroid, as the placement table at the top of the script reads: every group of ten has its centroid at the centre of its row, the sleep units sit on the centre, and MP1 and MP2 alternate. The script refuses a table that breaks these rules. Note that the kit's mismatch model has no position term, so the order cannot move any mismatch row in simulation, and it can only be judged by reading the table.
 
-The extracted wiring of the heavy lines, from `make wiring` at commit 1b73534:
+The extracted wiring of the heavy lines, from `make wiring` at commit 4d5ba1a:
 
 | Net | Wiring fF | To VDD fF | To VSS fF | Budget fF |
 |---|---|---|---|---|
 | PG | 192.7 | 150.9 | 14.6 | 500 |
-| NGD | 389.6 | 8.9 | 330.3 | 500 |
+| NGD | 389.4 | 8.9 | 330.3 | 500 |
 | X | 60.9 | 22.8 | 12.9 | |
-| NG | 31.1 | 0.5 | 16.9 | |
+| NG | 32.1 | 0.5 | 16.9 | |
 
 NGD also carries about 6.3 pF of gate oxide of the sink units and MND, which the extraction keeps in the devices, and 0.22 pF of cancellation MIM, about 6.9 pF in all. PG carries 507 um2 of gate (2.37 pF at 4.67 fF/um2), 36 fF of cancellation MIM and the wiring above, 2.6 pF against the design's budget of 4 pF, which leaves 1.4 pF for the trim.
 
@@ -127,7 +127,7 @@ where n is 10 in the fast range and 1 in the sleep range, and s_k is the output'
 
 The bench then sweeps the whole circuit with its diode loads from 2.7 to 3.6 V in both ranges, and prints the model's worst current error (error_pct), the difference of its line sensitivity from the circuit's (sens_error_pct_per_v, signed slopes, so a slope of the wrong sign is seen), and the line sensitivity that it predicts (sens_pct_per_v). It checks the temperature term on the whole circuit at 3.3 V and a temperature that the fit did not use, 30 C above the corner's or below it at ff_hot (temp_error_pct). Each sweep is checked against a running transient, so a sweep that finds the zero-current state fails. The .noise runs use the SPARSE solver, because KLU breaks .noise.
 
-The parameters on the extracted core (`make results` at commit bd4fbab):
+The parameters on the extracted core (`make results` at commit 4d5ba1a):
 
 | Corner | I_u sink / source uA | tc1 ppm/K | tc2 ppm/K2 | s_core %/V | s_mp3 %/V | s_k sink / source %/V |
 |---|---|---|---|---|---|---|
@@ -137,11 +137,11 @@ The parameters on the extracted core (`make results` at commit bd4fbab):
 
 Note that s_mp3 is the sinks' slope less the sources' in the core run, so it holds whatever differs between the polarities, not only MP3's own channel-length slope, which the cascode has cut to about 0.01 %/V.
 
-`make records` runs the model over the whole operating area and writes doc/records.md: the current error from 2.7 to 3.6 V and -40 to 85 C in both ranges, and the charge error of a duty-cycled output against the EN period and duty, taken from the enable settling. An on-time loses the charge of about 1 us at the settled current (0.96 to 1.15 us over the corners and ranges, `make records` at commit a4492e9), so a 100 us on-time delivers about 1 % less than its settled current would.
+`make records` runs the model over the whole operating area and writes doc/records.md: the current error from 2.7 to 3.6 V and -40 to 85 C in both ranges, and the charge error of a duty-cycled output against the EN period and duty, taken from the enable settling. The sinks and the sources are given apart: an on-time loses the charge of 1.23 to 1.51 us of a sink's settled current and of 0.36 to 0.46 us of a source's over the corners and ranges (`make records` at commit 4d5ba1a), because the sources follow PG as soon as the core starts while the sinks also wait for NGD. A 100 us on-time therefore delivers about 1.5 % less than a sink's settled current would and about 0.5 % less than a source's.
 
 ## Verification
 
-The project needs `signoff`, the sign-off command installed on the machine. Two configurations are signed off, and only a run whose last line is SIGNOFF PASS is signed off. A check that is not met stands in `signoff/pending` with its reason, and a run with such a row ends in SIGNOFF OPEN. Every row of the specification is met, and no row of signoff/pohsib.toml is on the list. The list holds the parts not built yet (the production trim with review cases T1, T2 and T4, and the drawn macro), the design budgets still missed (enable settling of 2.5 us at ff_hot, the range-step charge, the output-enable kick in the sleep range), and one item whose reason starts with 'tool:'. That item records that signoff labels the rows of signoff/pohsib.toml as met on the schematic although pohsib_core is simulated from its extraction, and no check depends on it.
+The project needs `signoff`, the sign-off command installed on the machine. Two configurations are signed off, and only a run whose last line is SIGNOFF PASS is signed off. A check that is not met stands in `signoff/pending` with its reason, and a run with such a row ends in SIGNOFF OPEN. Every row of the specification is met, and no row of signoff/pohsib.toml is on the list. The list holds the parts not built yet (the production trim with review cases T1, T2 and T4, and the drawn macro), the design budgets still missed (enable settling of 2.5 us at ff_hot and at two crossings, the output-enable kick and recovery at one crossing, the range-step charge, the output-enable kick in the sleep range), and one item whose reason starts with 'tool:'. That item records that signoff labels the rows of signoff/pohsib.toml as met on the schematic although pohsib_core is simulated from its extraction, and no check depends on it.
 
 | Configuration | Kind | What it checks |
 |---|---|---|
@@ -179,23 +179,24 @@ Four faults are planted by `signoff run` in copies of the project, and each copy
 | the sense device XMS is drawn and netlisted at 0.3/0.7 in place of 0.3/1.05 | schematic and layout table | model_line_typ at tt, 0.537 %/V (model bench at tt on the schematic of commit 9370312 with the patch applied) |
 | the clamp of X takes EN in place of ENB | layout table alone | LVS |
 
-The time of one bench run on one thread, from `make table` at commit 825a714, and of the layout steps, from `make layout` and `signoff run signoff/pohsib_core.toml --only drc,lvs,pex` at the same commit:
+The time of one run on one thread, from the extracted half of `make results` at commit 4d5ba1a (each run folder's wall time, with eight runs at a time on 8 cores), and of the layout steps, from `make layout`, `signoff run signoff/pohsib_core.toml --only drc,lvs,pex` and `signoff sim signoff/pohsib_core.toml core --corner ss_cold` at the same commit:
 
-| Step | CPU s a run | Runs in `make check` | CPU s |
+| Step | s a run | Runs in `make check` | s |
 |---|---|---|---|
-| layout script | 2 | 1, and 3 in the fault copies | 8 |
-| DRC, LVS and extraction | 15 | 1, and LVS again for the layout fault | 20 |
-| core | 7 | 3 | 21 |
-| enable | 11 | 3, and 3 for the dead-injector fault | 66 |
-| ramp | 14 | 3 | 42 |
-| line | 7 | 3 | 21 |
-| loopgain | 30 | 3 | 90 |
-| match | 14 | 3 corners and 30 samples, and 3 for the crossed-enable fault | 504 |
-| supply | 8 | 2 | 16 |
-| ripple | 60 | 3 | 180 |
-| model | 64 | 3, and 1 for the sense-length fault | 256 |
+| layout script | 4 | 1, and 4 in the fault copies | 20 |
+| DRC, LVS and extraction | 35 | 1, and LVS again for the layout fault | 50 |
+| core | 16 | 3 | 48 |
+| enable | 74 to 98 | 3, and 3 for the dead-injector fault | 520 |
+| ramp | 45 to 59 | 3 | 150 |
+| line | 20 to 23 | 3 | 65 |
+| loopgain | 92 to 103 | 3 | 296 |
+| match | 53 to 73, 60 a sample | 3 corners and 30 samples, and 3 for the crossed-enable fault | 2150 |
+| supply | 16 to 21 | 2 | 37 |
+| ripple | 179 to 228 | 3 | 617 |
+| switch | 37 to 39 | 3 | 115 |
+| model | 104 to 113 | 3, and 1 for the sense-length fault | 430 |
 
-That is about 1230 CPU seconds, or 4 to 5 minutes on 8 cores and about 11 minutes on 2, plus the unit tests, the installs and the copies that the faults make. The model's time is from `make bench-model` at commit f2c04ec.
+That is about 4500 CPU seconds, or 10 to 12 minutes on 8 cores and about 40 minutes on 2, plus the unit tests, the installs and the copies that the faults make. The longest single run, ripple at ff_hot, takes under 4 minutes. Before the least pivot was lowered (see the design notes) the runs at ss_cold took three to six times as long, and a clean-clone CI run took 1885 s.
 
 ## Use
 
