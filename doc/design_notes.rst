@@ -370,8 +370,8 @@ schematic, commit ae0bce7).
 Slow runs at -40 C
 ------------------
 
-A clean-clone CI run of commit f072528 took 1885 s on 8 cores, and ``make results`` at the
-same circuit took 30 minutes. Every bench at ss_cold ran three to six times as long as at
+The last CI run that landed took 1885 s on 8 cores, and ``make results`` at commit f072528
+took 30 minutes. Every bench at ss_cold ran three to six times as long as at
 tt on the extraction (ripple 861 s, model 534 s, loopgain 436 s, enable 367 s against 202,
 199, 90 and 94 s at tt, eight runs at a time). ngspice's own statistics (rusage) for the
 first 5 us of the ripple deck's 1 MHz run on that extraction put 72 of 98 s into factoring

@@ -196,7 +196,7 @@ The time of one run on one thread, from the extracted half of `make results` at 
 | switch | 37 to 39 | 3 | 115 |
 | model | 104 to 113 | 3, and 1 for the sense-length fault | 430 |
 
-That is about 4500 CPU seconds, or 10 to 12 minutes on 8 cores and about 40 minutes on 2, plus the unit tests, the installs and the copies that the faults make. The longest single run, ripple at ff_hot, takes under 4 minutes. Before the least pivot was lowered (see the design notes) the runs at ss_cold took three to six times as long, and a clean-clone CI run took 1885 s.
+That is about 4500 CPU seconds, or 10 to 12 minutes on 8 cores and about 40 minutes on 2, plus the unit tests, the installs and the copies that the faults make. The longest single run, ripple at ff_hot, takes under 4 minutes. Before the least pivot was lowered (see the design notes) the runs at ss_cold took three to six times as long, and the last CI run that landed took 1885 s.
 
 ## Use
 
