@@ -10,7 +10,7 @@ Vipin vdd vdd_ip 0
 
 Xenable vdd_ip 0 en enb bias_enable
 Xcore vdd_ip 0 en enb range oesnk0 oesnk1 oesnk2 oesnk3 oesrc0 oesrc1
-+ snk0 snk1 snk2 snk3 src0 src1 pohsib_core
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 snk0 snk1 snk2 snk3 src0 src1 pohsib_core
 
 * EN steps up to the rail in the transient and follows it in a supply sweep
 Ven en_drv vbat dc 0 pwl(0 -3.3 1u -3.3 1.01u 0)
@@ -25,6 +25,15 @@ Roesnk2 vbat oesnk2 1k
 Roesnk3 vbat oesnk3 1k
 Roesrc0 vbat oesrc0 1k
 Roesrc1 vbat oesrc1 1k
+
+* trim pins at the default code
+Rtrim0 0 trim0 1k
+Rtrim1 0 trim1 1k
+Rtrim2 0 trim2 1k
+Rtrim3 0 trim3 1k
+Rtrim4 0 trim4 1k
+Rtrim5 0 trim5 1k
+Rtrim6 0 trim6 1k
 
 * held: each drain vdrain from its own rail, so that only the core moves with the supply
 * loaded: each pin vload from the other rail, as a diode load holds it

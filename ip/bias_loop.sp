@@ -1,17 +1,15 @@
 * bias_loop
 
 .subckt bias_loop VDD VSS EN ENB PG NG
-* MP1, mirror diode of ten 1/10 output units, so PG sits at the outputs' own density
+* MP1, the fixed part of the mirror diode: six 1/10 output units, and bias_trim switches
+* four more on with every TRIM pin low, so the untrimmed diode is ten units and PG sits at
+* the outputs' own density
 XMP1_0 PG PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP1_1 PG PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP1_2 PG PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP1_3 PG PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP1_4 PG PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP1_5 PG PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP1_6 PG PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP1_7 PG PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP1_8 PG PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP1_9 PG PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * MP2, the same ten units, returning I1 into MN1
 XMP2_0 X PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
