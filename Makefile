@@ -24,7 +24,7 @@ $(addprefix bench-,$(BENCHES)): bench-%:
 # whole circuit at the crossing corners, four runs at a time, then one table
 CROSSING_CONFIG := crossings/pohsib_crossings.toml
 CROSSING_CORNERS := ff_hot_low ss_cold_fast_passives ff_hot_slow_passives
-CROSSING_BENCHES := enable line match supply loopgain switch
+CROSSING_BENCHES := enable line match supply loopgain switch trim
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).rc))
 
 crossings: layout

@@ -392,3 +392,37 @@ idd_off at ff_hot (1.39 nA in place of 1.18 nA). ``make results`` at commit 4d5b
 the option, took 16 minutes in place of 30. Against the run before it, no figure of the
 results table on the extraction moved by more than 0.2 % of itself; on the schematic the
 output-enable kick at ss_cold moved from 16.63 to 16.85 %.
+
+Trim range against the step budget
+----------------------------------
+
+The trim switches segments in parallel with MP1, so the code sets the diode linearly, while
+the current follows g (D/10 + K) = 1 + K + mu ln g, with K the sense current over the loop
+current (0.33) and mu the slope of MN1's VGS (0.069). With a least step of exactly 1/16 unit
+the step at code -64 is 0.71 % and code 63 gives 0.761 of the default, which misses the
+range budget of 0.76. The two budgets leave a window of about 3 % on the least step, and
+the window hardly moves with the process at 27 C: codes -64, -63, 63 and 62 gave the same
+factors within 0.1 % at tt, ss and ff (schematic, plain ngspice runs of the trim block as
+first drawn).
+
+A first cut built TRIM0 and TRIM1 from 0.5/10 devices and TRIM2 and TRIM3 from 1/10
+stacks. A narrow device carries more than its width, 1.10 of half a unit at 0.5 um and
+1.24 of 0.3 at 0.3 um (one-device runs at tt), so TRIM0 weighed 0.069 unit and the step at
+code -64 was 0.77 %. The four low segments are now stacks of one device, 0.47/10, so that
+they keep their binary ratios among themselves, and their width makes the least step
+0.065 unit. The trim bench on the schematic at tt gives 0.735 % at most, 0.196 % at least
+(the carry into TRIM4), and 0.7597 at code 63.
+
+Floating segment nodes in power-down
+------------------------------------
+
+With EN low, PG is clamped to VDD and every trim segment is off, so the segment drains and
+the nodes inside the stacks sat between off devices. The power-down point of the line deck
+at tt was not found (gmin and source stepping failed and the transient that ngspice falls
+back on stopped with timestep too small), and where a point was found those nodes sat
+anywhere from 0.4 to 3.3 V, so that the start-up after it stopped with timestep too small
+at codes -64 and 63 at ff. A shunt of 100 TOhm on every node found the point but pulled
+the same nodes towards VSS, and the start-up failed at tt instead. Every segment node now
+has a 0.3/1 pull-up to VDD on EN: the power-down point is found by gmin stepping in every
+deck that failed, as it is for the core without the trim, and the start-up runs at every
+code tried at tt, ss and ff (plain ngspice runs of the line deck's circuit, schematic).

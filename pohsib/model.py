@@ -170,3 +170,118 @@ def error_pct(predicted, simulated):
     if np.any(simulated == 0):
         raise ModelError("a simulated current is zero")
     return float(np.max(np.abs(predicted / simulated - 1)) * 100)
+
+
+# trim
+
+CODES = range(-64, 64)
+DIODE_UNITS = 10.0
+SIGN_BIT = 6
+
+# design weights of the seven segments in 1/10 units of the diode: the whole units of
+# TRIM4 to TRIM6 as drawn, and the 0.46 um cells of TRIM0 to TRIM3 with the excess that the
+# kit gives a narrow device at tt, 0.47 um drawn and about 0.517 um in effect
+DESIGN_WEIGHTS = (0.0646, 0.1293, 0.2585, 0.517, 1.0, 2.0, 4.0)
+DESIGN_SENSE = 0.333
+DESIGN_CURVE = 0.0688
+
+
+def bits(code):
+    """TRIM0 to TRIM6 of a two's-complement code, 0 or 1 each."""
+    if code not in CODES:
+        raise ModelError(f"code {code} lies outside {CODES.start} to {CODES.stop - 1}")
+    return [(code >> k) & 1 for k in range(7)]
+
+
+def segments_on(code):
+    """Which segments conduct: TRIM6's while its pin is low, the others while theirs is high."""
+    levels = bits(code)
+    return [1 - level if k == SIGN_BIT else level for k, level in enumerate(levels)]
+
+
+def diode_units(code, weights):
+    """Diode size in 1/10 units at a code, ten at the default code 0."""
+    default = segments_on(0)
+    return DIODE_UNITS + sum(w * (on - on0) for w, on, on0 in zip(weights, segments_on(code), default))
+
+
+def trim_factor(diode, sense, curve):
+    """g of g (D/10 + K) = 1 + K + mu ln g: the loop's current at diode size D over its default.
+
+    R carries the diode current and the sense current, which also scales with g, against
+    MN1's VGS, which moves as mu ln g.
+    """
+    d = diode / DIODE_UNITS
+    g = 1.0 / d
+    for _ in range(60):
+        f = g * (d + sense) - (1 + sense) - curve * math.log(g)
+        slope_ = (d + sense) - curve / g
+        if slope_ <= 0:
+            raise ModelError(f"the trim curve has no root at {diode:g} units")
+        step = f / slope_
+        g -= step
+        if g <= 0:
+            raise ModelError(f"the trim factor went negative at {diode:g} units")
+        if abs(step) < 1e-13:
+            return g
+    raise ModelError(f"the trim factor did not converge at {diode:g} units")
+
+
+@dataclass(frozen=True)
+class Trim:
+    """g(code): I_k(code) = I_k(default) g(code), one factor for every output."""
+
+    weights: tuple
+    sense: float
+    curve: float
+
+    def __post_init__(self):
+        if len(self.weights) != 7 or not all(math.isfinite(w) and w > 0 for w in self.weights):
+            raise ModelError("the trim needs seven positive finite segment weights")
+        if not (math.isfinite(self.sense) and math.isfinite(self.curve)):
+            raise ModelError("the trim curve's terms are nan or inf")
+
+    def factor(self, code):
+        return trim_factor(diode_units(code, self.weights), self.sense, self.curve)
+
+    def table(self):
+        return {code: self.factor(code) for code in CODES}
+
+    def code_for(self, target):
+        """The code whose factor lies nearest the target factor."""
+        table = self.table()
+        return min(table, key=lambda code: abs(table[code] - target))
+
+    def steps_pct(self):
+        """Relative steps g(c) / g(c + 1) - 1 between adjacent codes, %, in code order."""
+        table = self.table()
+        return [(table[code] / table[code + 1] - 1) * 100 for code in list(CODES)[:-1]]
+
+
+DESIGN_TRIM = Trim(DESIGN_WEIGHTS, DESIGN_SENSE, DESIGN_CURVE)
+
+
+def fit_trim(factors):
+    """The trim term from g of each bit alone, {bit: g}.
+
+    The whole units of TRIM4 to TRIM6 are drawn alike, so their three points set K and mu
+    of the curve, which is linear in both; each narrow cell's weight then follows from its
+    own point.
+    """
+    if set(factors) != set(range(7)):
+        raise ModelError(f"the trim fit needs g of each of the seven bits, it has {sorted(factors)}")
+    if not all(math.isfinite(g) and g > 0 for g in factors.values()):
+        raise ModelError("a bit's factor is not a positive number")
+    whole = [4, 5, SIGN_BIT]
+    rows, rhs = [], []
+    for bit in whole:
+        g = factors[bit]
+        d = diode_units(1 << bit if bit < SIGN_BIT else -64, DESIGN_WEIGHTS) / DIODE_UNITS
+        rows.append([g - 1, -math.log(g)])
+        rhs.append(1 - g * d)
+    (sense, curve), *_ = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)
+    weights = list(DESIGN_WEIGHTS)
+    for bit in range(4):
+        g = factors[bit]
+        weights[bit] = DIODE_UNITS * ((1 + sense + curve * math.log(g)) / g - sense) - DIODE_UNITS
+    return Trim(tuple(float(w) for w in weights), float(sense), float(curve))

@@ -24,6 +24,8 @@ Range and output enables switch the drains of the output units, never their gate
   |                 drain switches for RANGE and OE, driven    |
   |                 by starved edges, and the capacitors that  |
   |                 cancel their groups' charge on NGD and PG  |
+  |  bias_trim      seven segments beside MP1 on PG, each      |
+  |                 switched at its drain by TRIM0 to TRIM6    |
   +------------------------------------------------------------+
      SNK0   SNK1   SNK2   SNK3        SRC0   SRC1
 ```
@@ -37,6 +39,7 @@ Range and output enables switch the drains of the output units, never their gate
 | RANGE | input | high selects the fast range (5.0 uA), low the sleep range (0.5 uA) |
 | OESNK0 to OESNK3 | input | high enables the sink output of the same number |
 | OESRC0, OESRC1 | input | high enables the source output of the same number |
+| TRIM0 to TRIM6 | input | trim code, two's complement with TRIM6 the sign; every pin low is the untrimmed default, and a higher code gives a lower current |
 | SNK0 to SNK3 | output | sink currents, into the pin |
 | SRC0, SRC1 | output | source currents, out of the pin |
 
