@@ -9,13 +9,14 @@ OUTPUT = "build/gds/pohsib_core.gds"
 # unit order along the arrays, left to right
 
 PMOS_DRAIN = {"MP1": "PG", "MP2": "X", "MP3": "NC", "SRC0s": "QS0", "SRC0f": "QF0",
-              "SRC1s": "QS1", "SRC1f": "QF1", "DP": "VDD"}
+              "SRC1s": "QS1", "SRC1f": "QF1", "T6": "T6", "T5": "T5", "T4": "T4", "DP": "VDD"}
 PMOS_ROW = """
 DP
-SRC1f SRC1f MP3   MP2   SRC0f MP1   MP3   SRC0f MP2   MP1   SRC0f MP3   MP2
-SRC0f MP1   MP3   SRC1f MP2   MP1   SRC1f MP3   MP2   SRC1f MP1   SRC0s
-SRC1s MP1   SRC0f MP2   MP3   SRC0f MP1   MP2   SRC0f MP3   MP1   SRC1f MP2
-MP3   SRC1f MP1   MP2   SRC1f MP3   MP1   SRC1f MP2   MP3   SRC0f SRC0f
+SRC1f SRC0f MP3   MP2   SRC0f MP1   MP3   SRC1f MP2   T6    SRC1f MP3   MP2
+SRC0f MP1   MP3   SRC1f MP2   T6    SRC1f MP3   MP2   SRC0f MP1   T5    SRC0s
+T4
+SRC1s T5    MP1   SRC0f MP2   MP3   SRC1f T6    MP2   SRC0f MP3   MP1   SRC0f
+MP2   MP3   SRC0f T6    MP2   SRC1f MP3   MP1   SRC0f MP2   MP3   SRC1f SRC1f
 DP
 """.split()
 
@@ -31,8 +32,13 @@ SNK2f MND   SNK1f SNK3f SNK0f SNK2f MND   SNK1f SNK3f SNK0f SNK2f MND
 DN
 """.split()
 
+# units in each group
+UNITS = {"MP1": 6, "MP2": 10, "MP3": 10, "SRC0": 10, "SRC1": 10, "T6": 4, "T5": 2, "T4": 1,
+         "MND": 10, "SNK0": 10, "SNK1": 10, "SNK2": 10, "SNK3": 10}
+
 # Metal2 tracks, counted upwards from the one next to the NMOS array; two nets may share
-# a track where their extents stay apart
+# a track where their extents stay apart, and the T tracks above PG pack closer than the
+# pitch, the highest landing on the drain contacts of the PMOS row
 TRACK = {
     "NGD": 0, "VSS": 1, "DF3": 2, "DS3": 3, "DF2": 5, "DS2": 6, "DF1": 8, "DS1": 9,
     "DF0": 11, "DS0": 12, "QF1": 14, "QS1": 15, "QF0": 17, "QS0": 18, "X": 20, "VDD": 21, "PG": 22,
@@ -44,7 +50,9 @@ TRACK = {
     "RANGED": -16, "CNQ0": -17, "CNQ1": -18,
     "DRR_1": 30, "XINR_1": -35, "XINQ0_1": -36, "XINQ1_1": -37, "CNQ0_1": 30, "CNQ1_1": 31, "CNQ0_2": -35,
     "CNQ1_2": -36,
+    "T0": 8, "T1": 9, "T2": 10, "T3": 11, "T6": 23, "T5": 23.75, "T4": 24.5, "TRIM6": 35,
 }
+TRACK.update({f"TB{k}": 12 + k for k in range(6)})
 for k in range(4):
     TRACK.update({f"OESNKB{k}": -19 - 4 * k, f"OESNKD{k}": -20 - 4 * k, f"CNS{k}": -21 - 4 * k,
                   f"DRS{k}_1": 31 + k % 2, f"CNS{k}_2": 33 + k % 2, f"CNS{k}_1": -37 - k % 2})
@@ -68,7 +76,7 @@ for k in range(3):
     SHIELD[-22 - 4 * k] = ("VSS", "switches", [f"CNS{k}", f"OESNKB{k + 1}"])
 
 PORTS_LEFT = ["SNK0", "SNK1", "SNK2", "SNK3", "SRC0", "SRC1", "OESNK0", "OESNK1", "OESNK2",
-              "OESNK3", "OESRC0", "OESRC1", "RANGE"]
+              "OESNK3", "OESRC0", "OESRC1", "RANGE"] + [f"TRIM{k}" for k in range(7)]
 PORTS_RIGHT = ["EN", "ENB"]
 
 # devices beside the arrays: name, PCell, w, l, fingers, devices in series, column nets
@@ -168,9 +176,22 @@ for name, out, inp in (("XINR", "RANGEB", "RANGE"), ("XINQ0", "OESRCB0", "OESRC0
         (f"{name}_N", "nmosHV", 1, 0.45, 1, 1, [f"{name}_1", out], inp),
     ]
 
+# trim segments of 0.47/10 in series, in two pairs of rows around their n-well ties: the
+# lower row of a pair hangs from its tie, the upper one stands on it
+TRIM_SEGMENTS = [
+    [("XMT1", "pmosHV", 0.47, 10, 1, 4, ["VDD", "MT1_3", "MT1_2", "MT1_1", "T1"], "PG")],
+    [("XMT0_h", "pmosHV", 0.47, 10, 1, 4, ["VDD", "MT0_7", "MT0_6", "MT0_5", "MT0_4"], "PG")],
+    [("XMT0_a", "pmosHV", 0.47, 10, 1, 4, ["T0", "MT0_1", "MT0_2", "MT0_3", "MT0_4"], "PG")],
+    [("XMT2", "pmosHV", 0.47, 10, 1, 2, ["VDD", "MT2_1", "T2"], "PG"),
+     ("XMT3", "pmosHV", 0.47, 10, 1, 1, ["T3", "VDD"], "PG")],
+]
+TRIM_SWITCHES = [(f"XST{k}", "pmosHV", 1, 1, 1, 1, ["PG", f"T{k}"], f"TB{k}") for k in range(6)]
+TRIM_SWITCHES.append(("XST6", "pmosHV", 1, 1, 1, 1, ["PG", "T6"], "TRIM6"))
+TRIM_INVERTERS = [((f"XIT{k}_N", "nmosHV", 1, 0.45, 1, 1, ["VSS", f"TB{k}"], f"TRIM{k}"),
+                   (f"XIT{k}_P", "pmosHV", 1, 0.4, 1, 1, ["VDD", f"TB{k}"], f"TRIM{k}")) for k in range(6)]
+
 # floor plan, um
 PITCH = 2.6
-GATE_TAP_GAPS = range(3, 50, 6)
 RAIL_Y = 0.0
 NMOS_Y = 2.0
 NMOS_STACK = 3
@@ -275,12 +296,17 @@ def drop(net, x, y, metal):
     landings.setdefault(net, []).append(x)
 
 
-def unit_x(index):
-    return index * PITCH
+def unit_x(index, row=NMOS_ROW):
+    """left edge of a unit; the longer PMOS row keeps its centre over the NMOS row's"""
+    return (index - (len(row) - len(NMOS_ROW)) / 2) * PITCH
 
 
-def gap_x(index):
-    return unit_x(index) + 1.0 + (PITCH - 1.0) / 2
+def gap_x(index, row=NMOS_ROW):
+    return unit_x(index, row) + 1.0 + (PITCH - 1.0) / 2
+
+
+def tap_gaps(row):
+    return range(3, len(row) - 3, 6)
 
 
 # vertical plan
@@ -290,24 +316,30 @@ track_base = TOP_TAP_Y + 1.9
 PMOS_Y = track_y("PG") + 1.5
 NTAP_Y = PMOS_Y + PMOS_L + 0.68 + 0.92
 
-# every group of ten centred on the row, sleep units in the middle
+# the pins of the trim inverters run over the top rows, clear of the gate contacts of the
+# narrowest ones, at the least Metal2 pitch since they land only at their far ends
+TRIM_PITCH = 0.51
+TRACK.update({f"TRIM{k}": (NTAP_Y - 1.04 + TRIM_PITCH * k - track_base) / TRACK_PITCH for k in range(6)})
+
+# every group whole and centred on its row, sleep units in the middle
 for row, name in ((PMOS_ROW, "PMOS"), (NMOS_ROW, "NMOS")):
-    if len(row) != 52 or row[0][0] != "D" or row[-1][0] != "D":
-        fail(f"{name} row needs 50 units between two dummies")
+    if row[0][0] != "D" or row[-1][0] != "D" or "D" in "".join(unit[0] for unit in row[1:-1]):
+        fail(f"{name} row needs one dummy at each end")
+    centre = (len(row) - 3) / 2
     groups = {}
     for index, unit in enumerate(row[1:-1]):
-        groups.setdefault(unit.rstrip("sf"), []).append(index - 24.5)
-        if unit.endswith("s") and abs(index - 24.5) > 1.5:
+        groups.setdefault(unit.rstrip("sf"), []).append(index - centre)
+        if unit.endswith("s") and abs(index - centre) > 1.5:
             fail(f"{name} sleep unit {unit} is off the centre")
     for group, positions in groups.items():
-        if len(positions) != 10 or abs(sum(positions)) > 1e-9:
+        if len(positions) != UNITS[group] or abs(sum(positions)) > 1e-9:
             fail(f"{name} group {group} is off the centre: {positions}")
 
 # PMOS array
 pmos_unit = {"w": "1u", "l": f"{PMOS_L:g}u", "ng": 1}
 gate_mid = PMOS_Y + 0.34 + PMOS_L / 2
 for index, unit in enumerate(PMOS_ROW):
-    x = unit_x(index)
+    x = unit_x(index, PMOS_ROW)
     net = PMOS_DRAIN[unit]
     place("pmosHV", pmos_unit, x + 1.0, PMOS_Y, 1)
     rect(1, x, PMOS_Y + 0.07, x + 1.0, PMOS_Y + 0.23, net)
@@ -315,7 +347,7 @@ for index, unit in enumerate(PMOS_ROW):
     rect(1, x + 0.3, PMOS_Y + PMOS_L + 0.45, x + 0.7, NTAP_Y + 0.5, "VDD")
     if unit != "DP":
         drop(net, x + 0.5, PMOS_Y + 0.07, 1)
-        if index < 50:
+        if index < len(PMOS_ROW) - 2:
             rect("poly", x + 1.18, gate_mid - 0.25, x + PITCH - 0.18, gate_mid + 0.25)
         continue
     side = -1 if index == 0 else 1
@@ -325,9 +357,9 @@ for index, unit in enumerate(PMOS_ROW):
     rect(1, x + 0.5 - side * 0.5, PMOS_Y + 0.07, spine + side * 0.15, PMOS_Y + 0.23, "VDD")
     rect(1, spine - 0.15, PMOS_Y + 0.07, spine + 0.15, NTAP_Y + 0.5, "VDD")
     drop("VDD", spine, PMOS_Y + 0.07, 1)
-for gap in GATE_TAP_GAPS:
-    poly_contact(gap_x(gap), gate_mid, "PG")
-    drop("PG", gap_x(gap), gate_mid, 1)
+for gap in tap_gaps(PMOS_ROW):
+    poly_contact(gap_x(gap, PMOS_ROW), gate_mid, "PG")
+    drop("PG", gap_x(gap, PMOS_ROW), gate_mid, 1)
 
 # NMOS array, drains and gates rise on Metal3 over the substrate tie
 nmos_unit = {"w": "1u", "l": f"{NMOS_L:g}u", "ng": 1}
@@ -348,7 +380,7 @@ for index, unit in enumerate(NMOS_ROW):
         stack(x + 0.5, drain_y + 0.15, 1, 3, net)
         rect(1, x + 0.3, drain_y - 0.08, x + 0.7, drain_y + 0.15, net)
         drop(net, x + 0.5, drain_y + 0.15, 3)
-        if index < 50:
+        if index < len(NMOS_ROW) - 2:
             for y in gate_mids:
                 rect("poly", x + 1.18, y - 0.25, x + PITCH - 0.18, y + 0.25)
         continue
@@ -360,7 +392,7 @@ for index, unit in enumerate(NMOS_ROW):
     poly_contact(spine, gate_mids[0], "VSS")
     rect(1, spine - 0.15, RAIL_Y + 0.5, spine + 0.15, gate_mids[0], "VSS")
     rect(1, x + 0.3, drain_y - 0.08, x + 0.7, TOP_TAP_Y + 0.5, "VSS")
-for gap in GATE_TAP_GAPS:
+for gap in tap_gaps(NMOS_ROW):
     for y in gate_mids:
         poly_contact(gap_x(gap), y, "NGD")
         stack(gap_x(gap), y, 1, 3, "NGD")
@@ -368,7 +400,7 @@ for gap in GATE_TAP_GAPS:
 
 # substrate ring of the NMOS array, and the grounded track beside NGD
 array_left = unit_x(0) - 2.6
-array_right = unit_x(51) + 3.6
+array_right = unit_x(len(NMOS_ROW) - 1) + 3.6
 place("ptap1", {"w": f"{array_right - array_left:.2f}u", "l": "1u"}, array_left, TOP_TAP_Y)
 for x in (array_left, array_right - 1.0):
     place("ptap1", {"w": "1u", "l": f"{TOP_TAP_Y - RAIL_Y - 2.2:.2f}u"}, x, RAIL_Y + 1.6)
@@ -382,18 +414,21 @@ def side_width(entry):
     return 0.8 + 0.3 + (len(columns) - 1) * (l + 0.38)
 
 
-def side_device(entry, x, row, metal, bottom=None, ground=None):
-    """draws one device with its Activ from x; columns that are not the row's supply go
-    to their tracks on the given metal, gates always on Metal3"""
+def side_device(entry, x, row, metal, y=None, rail=None, passing=()):
+    """draws one device with its Activ from x, a top row with its gate bar below (by default
+    hanging from the n-well tie) and a bottom row with the bar above; columns that are not
+    the supply go to their tracks on the given metal, gates always on Metal3, except nets
+    in passing, which stop at the bar under a drop of the same net from below"""
     name, kind, w, l, fingers, series, columns, gate = entry
     if len(columns) != fingers * series + 1:
         fail(f"{name} needs {fingers * series + 1} column nets")
     finger = math.floor(w / fingers / 0.005 + 1e-6) * 0.005
     pitch = l + 0.38
-    y = NTAP_Y - 0.92 - finger if row == "top" else bottom
+    if y is None:
+        y, rail = NTAP_Y - 0.92 - finger, NTAP_Y + 0.5
     for index in range(series):
         place(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": fingers}, x + index * pitch, y)
-    supply, rail = ("VDD", NTAP_Y + 0.5) if row == "top" else ("VSS", ground)
+    supply = "VDD" if kind == "pmosHV" else "VSS"
     edge, bar = (y, y - 0.38) if row == "top" else (y + finger, y + finger + 0.38)
     for index, net in enumerate(columns):
         xc = x + 0.15 + index * pitch
@@ -407,7 +442,8 @@ def side_device(entry, x, row, metal, bottom=None, ground=None):
         else:
             rect(1, xc - 0.08, edge, xc + 0.08, bar, net)
             stack(xc, bar, 1, 3, net)
-            drop(net, xc, bar, 3)
+            if net not in passing:
+                drop(net, xc, bar, 3)
     rect("poly", x - 0.8, bar - 0.2, x + 0.34 + (len(columns) - 2) * pitch + l, bar + 0.2)
     poly_contact(x - 0.55, bar, gate)
     stack(x - 0.55, bar, 1, 3, gate)
@@ -431,6 +467,35 @@ def top_row_clear(entry, x):
     return all(net not in TRACK or clear_of_metal3(xc, track_y(net) - 0.5, NTAP_Y) for xc, net in drops)
 
 
+def drops_clear(entry, x, bar):
+    """the gate and column drops of a device at x, from its gate bar at bar to their tracks
+    either way, miss the Metal3 drawn so far"""
+    name, kind, w, l, fingers, series, columns, gate = entry
+    drops = [(x + 0.25, gate)] + [(x + 0.95 + index * (l + 0.38), net) for index, net in enumerate(columns)]
+    return all(net not in TRACK or clear_of_metal3(xc, min(bar, track_y(net)) - 0.5, max(bar, track_y(net)) + 0.5)
+               for xc, net in drops)
+
+
+def pull_ups(nodes, y, tie, contact_x):
+    """0.3/1 PMOS from the tie at tie to each (x, node, reach), the drain column at x running
+    to reach, or rising to its track where reach is None; the gates share one EN bar on the
+    tie side, contacted at contact_x"""
+    bar = y + 0.68 if tie > y else y - 0.38
+    for xc, node, reach in nodes:
+        place("pmosHV", {"w": "0.3u", "l": "1u", "ng": 1}, xc - 0.15, y)
+        if reach is None:
+            rect(1, xc - 0.08, y, xc + 0.08, y + 0.3, node)
+            stack(xc, y + 0.15, 1, 3, node)
+            drop(node, xc, y + 0.15, 3)
+        else:
+            rect(1, xc - 0.08, min(y, reach), xc + 0.08, max(y + 0.3, reach), node)
+        rect(1, xc + 1.3, y + 0.15, xc + 1.46, tie + 0.5, "VDD")
+    rect("poly", min(xc for xc, node, reach in nodes) + 0.19, bar - 0.2, contact_x + 0.18, bar + 0.2)
+    poly_contact(contact_x, bar, "EN")
+    stack(contact_x, bar, 1, 3, "EN")
+    drop("EN", contact_x, bar, 3)
+
+
 # loop region
 loop_left = array_right + 3.0
 x = loop_left + 1.5
@@ -439,6 +504,7 @@ for entry in LOOP_BOTTOM:
     x += side_width(entry) + DEVICE_GAP
 loop_right = x
 place("ptap1", {"w": f"{loop_right - loop_left:.2f}u", "l": "1u"}, loop_left, LOCAL_TAP_Y)
+local_tap_right = loop_right
 rect(1, loop_left + 0.2, RAIL_Y + 0.5, loop_left + 0.8, LOCAL_TAP_Y + 0.5, "VSS")
 
 # the top row drops on Metal3 to pass over the columns of the bottom row
@@ -485,9 +551,80 @@ square("tv1", via_x, via_y, 0.42)
 rect("tm1", via_x - 0.82, cap_y + 9.0, via_x + 0.82, via_y + 0.82)
 landings["X"].append(via_x)
 
+# trim block in the corner right of the loop, under its tracks: inverters on the rail and the
+# segment rows in two pairs around their n-well ties with the pull-ups between; the drain
+# switches sit under the loop's top row, above the T tracks
+trim_x = local_tap_right + 1.3
+segment_x = [trim_x + 0.15 + index * (TRIM_SEGMENTS[0][0][3] + 0.38) for index in range(5)]
+contact_x = segment_x[-1] + 1.53 + 0.55
+spine_x = contact_x + 0.8
+
+# vertical plan from the rail up, each pair being a segment row, pull-ups, tie, pull-ups and
+# the facing segment row; the inverters' tie keeps its nBuLay 1 um from their NMOS
+inverter_tie = NMOS_Y + 2.3
+inverter_y = inverter_tie + 1.92
+segment_y, pull_y, trim_ties = [], [], [inverter_tie]
+y = inverter_y + 2.34
+for pair in range(2):
+    pull_y += [y + 1.03, y + 3.83]
+    segment_y += [y, y + 4.69]
+    trim_ties.append(y + 2.08)
+    y += 6.5
+
+# segments and their pull-ups
+pulled = set()
+for row, entries in enumerate(TRIM_SEGMENTS):
+    style, tie = ("top" if row % 2 == 0 else "bottom"), trim_ties[1 + row // 2]
+    reach = segment_y[row] + 0.47 if style == "top" else segment_y[row]
+    nodes, start = [], 0
+    for entry in entries:
+        side_device(entry, segment_x[start] - 0.15, style, 3, segment_y[row], tie + 0.5)
+        for index, net in enumerate(entry[6]):
+            if net != "VDD" and net not in pulled:
+                nodes.append((segment_x[start + index], net, reach))
+                pulled.add(net)
+        start += entry[5] + 1
+    # T4 to T6 take the free end of the last pull-up row and rise to their tracks
+    if row == len(TRIM_SEGMENTS) - 1:
+        nodes += [(segment_x[3] + 3.0 + 2.5 * index, f"T{k}", None) for index, k in enumerate((4, 5, 6))]
+    pull_ups(nodes, pull_y[row], tie, contact_x)
+
+# the two halves of XMT0 meet at MT0_4 across the facing gate bars, whose contacts are joined
+rect(1, segment_x[4] - 0.08, segment_y[1] + 0.77, segment_x[4] + 0.08, segment_y[2] - 0.3, "MT0_4")
+for metal in (1, 2, 3):
+    rect(metal, trim_x - 0.75, segment_y[1] + 0.85, trim_x - 0.35, segment_y[2] - 0.38, "PG")
+
+# ties joined by a spine at the right, up to the VDD track
+for tie in trim_ties:
+    place("ntap1", {"w": f"{spine_x + 0.3 - trim_x:.2f}u", "l": "1u"}, trim_x, tie)
+    rect(1, trim_x + 0.16, tie + 0.16, spine_x + 0.14, tie + 0.84, "VDD")
+rect(1, spine_x - 0.15, trim_ties[0] + 0.5, spine_x + 0.15, trim_ties[-1] + 0.5, "VDD")
+stack(spine_x, trim_ties[-1] + 0.5, 1, 3, "VDD")
+drop("VDD", spine_x, trim_ties[-1] + 0.5, 3)
+
+# switches, then inverters, each sliding right until its drops pass the Metal3 drawn before it
+switch_bar = max(track_y(f"T{k}") for k in (4, 5, 6)) + 0.61
+x = loop_left
+for entry in TRIM_SWITCHES:
+    while not drops_clear(entry, x, switch_bar):
+        x += 0.1
+    side_device(entry, x + 0.8, "top", 3, switch_bar + 0.38)
+    x += side_width(entry) + DEVICE_GAP
+if x > loop_right:
+    fail(f"trim switches run to {x:.2f}, past the loop")
+x = trim_x
+for k, (low, high) in enumerate(TRIM_INVERTERS):
+    while not (drops_clear(low, x, NMOS_Y + 1.38) and drops_clear(high, x, inverter_y + 1.38)):
+        x += 0.1
+    side_device(low, x + 0.8, "bottom", 3, NMOS_Y, RAIL_Y + 0.5)
+    side_device(high, x + 0.8, "bottom", 3, inverter_y, inverter_tie + 0.5, [f"TB{k}"])
+    x += side_width(low) + DEVICE_GAP
+if x > spine_x - 0.5:
+    fail(f"trim inverters run to {x:.2f}, into the tie spine")
+
 # Metal4 straps that bring PG and NGD over the switch region, from their first gate taps
 straps = {"PG": track_y("PG"), "NGD": track_y("NGD"), "EN": track_y("EN"), "ENB": track_y("ENB")}
-strap_right = {"PG": gap_x(GATE_TAP_GAPS[0]), "NGD": gap_x(GATE_TAP_GAPS[0])}
+strap_right = {"PG": gap_x(tap_gaps(PMOS_ROW)[0], PMOS_ROW), "NGD": gap_x(tap_gaps(NMOS_ROW)[0])}
 stack(strap_right["PG"], straps["PG"], 2, 4, "PG")
 stack(strap_right["NGD"], straps["NGD"], 3, 4, "NGD")
 
@@ -618,6 +755,7 @@ rect(1, edge_left, RAIL_Y + 0.16, edge_right, RAIL_Y + 0.84, "VSS")
 port(1, "VDD", edge_left + 0.15, NTAP_Y + 0.5)
 port(1, "VSS", edge_left + 0.15, RAIL_Y + 0.5)
 rect("nwell", core_left - 0.62, track_y("QF1") - 0.35, core_right + 0.62, NTAP_Y + 1.62)
+rect("nwell", trim_x - 0.62, inverter_tie - 0.62, core_right + 0.62, track_y("QF1") - 0.35)
 # the pin tracks of the sinks run over the n-well, as their schematic assumed
 rect("nwell", core_left - 0.62, track_y("OESNK3") - 1.0, array_left - 1.0, track_y("QF1"))
 rect("tgo", edge_left, RAIL_Y - 1.0, edge_right, NTAP_Y + 2.0)
