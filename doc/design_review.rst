@@ -184,7 +184,8 @@ trim and the whole macro) added T1 to T5.
      - The default code sits inside the range: a fixed diode of about 6 units and about 4
        units of segments on through the complements of their bits, for a range of 0.76 to
        1.32 or wider.
-     - not covered yet, since the trim is not built (listed in signoff/pending)
+     - trim_margin (trim bench) at every corner, with the end-code factors range_low and
+       range_high printed beside it
    * - T2
      - serious
      - One code serves six outputs whose systematic spread, own mismatch and a shared
@@ -193,7 +194,8 @@ trim and the whole macro) added T1 to T5.
      - The mean of the six outputs is trimmed within 1 %, the spread is left to the
        mismatch rows, the steps are 0.75 % or less (seven bits), and the trim search runs
        over the 30 mismatch samples.
-     - not covered yet, since the trim is not built (listed in signoff/pending)
+     - trim_error at every corner and trim_error_mismatch in each of the 30 samples at tt,
+       trim_step and trim_monotonic at every corner (trim bench)
    * - T3
      - serious
      - Capacitance added to PG or NGD cuts the output-enable kick as 1/C and stretches its
@@ -210,7 +212,9 @@ trim and the whole macro) added T1 to T5.
        and a sweep of all 128 codes takes 26 minutes a corner.
      - A segmented code (whole units for the upper bits, narrow cells adding up to one
        unit for the lower), each bit measured alone, no sweep of every code.
-     - not covered yet, since the trim is not built (listed in signoff/pending)
+     - the trim bench, which measures each bit alone and checks g(code) at every carry
+       into the whole units (carry_error_pct); PG's capacitance from ``make wiring`` and
+       the core's area from ``make layout``
    * - T5
      - minor
      - Halving the slope of MP3 leaves about 0.108 %/V on the ff_hot sinks and the ss_cold

@@ -252,6 +252,21 @@ class Trim:
         table = self.table()
         return min(table, key=lambda code: abs(table[code] - target))
 
+    def save(self, path, **context):
+        Path(path).write_text(json.dumps({**context, "trim": asdict(self)}, indent=2) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            record = json.loads(Path(path).read_text())
+            fields = record["trim"]
+            return cls(tuple(fields["weights"]), fields["sense"], fields["curve"]), \
+                {key: value for key, value in record.items() if key != "trim"}
+        except OSError as error:
+            raise ModelError(f"cannot read {path}: {error.strerror}") from None
+        except (ValueError, KeyError, TypeError) as error:
+            raise ModelError(f"{path} is not a trim record: {error}") from None
+
     def steps_pct(self):
         """Relative steps g(c) / g(c + 1) - 1 between adjacent codes, %, in code order."""
         table = self.table()

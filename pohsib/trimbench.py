@@ -126,8 +126,12 @@ def corner(setup, corner_temp, vdd_run):
     emit("step_min_pct", min(steps))
 
     emit("untrimmed_ua", mean(untrimmed) * 1e6)
-    trimmed(setup, trim, untrimmed)
+    code = trimmed(setup, trim, untrimmed)
     emit("line_end_pct_per_v", end_code_lines(setup, corner_temp, vdd_run))
+
+    # the record is left only by a bench that ran to its end
+    trim.save(setup.folder / "trim.json", corner=os.environ.get("SIGNOFF_CORNER", ""), code=code,
+              untrimmed_ua=mean(untrimmed) * 1e6, netlist="extracted" if setup.extracted else "schematic")
 
 
 def main():

@@ -89,3 +89,18 @@ def test_fit_rejects_a_bad_factor():
 def test_trim_needs_seven_weights():
     with pytest.raises(ModelError, match="seven"):
         Trim((1.0,) * 6, 0.3, 0.07)
+
+
+def test_record_round_trip(tmp_path):
+    path = tmp_path / "trim.json"
+    DESIGN_TRIM.save(path, corner="tt", code=3)
+    loaded, context = Trim.load(path)
+    assert loaded == DESIGN_TRIM
+    assert context == {"corner": "tt", "code": 3}
+
+
+def test_garbled_trim_record_fails(tmp_path):
+    path = tmp_path / "trim.json"
+    path.write_text('{"trim": {"weights": ')
+    with pytest.raises(ModelError, match="not a trim record"):
+        Trim.load(path)

@@ -99,20 +99,20 @@ Three crossings of the ranges were also run once by `make crossings` at commit 4
 
 ![pohsib_core layout](doc/pohsib_core_layout.png)
 
-pohsib_core is drawn by layout/pohsib_core.py from the kit's PCells, 458.9 by 64.8 um (0.0298 mm2). A PMOS row of 52 units (MP1, MP2, MP3, SRC0 and SRC1, ten each, and a dummy at each end) sits in one n-well at the top, the NMOS array of 52 three-device stacks (MND and SNK0 to SNK3) at the bottom, and one horizontal Metal2 track for each drain net between them. The loop (MN1, MN2, R as eight rppd strips, the MIM at X, the sense and start-up devices, the MP3 cascode with its bias, and the clamps) is on the right. On the left, next to the arrays, are the switch drivers and the cancellation gates, PMOS above and NMOS below, with the six cancellation capacitors over the NMOS drivers, where only driven nodes lie beneath them, and beyond them the drain switches with their inverters. PG, NGD, EN and ENB reach the gates on the left over Metal4 straps, and grounded shield tracks run between the driver tracks of different sinks, because a driver's falling edge otherwise coupled into the next sink's switch gate. PG runs over the n-well beside a VDD track, so its wiring goes to the rail that it follows, and NGD runs beside a VSS track away from the switched buses. Grounded shield tracks separate the buses, pins and enables of different outputs, because a bus swings by about 2 V when its output is enabled and would otherwise kick its neighbour.
+pohsib_core is drawn by layout/pohsib_core.py from the kit's PCells, 458.9 by 64.8 um (0.0298 mm2). A PMOS row of 55 units (MP2, MP3, SRC0 and SRC1, ten each, MP1 with six, the trim's whole units, four for TRIM6, two for TRIM5 and one for TRIM4, and a dummy at each end) sits in one n-well at the top, centred over the NMOS array of 52 three-device stacks (MND and SNK0 to SNK3) at the bottom, and one horizontal Metal2 track for each drain net between them. The loop (MN1, MN2, R as eight rppd strips, the MIM at X, the sense and start-up devices, the MP3 cascode with its bias, and the clamps) is on the right. The rest of the trim sits right of the loop: the 0.47/10 stacks of TRIM0 to TRIM3 in four rows with their power-down pull-ups, the seven drain switches under the loop's top row and the six inverters on the bottom rail. TRIM0 to TRIM6 enter on the left with the other control pins and cross the core on Metal2 tracks above the top rows. On the left, next to the arrays, are the switch drivers and the cancellation gates, PMOS above and NMOS below, with the six cancellation capacitors over the NMOS drivers, where only driven nodes lie beneath them, and beyond them the drain switches with their inverters. PG, NGD, EN and ENB reach the gates on the left over Metal4 straps, and grounded shield tracks run between the driver tracks of different sinks, because a driver's falling edge otherwise coupled into the next sink's switch gate. PG runs over the n-well beside a VDD track, so its wiring goes to the rail that it follows, and NGD runs beside a VSS track away from the switched buses. Grounded shield tracks separate the buses, pins and enables of different outputs, because a bus swings by about 2 V when its output is enabled and would otherwise kick its neighbour.
 
-The unit order is common-centroid, as the placement table at the top of the script reads: every group of ten has its centroid at the centre of its row, the sleep units sit on the centre, and MP1 and MP2 alternate. The script refuses a table that breaks these rules. Note that the kit's mismatch model has no position term, so the order cannot move any mismatch row in simulation, and it can only be judged by reading the table.
+The unit order is common-centroid, as the placement table at the top of the script reads: every group has its centroid at the centre of its row, the sleep units sit beside the centre, TRIM4's unit on it, and the diode's units (MP1 and TRIM6) alternate with MP2. The script refuses a table that breaks these rules. Note that the kit's mismatch model has no position term, so the order cannot move any mismatch row in simulation, and it can only be judged by reading the table.
 
-The extracted wiring of the heavy lines, from `make wiring` at commit 4d5ba1a:
+The extracted wiring of the heavy lines, from `make wiring` at commit dd71225 (the layout as merged):
 
 | Net | Wiring fF | To VDD fF | To VSS fF | Budget fF |
 |---|---|---|---|---|
-| PG | 192.7 | 150.9 | 14.6 | 500 |
-| NGD | 389.4 | 8.9 | 330.3 | 500 |
-| X | 60.9 | 22.8 | 12.9 | |
-| NG | 32.1 | 0.5 | 16.9 | |
+| PG | 282.1 | 185.5 | 14.6 | 500 |
+| NGD | 390.6 | 9.8 | 329.1 | 500 |
+| X | 63.5 | 23.2 | 12.7 | |
+| NG | 32.6 | 0.6 | 16.4 | |
 
-NGD also carries about 6.3 pF of gate oxide of the sink units and MND, which the extraction keeps in the devices, and 0.22 pF of cancellation MIM, about 6.9 pF in all. PG carries 507 um2 of gate (2.37 pF at 4.67 fF/um2), 36 fF of cancellation MIM and the wiring above, 2.6 pF against the design's budget of 4 pF, which leaves 1.4 pF for the trim.
+NGD also carries about 6.3 pF of gate oxide of the sink units and MND, which the extraction keeps in the devices, and 0.22 pF of cancellation MIM, about 6.9 pF in all. PG carries 607 um2 of gate (2.83 pF at 4.67 fF/um2), 36 fF of cancellation MIM and the wiring above, 3.15 pF against the design's budget of 4 pF. The trim added 140.5 um2 of gate (seven whole units and fifteen 0.47/10 devices) and removed MP1's four units (40 um2), and its T6 track beside PG adds 24 fF of the wiring.
 
 ## Model
 
@@ -149,7 +149,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Two 
 | Configuration | Kind | What it checks |
 |---|---|---|
 | signoff/pohsib_core.toml | analog | the drawn core alone: zero DRC errors in the kit's deck, an LVS match against the schematic, capacitance extraction, the row core_line at every corner, and the planted layout fault |
-| signoff/pohsib.toml | models | the whole circuit with the extracted core: every row of the specification at tt, ss_cold and ff_hot, the mismatch samples, the project's rows (oe_isolation, line_flat, oe_kick, oe_recovery, enable_peak_fast, enable_peak_sleep and the model's rows model_slope, model_temperature, model_line and model_line_typ), and the planted circuit faults |
+| signoff/pohsib.toml | models | the whole circuit with the extracted core: every row of the specification at tt, ss_cold and ff_hot, the mismatch samples, the project's rows (oe_isolation, line_flat, oe_kick, oe_recovery, enable_peak_fast, enable_peak_sleep, the model's rows model_slope, model_temperature, model_line and model_line_typ, and the trim's rows trim_error, trim_error_mismatch, trim_step, trim_monotonic, trim_margin, trim_line and trim_line_typ), and the planted circuit faults |
 
 Each configuration includes its locked limits (`signoff/pohsib_core.limits.toml`, `signoff/pohsib.limits.toml`). The GDS is not committed, so `make layout` draws it before either run.
 
@@ -167,13 +167,14 @@ Every bench is a plain ngspice deck. The fixture holds pohsib's two instances it
 | ripple | 100 mV peak to peak on the supply at 10 kHz, 100 kHz and 1 MHz | ripple_10k_pct, ripple_pct, ripple_1m_pct |
 | switch | RANGE and output-enable steps while running, fast range | range_settle_us, range_peak_pct, range_charge_fc, oe_dip_pct, oe_recovery_us |
 | residual | the injector's current while running, schematic only (no row) | startup_residual_na |
+| trim | a command at 27 C and 3.3 V with the corner's process and passives: each trim bit alone and the codes at every carry into TRIM4 to TRIM6, the production procedure, and the end codes swept from 2.7 to 3.6 V at the corner's temperature (see Trim) | step_max_pct, step_min_pct, carry_error_pct, code, code_margin, mean_error_pct, output_error_pct, line_end_pct_per_v |
 | model | a command: the core and unit runs that fit the model, the whole circuit swept in both ranges, a check at an unfitted temperature and .noise (see Model) | error_pct, sens_error_pct_per_v, sens_pct_per_v, temp_error_pct, noise_na_rms |
 
 Settling is measured from the 50 % point of the EN edge, or from the end of the supply ramp, to the last time an output leaves a 1 % band around its final value. The final value is the mean over the last tenth of a window four times the limit. An output whose final value is below half its nominal current has not started, and its settling time is reported as the whole window. A peak is the largest current after the step over the final value. The excess charge of a range step (range_charge_fc) is the integral of the pin current less its final value, from the step until the output stays within the 1 % band, with sinks and sources both taken in the direction of their settled current, so a current above its final value counts positive. The output-enable figures are those of the five outputs that stay enabled: oe_dip_pct is the largest excursion from the current before the step, and oe_recovery_us the time until the output stays within 1 % of its final value, the mean over the last microsecond of the 10 us that follow the step. The pulsed run reads every output over the last 0.1 us of each on-time, and duty_end_pct is the smallest of them as a share of the output's settled current from the step.
 
 The loop-gain bench finds MN2 (gate on X, between PG and NG) and the MP2 units (gate on PG, drain on X) by their nets, because extraction renumbers the devices and splits MN2 into its fingers. The start-up residual is a device current, which a capacitance-only extraction neither keeps nor moves, so it is read from the schematic by `make residual`.
 
-Four faults are planted by `signoff run` in copies of the project, and each copy redraws its layout:
+Five faults are planted by `signoff run` in copies of the project, and each copy redraws its layout:
 
 | Fault | Where | Caught by |
 |---|---|---|
@@ -181,6 +182,7 @@ Four faults are planted by `signoff run` in copies of the project, and each copy
 | the switches of SRC1 take the complement of OESRC0 | schematic and layout table | iout_disabled |
 | the sense device XMS is drawn and netlisted at 0.3/0.7 in place of 0.3/1.05 | schematic and layout table | model_line_typ at tt, 0.537 %/V (model bench at tt on the schematic of commit 9370312 with the patch applied) |
 | the clamp of X takes EN in place of ENB | layout table alone | LVS |
+| the drain switches of the TRIM2 and TRIM3 segments take each other's bit | schematic and layout table | trim_monotonic |
 
 The time of one run on one thread, from the extracted half of `make results` at commit 4d5ba1a (each run folder's wall time, with eight runs at a time on 8 cores), and of the layout steps, from `make layout`, `signoff run signoff/pohsib_core.toml --only drc,lvs,pex` and `signoff sim signoff/pohsib_core.toml core --corner ss_cold` at the same commit:
 
