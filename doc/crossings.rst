@@ -31,7 +31,7 @@ signoff/, so CI never runs it. The runs are made by::
 which calls ``signoff sim crossings/pohsib_crossings.toml BENCH --corner NAME
 --samples 0`` for each bench and corner, four at a time, with the logs and run folders in
 build/crossings/. ``--samples 0`` leaves out the mismatch rows, which are held at tt
-alone. The whole set of 18 runs takes about 4 minutes on 4 cores.
+alone. The whole set of 21 runs takes about 12 minutes on 4 cores, the trim bench alone about 4 minutes a crossing.
 
 The table is then written to build/crossings/table.rst by ``python3 -m
 pohsib.crossings``. It reads the figures that each run printed (post.log of a deck,
@@ -54,44 +54,59 @@ prefix. The table script accepts exit status 1 only when the log names a missed 
 Results
 -------
 
-The table below is from ``make crossings`` at commit 4d5ba1a. The core is simulated from
+The table below is from ``make crossings`` at commit 06dc5a5. The core is simulated from
 its extracted layout and bias_enable from its schematic, as in sign-off. Each cell gives
 the worst figure and whether it meets the row.
 
-=================  =========================  ============  ====  ===============  =====================  ====================
-Row                Figure                     Limit         Unit  ff_hot_low       ss_cold_fast_passives  ff_hot_slow_passives
-=================  =========================  ============  ====  ===============  =====================  ====================
-line_fast          line.sens_pct_per_v        at most 1     %/V   0.07699 met      0.09656 met            0.08083 met
-settle_fast        enable.settle_fast_us      at most 5     us    2.553 met        1.845 met              2.868 met
-settle_sleep       enable.settle_sleep_us     at most 50    us    2.847 met        1.987 met              3.234 met
-enable_started     enable.iout_min_pct        at least 50   %     93.1 met         129.8 met              74.02 met
-loop_gain          loopgain.gain              at most 1           0.1125 met       0.06883 met            0.1096 met
-phase_margin       loopgain.phase_margin_deg  at least 45   deg   70.6 met         67.37 met              72.78 met
-ratio              match.ratio                9.7 to 10.3         9.994 met        9.994 met              9.993 met
-iout_typ           match.iout_fast_ua         4.5 to 5.5    uA    4.655 not held   6.498 not held         3.701 not held
-iout_corners       match.iout_fast_ua         2.5 to 7.5    uA    4.655 met        6.498 met              3.701 met
-iout_disabled      match.iout_disabled_na     at most 50    nA    0.6758 met       0.3896 met             0.6879 met
-overhead           supply.overhead_ua         at most 40    uA    16.45 not held   22.93 not held         13.6 not held
-idd_off            supply.idd_off_na          at most 20    nA    0.8227 not held  3.842e-05 not held     1.177 met
-oe_isolation       match.enabled_shift_pct    at most 1     %     0.004116 met     0.001651 met           0.02467 met
-line_flat          line.sens_pct_per_v        at most 0.12  %/V   0.07699 met      0.09656 met            0.08083 met
-oe_kick            switch.oe_dip_pct          at most 10    %     4.432 met        4.043 met              10.61 missed
-oe_recovery        switch.oe_recovery_us      at most 0.5   us    0.3759 met       0.1442 met             0.7043 missed
-enable_peak_fast   enable.peak_fast_pct       at most 130   %     100 met          101.2 met              100.2 met
-enable_peak_sleep  enable.peak_sleep_pct      at most 130   %     100.9 met        104.5 met              110.5 met
-=================  =========================  ============  ====  ===============  =====================  ====================
+=================  =========================  =============  ====  ===============  =====================  ====================
+Row                Figure                     Limit          Unit  ff_hot_low       ss_cold_fast_passives  ff_hot_slow_passives
+=================  =========================  =============  ====  ===============  =====================  ====================
+line_fast          line.sens_pct_per_v        at most 1      %/V   0.07265 met      0.08145 met            0.08304 met
+settle_fast        enable.settle_fast_us      at most 5      us    2.72 met         1.95 met               3.046 met
+settle_sleep       enable.settle_sleep_us     at most 50     us    3.005 met        2.068 met              3.402 met
+enable_started     enable.iout_min_pct        at least 50    %     93.1 met         129.8 met              74.02 met
+loop_gain          loopgain.gain              at most 1            0.1125 met       0.06886 met            0.1096 met
+phase_margin       loopgain.phase_margin_deg  at least 45    deg   70.47 met        67.24 met              72.63 met
+ratio              match.ratio                9.7 to 10.3          9.994 met        9.994 met              9.993 met
+iout_typ           match.iout_fast_ua         4.5 to 5.5     uA    4.655 not held   6.499 not held         3.701 not held
+iout_corners       match.iout_fast_ua         2.5 to 7.5     uA    4.655 met        6.499 met              3.701 met
+iout_disabled      match.iout_disabled_na     at most 50     nA    0.678 met        0.391 met              0.6901 met
+overhead           supply.overhead_ua         at most 40     uA    16.45 not held   22.94 not held         13.6 not held
+idd_off            supply.idd_off_na          at most 20     nA    0.9469 not held  -8.701e-05 not held    1.366 met
+oe_isolation       match.enabled_shift_pct    at most 1      %     0.004088 met     0.001696 met           0.02427 met
+line_flat          line.sens_pct_per_v        at most 0.12   %/V   0.07265 met      0.08145 met            0.08304 met
+oe_kick            switch.oe_dip_pct          at most 10     %     4.229 met        3.524 met              10.57 missed
+oe_recovery        switch.oe_recovery_us      at most 0.5    us    0.3748 met       0.1444 met             0.7056 missed
+enable_peak_fast   enable.peak_fast_pct       at most 130    %     100 met          100 met                100 met
+enable_peak_sleep  enable.peak_sleep_pct      at most 130    %     100 met          102.7 met              108.3 met
+trim_error         trim.mean_error_pct        at most 1      %     0.03182 met      0.1829 met             0.05131 met
+trim_step          trim.step_max_pct          at most 0.75   %     0.7325 met       0.7395 met             0.7288 met
+trim_monotonic     trim.step_min_pct          at least 0.01  %     0.201 met        0.2177 met             0.179 met
+trim_margin        trim.code_margin           at least 4           59 met           18 met                 26 met
+trim_line          trim.line_end_pct_per_v    at most 1      %/V   0.1279 met       0.1295 met             0.1397 met
+trim_line_typ      trim.line_end_pct_per_v    at most 0.3    %/V   0.1279 not held  0.1295 not held        0.1397 not held
+=================  =========================  =============  ====  ===============  =====================  ====================
 
 Every block runs and every row of the specification is met at the three crossings, so
 none of them is added to the sign-off configuration. Two of the design's own rows are
 missed at ff_hot_slow_passives, the crossing with the smallest current: when SNK0 is
 enabled again the other sinks move by 10.6 % against a budget of 10 %, and after SNK0 is
-disabled they take 0.70 us to come back within 1 % against 0.5 us. The sinks hang on
+disabled they take 0.71 us to come back within 1 % against 0.5 us. The sinks hang on
 NGD, about 6.9 pF, which the MND units restore, and there each output carries 3.7 uA in
 place of 5.0 uA, so NGD is restored more slowly; this cause is read from the circuit and
-not yet tried by a run. The enable settling there is 2.87 us in the fast range and
-3.23 us in the sleep range, past the design's budget of 2.5 us, though far inside the
-specification's 5 and 50 us. These misses stand in signoff/pending (oe-kick-crossing and
+not yet tried by a run. The enable settling there is 3.05 us in the fast range and
+3.40 us in the sleep range, and 2.72 and 3.01 us at ff_hot_low, past the design's budget
+of 2.5 us, though far inside the specification's 5 and 50 us; the trim's 0.5 pF on PG
+added about 0.17 us to each. These misses stand in signoff/pending (oe-kick-crossing and
 enable-settle-budget).
+
+The trim brings the mean of the six outputs within 0.18 % of 5.0 uA at every crossing,
+from untrimmed means of 5.10 uA (ff_hot_low, code 4), 6.12 uA (ss_cold_fast_passives,
+code 45) and 4.08 uA (ff_hot_slow_passives, code -38) at 27 C and 3.3 V, at least 18 codes
+from either end. The largest step is 0.740 % and the smallest 0.179 %, and the end codes
+keep the line sensitivity at 0.140 %/V or less. Code 63 reaches 0.7609 of the default at
+ff_hot_slow_passives, just short of the range budget of 0.76, which stands in
+signoff/pending (trim-range-end).
 
 The crossings bound the output current. The core current is VGS(MN1)/R less the sense
 current, and here R sits at the end opposite to the MOS. The fast-range output spans
@@ -110,6 +125,6 @@ crossing, so these figures rest on the model above the voltage that it states.
 What was not run
 ----------------
 
-Only the six benches above were run at the crossings. The ramp, ripple and model benches
+Only the seven benches above were run at the crossings. The ramp, ripple and model benches
 and the mismatch samples were not. An earlier run at commit 939ddf7, on the schematics of
 the five blocks, met every held row as well.

@@ -47,7 +47,7 @@ Control pins swing between VSS and VDD.
 
 ## Results
 
-Every figure below is untrimmed and comes from `make results` at commit 4d5ba1a, the circuit as committed. Every row is met on the extracted core at every corner. The schematic columns have no wiring on the lines, so their output-enable kick (up to 16.9 %) is larger than the extraction's, and only the extraction is held to the oe_kick row.
+Every figure below is untrimmed and comes from `make results` at commit 4d5ba1a, before the trim was added; the trim's 0.5 pF on PG has since lengthened enable settling at ff_hot to 2.66 us fast and 2.93 us sleep on the extraction (signoff run at commit 06dc5a5), and the table is to be run again (signoff/pending). Every row is met on the extracted core at every corner. The schematic columns have no wiring on the lines, so their output-enable kick (up to 16.9 %) is larger than the extraction's, and only the extraction is held to the oe_kick row.
 
 | Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|---|
@@ -142,9 +142,40 @@ Note that s_mp3 is the sinks' slope less the sources' in the core run, so it hol
 
 `make records` runs the model over the whole operating area and writes doc/records.md: the current error from 2.7 to 3.6 V and -40 to 85 C in both ranges, and the charge error of a duty-cycled output against the EN period and duty, taken from the enable settling. The sinks and the sources are given apart: an on-time loses the charge of 1.23 to 1.51 us of a sink's settled current and of 0.36 to 0.46 us of a source's over the corners and ranges (`make records` at commit 4d5ba1a), because the sources follow PG as soon as the core starts while the sinks also wait for NGD. A 100 us on-time therefore delivers about 1.5 % less than a sink's settled current would and about 0.5 % less than a source's.
 
+## Trim
+
+TRIM0 to TRIM6 set a static two's-complement code that scales every output by one factor g(code). bias_trim switches PMOS segments in parallel with the diode MP1, each through a switch in its drain, so MP3, both sources and the sense device follow the new mirror ratio and nothing is added in series with R. MP1 keeps six units, and with every pin low TRIM6's four units are on, so the default diode is ten units and the untrimmed figures are those of the results table. TRIM4 and TRIM5 switch one and two whole units of the same 1/10 size. TRIM0 to TRIM3 switch stacks of one, two, four and eight 0.47/10 devices, about 0.52 unit for TRIM3, since a narrow device carries more than its width.
+
+| Code | TRIM6 to TRIM0 | Diode, units | Factor g |
+|---|---|---|---|
+| -64 | 1000000 | 6.0 | 1.456 |
+| 0 (default) | 0000000 | 10.0 | 1 |
+| 63 | 0111111 | 13.97 | 0.760 |
+
+The current follows the loop's own equation, g (D/10 + K) = 1 + K + mu ln g, where D is the diode in units, K the sense current over the loop's (about 0.33) and mu the slope of MN1's gate voltage (about 0.07). pohsib/model.py holds it as the product term of the model, with the segments' weights. Its design form uses the design weights and K and mu from the typical corner.
+
+In production the mean of the six outputs is measured at the default code at 27 C and 3.3 V, the code whose g lies nearest 5.0 uA over that mean is computed from the design form, and the code is written. The trim bench does the same at each corner with the factor fitted there, and in each of the 30 mismatch samples at tt with the design form. At each corner it measures every bit alone, fits K and mu from the whole units and the narrow weights from their own runs, and checks the fit against the transistors at the 14 codes on either side of each carry into TRIM4 to TRIM6. It never sweeps every code.
+
+Figures on the extracted core, `signoff run signoff/pohsib.toml` on the circuit of commit 06dc5a5:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| untrimmed mean at 27 C and 3.3 V, uA | 5.0035 | 4.9141 | 5.1006 |
+| code | 0 | -4 | 4 |
+| trimmed mean error, % | 0.071 | 0.085 | 0.032 |
+| worst output from 5.0 uA, % | 0.088 | 0.090 | 0.095 |
+| largest step, % | 0.734 | 0.735 | 0.733 |
+| smallest step, % | 0.195 | 0.198 | 0.201 |
+| g at code 63 and at code -64 | 0.7599, 1.456 | 0.7600, 1.457 | 0.7598, 1.456 |
+| fit against the transistors at the carries, % | 0.035 | 0.034 | 0.035 |
+| design form against the fit, worst code, % | 0.052 | 0.051 | 0.067 |
+| line sensitivity at the end codes, %/V | 0.125 | 0.131 | 0.128 |
+
+The smallest step is the carry into TRIM4, where the four narrow segments add up to 0.97 unit. In the 30 mismatch samples the trimmed mean lies within 0.51 % of 5.0 uA. The step budget of 0.75 % and the range budget of 0.76 at code 63 leave a window of about 3 % on the narrow segments' weight (see the design notes). The design meets the range budget with almost no margin, 0.75996 at ss_cold, and the step budget with 0.015 % to spare.
+
 ## Verification
 
-The project needs `signoff`, the sign-off command installed on the machine. Two configurations are signed off, and only a run whose last line is SIGNOFF PASS is signed off. A check that is not met stands in `signoff/pending` with its reason, and a run with such a row ends in SIGNOFF OPEN. Every row of the specification is met, and no row of signoff/pohsib.toml is on the list. The list holds the parts not built yet (the production trim with review cases T1, T2 and T4, and the drawn macro), the design budgets still missed (enable settling of 2.5 us at ff_hot and at two crossings, the output-enable kick and recovery at one crossing, the range-step charge, the output-enable kick in the sleep range), and one item whose reason starts with 'tool:'. That item records that signoff labels the rows of signoff/pohsib.toml as met on the schematic although pohsib_core is simulated from its extraction, and no check depends on it.
+The project needs `signoff`, the sign-off command installed on the machine. Two configurations are signed off, and only a run whose last line is SIGNOFF PASS is signed off. A check that is not met stands in `signoff/pending` with its reason, and a run with such a row ends in SIGNOFF OPEN. Every row of the specification is met, and no row of signoff/pohsib.toml is on the list. The list holds the parts not built yet (the drawn macro, and the trim's records and datasheet section), the design budgets still missed (enable settling of 2.5 us at ff_hot and at two crossings, the output-enable kick and recovery at one crossing, the trim's range at code 63 at one crossing, the range-step charge, the output-enable kick in the sleep range), the figures of this README and the datasheet that predate the trim, and one item whose reason starts with 'tool:'. That item records that signoff labels the rows of signoff/pohsib.toml as met on the schematic although pohsib_core is simulated from its extraction, and no check depends on it.
 
 | Configuration | Kind | What it checks |
 |---|---|---|
@@ -200,8 +231,9 @@ The time of one run on one thread, from the extracted half of `make results` at 
 | ripple | 179 to 228 | 3 | 617 |
 | switch | 37 to 39 | 3 | 115 |
 | model | 104 to 113 | 3, and 1 for the sense-length fault | 430 |
+| trim (from `signoff run signoff/pohsib.toml` at commit 06dc5a5) | 181 to 219, 34 a sample | 3 corners and 30 samples, and 3 for the swapped-bits fault | 1800 |
 
-That is about 4500 CPU seconds, or 10 to 12 minutes on 8 cores and about 40 minutes on 2, plus the unit tests, the installs and the copies that the faults make. The longest single run, ripple at ff_hot, takes under 4 minutes. Before the least pivot was lowered (see the design notes) the runs at ss_cold took three to six times as long, and the last CI run that landed took 1885 s.
+That is about 6300 CPU seconds, or 14 to 17 minutes on 8 cores and about 55 minutes on 2, plus the unit tests, the installs and the copies that the faults make. The longest single run, ripple at ff_hot, takes under 4 minutes. Before the least pivot was lowered (see the design notes) the runs at ss_cold took three to six times as long, and the last CI run that landed took 1885 s.
 
 ## Use
 
