@@ -66,7 +66,7 @@ XPU_MT0_5 MT0_5 EN VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=
 XPU_MT0_6 MT0_6 EN VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XPU_MT0_7 MT0_7 EN VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* complements of TRIM0 to TRIM5
+* complements of TRIM0 to TRIM5, minimum size for a static gate
 XIT5_N TB5 TRIM5 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIT5_P TB5 TRIM5 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIT4_N TB4 TRIM4 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
