@@ -154,7 +154,7 @@ TRIM0 to TRIM6 set a static two's-complement code that scales every output by on
 
 The current follows the loop's own equation, g (D/10 + K) = 1 + K + mu ln g, where D is the diode in units, K the sense current over the loop's (about 0.33) and mu the slope of MN1's gate voltage (about 0.07). pohsib/model.py holds it as the product term of the model, with the segments' weights. Its design form uses the design weights and K and mu from the typical corner.
 
-In production the mean of the six outputs is measured at the default code at 27 C and 3.3 V, the code whose g lies nearest 5.0 uA over that mean is computed from the design form, and the code is written. The trim bench does the same at each corner with the factor fitted there, and in each of the 30 mismatch samples at tt with the design form. At each corner it measures every bit alone, fits K and mu from the whole units and the narrow weights from their own runs, and checks the fit against the transistors at the 14 codes on either side of each carry into TRIM4 to TRIM6. It never sweeps every code.
+In production the mean of the six outputs is measured at the default code at 27 C and 3.3 V, the code whose g lies nearest 5.0 uA over that mean is computed from the design form, and the code is written. The trim bench does the same at each corner with the factor fitted there, and in each of the 30 mismatch samples at tt with the design form. At each corner it measures every bit alone, fits K and mu from the whole units and the narrow weights from their own runs, and checks the fit against the transistors at both codes of each of the seven carries into TRIM4 to TRIM6. It never sweeps every code.
 
 Figures on the extracted core, `signoff run signoff/pohsib.toml` on the circuit of commit 06dc5a5:
 
