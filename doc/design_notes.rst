@@ -402,8 +402,8 @@ current (0.33) and mu the slope of MN1's VGS (0.069). With a least step of exact
 the step at code -64 is 0.71 % and code 63 gives 0.761 of the default, which misses the
 range budget of 0.76. The two budgets leave a window of about 3 % on the least step, and
 the window hardly moves with the process at 27 C: codes -64, -63, 63 and 62 gave the same
-factors within 0.1 % at tt, ss and ff (schematic, plain ngspice runs of the trim block as
-first drawn).
+factors within 0.1 % at tt, ss and ff (schematic, plain ngspice runs of the uncommitted
+first cut described next).
 
 A first cut built TRIM0 and TRIM1 from 0.5/10 devices and TRIM2 and TRIM3 from 1/10
 stacks. A narrow device carries more than its width, 1.10 of half a unit at 0.5 um and
@@ -411,7 +411,7 @@ stacks. A narrow device carries more than its width, 1.10 of half a unit at 0.5 
 code -64 was 0.77 %. The four low segments are now stacks of one device, 0.47/10, so that
 they keep their binary ratios among themselves, and their width makes the least step
 0.065 unit. The trim bench on the schematic at tt gives 0.735 % at most, 0.196 % at least
-(the carry into TRIM4), and 0.7597 at code 63.
+(the carry into TRIM4), and 0.7597 at code 63 (signoff sim at commit e2104d1).
 
 Floating segment nodes in power-down
 ------------------------------------
@@ -425,4 +425,5 @@ at codes -64 and 63 at ff. A shunt of 100 TOhm on every node found the point but
 the same nodes towards VSS, and the start-up failed at tt instead. Every segment node now
 has a 0.3/1 pull-up to VDD on EN: the power-down point is found by gmin stepping in every
 deck that failed, as it is for the core without the trim, and the start-up runs at every
-code tried at tt, ss and ff (plain ngspice runs of the line deck's circuit, schematic).
+code tried at tt, ss and ff (plain ngspice runs of the line deck's circuit on the
+schematic, uncommitted variants before commit 7626829, which holds the pull-ups).

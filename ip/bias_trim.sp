@@ -44,9 +44,9 @@ XST2 PG TB2 T2 VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XST1 PG TB1 T1 VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XST0 PG TB0 T0 VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* power-down pull-ups of every segment node
-* with PG clamped to VDD every segment is off, and a node left floating settled anywhere
-* from 0.4 to 3.3 V in the power-down point or stopped it, and the start-up after it
+* power-down pull-ups of every segment node, 0.3/1 since they only hold a node
+* with PG clamped to VDD every segment is off, and a floating node either stopped the
+* power-down point or sat anywhere from 0.4 to 3.3 V and stopped the start-up after it
 XPU_T6 T6 EN VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XPU_T5 T5 EN VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XPU_T4 T4 EN VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u

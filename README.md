@@ -146,7 +146,7 @@ Note that s_mp3 is the sinks' slope less the sources' in the core run, so it hol
 
 TRIM0 to TRIM6 set a static two's-complement code that scales every output by one factor g(code). bias_trim switches PMOS segments in parallel with the diode MP1, each through a switch in its drain, so MP3, both sources and the sense device follow the new mirror ratio and nothing is added in series with R. MP1 keeps six units, and with every pin low TRIM6's four units are on, so the default diode is ten units and the untrimmed figures are those of the results table. TRIM4 and TRIM5 switch one and two whole units of the same 1/10 size. TRIM0 to TRIM3 switch stacks of one, two, four and eight 0.47/10 devices, about 0.52 unit for TRIM3, since a narrow device carries more than its width.
 
-| Code | TRIM6 to TRIM0 | Diode, units | Factor g |
+| Code | TRIM6 to TRIM0 | Diode, units | Factor g at tt (run below) |
 |---|---|---|---|
 | -64 | 1000000 | 6.0 | 1.456 |
 | 0 (default) | 0000000 | 10.0 | 1 |
