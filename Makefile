@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ff_hot
 PYTHON := python3
 
 .PHONY: install table pytest signoff check clean $(addprefix bench-,$(BENCHES)) crossings crossing-runs \
-	layout layout-png wiring residual results records datasheet
+	layout lef layout-png wiring residual results records datasheet
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -56,15 +56,31 @@ layout:
 		|| { cat build/layout/pohsib_core.log; exit 1; }
 	@! grep -q -e "ERROR" -e "Traceback" build/layout/pohsib_core.log || { cat build/layout/pohsib_core.log; exit 1; }
 	@tail -n 1 build/layout/pohsib_core.log
+	@$(KLAYOUT) -r layout/pohsib.py > build/layout/pohsib.log 2>&1 || { cat build/layout/pohsib.log; exit 1; }
+	@! grep -q -e "ERROR" -e "Traceback" build/layout/pohsib.log || { cat build/layout/pohsib.log; exit 1; }
+	@tail -n 1 build/layout/pohsib.log
+
+# LEF abstract of the macro from its GDS
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+lef: layout
+	@mkdir -p build/lef
+	@rm -f build/lef/pohsib.lef
+	@$(MAGIC) layout/lef.tcl > build/lef/magic.log 2>&1 || { cat build/lef/magic.log; exit 1; }
+	@test -s build/lef/pohsib.lef || { cat build/lef/magic.log; exit 1; }
+	@echo "build/lef/pohsib.lef: $$(grep -c '^  PIN ' build/lef/pohsib.lef) pins"
 
 layout-png: layout
 	@mkdir -p doc build/layout/tmp
-	@$(KLAYOUT) -r layout/pohsib_core_png.py
+	@$(KLAYOUT) -r layout/pohsib_png.py
 
-# extracted wiring of the heavy lines against their budgets
+# extracted wiring of the heavy lines against their budgets, and what the macro adds to them
+MACRO_CONFIG := signoff/pohsib_macro.toml
+
 wiring: layout
 	@signoff extract $(CORE_CONFIG) > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
-	@$(PYTHON) -m pohsib.wiring build/extracted/pohsib_core.spice | tee build/layout/wiring.md
+	@signoff extract $(MACRO_CONFIG) >> build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	@$(PYTHON) -m pohsib.wiring build/extracted/pohsib_core.spice build/extracted/pohsib.spice | tee build/layout/wiring.md
 
 # start-up residual, a device current, so the schematic is simulated
 residual:

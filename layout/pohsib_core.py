@@ -75,9 +75,14 @@ SHIELD = {
 for k in range(3):
     SHIELD[-22 - 4 * k] = ("VSS", "switches", [f"CNS{k}", f"OESNKB{k + 1}"])
 
-PORTS_LEFT = ["SNK0", "SNK1", "SNK2", "SNK3", "SRC0", "SRC1", "OESNK0", "OESNK1", "OESNK2",
-              "OESNK3", "OESRC0", "OESRC1", "RANGE"] + [f"TRIM{k}" for k in range(7)]
-PORTS_RIGHT = ["EN", "ENB"]
+# outputs leave on the left beside their switches and every input enters on the right; the
+# output enables and RANGE cross the core on Metal4 over the n-well tie, where the macro's
+# VDD stitches leave a gap, and end on Metal3 at the right edge, as does TRIM6, whose track
+# meets the loop's gate contacts on its way right
+PORTS_LEFT = ["SNK0", "SNK1", "SNK2", "SNK3", "SRC0", "SRC1"]
+PORTS_RIGHT = ["EN", "ENB"] + [f"TRIM{k}" for k in range(6)]
+CROSSING = ["TRIM6", "OESNK0", "OESNK1", "OESNK2", "OESNK3", "OESRC0", "OESRC1", "RANGE"]
+CROSSING_Y = [-2.69, -2.18, -1.67, -1.16, -0.65, -0.14, 1.14, 1.65]
 
 # devices beside the arrays: name, PCell, w, l, fingers, devices in series, column nets
 # from the left, gate; the top rows hang from the n-well tie, the bottom rows stand on a
@@ -206,7 +211,7 @@ RESISTOR_PITCH = 2.0
 LAYER = {"poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0),
          1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), "tm1": (126, 0),
          "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0)}
-SPACE = {1: 0.18, 2: 0.21, 3: 0.21}
+SPACE = {1: 0.18, 2: 0.21, 3: 0.21, 4: 0.21}
 
 
 class Watch:
@@ -237,7 +242,7 @@ sys.stderr = Watch(sys.stderr)
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
 top = layout.create_cell("pohsib_core")
-wires = {1: [], 2: [], 3: []}
+wires = {1: [], 2: [], 3: [], 4: []}
 landings = {}
 straps = {}
 
@@ -705,7 +710,7 @@ for line in ("PG", "NGD", "EN", "ENB"):
 core_right = max(loop_right, resistor_x + length + 2.0, via_x + 2.0) + 1.0
 edge_left, edge_right = core_left - 1.0, core_right + 1.0
 
-# tracks and pins
+# tracks and pins; each text stands back from the edge, where the macro puts its own pin
 spans = {}
 for net, xs in landings.items():
     left = edge_left if net in PORTS_LEFT else min(xs) - 0.3
@@ -714,9 +719,9 @@ for net, xs in landings.items():
     rect(2, left, y - 0.15, right, y + 0.15, net)
     spans[net] = (left, right)
     if net in PORTS_LEFT:
-        port(2, net, left + 0.15, y)
+        port(2, net, left + 1.0, y)
     if net in PORTS_RIGHT:
-        port(2, net, right - 0.15, y)
+        port(2, net, right - 1.0, y)
 for net in PORTS_LEFT + PORTS_RIGHT:
     if net not in landings:
         fail(f"port {net} has no track")
@@ -759,6 +764,25 @@ rect("nwell", trim_x - 0.62, inverter_tie - 0.62, core_right + 0.62, track_y("QF
 # the pin tracks of the sinks run over the n-well, as their schematic assumed
 rect("nwell", core_left - 0.62, track_y("OESNK3") - 1.0, array_left - 1.0, track_y("QF1"))
 rect("tgo", edge_left, RAIL_Y - 1.0, edge_right, NTAP_Y + 2.0)
+
+# inputs that cross the core, each from a riser on its track to the right edge
+for net, offset in zip(CROSSING, CROSSING_Y):
+    y = NTAP_Y + offset
+    x = max(landings[net]) - 0.3
+    while not clear_of_metal3(x, track_y(net) - 0.5, y + 0.5):
+        x -= 0.1
+        if x < min(landings[net]) - 10.0:
+            fail(f"no free riser for {net}")
+    if x < spans[net][0]:
+        rect(2, x - 0.2, track_y(net) - 0.15, spans[net][0], track_y(net) + 0.15, net)
+    stack(x, track_y(net), 2, 3, net)
+    rect(3, x - 0.1, track_y(net), x + 0.1, y, net)
+    stack(x, y, 3, 4, net)
+    end = edge_right - 0.8 - 0.8 * (CROSSING.index(net) % 2)
+    rect(4, x, y - 0.1, end, y + 0.1, net)
+    stack(end, y, 3, 4, net)
+    rect(3, end, y - 0.1, edge_right, y + 0.1, net)
+    port(3, net, end, y)
 
 # shorts and spacing between nets on the routing metals
 errors = []

@@ -1,6 +1,6 @@
 import pytest
 
-from pohsib.wiring import WiringError, capacitors, main, per_net, spice_number
+from pohsib.wiring import WiringError, capacitors, macro_table, main, per_net, spice_number
 
 NETLIST = """* pohsib_core, extracted
 .subckt other a b
@@ -58,3 +58,45 @@ def test_main_fails_over_budget(tmp_path, capsys):
     path.write_text(NETLIST.replace("120f", "520f"))
     assert main(["wiring", str(path)]) == 1
     assert "| pg | 552.0 |" in capsys.readouterr().out
+
+
+MACRO = """* pohsib, extracted
+.subckt pohsib vdd vss snk0 src0
+C0 xcore_pg vdd 121f
+C1 vss xcore_pg 30.5f
+C2 xcore_xarray_ngd vss 251f
+C3 xcore_xarray_ngd xcore_pg 2f
+C4 snk0 vss 3f
+.ends pohsib
+"""
+
+
+def macro_netlists():
+    core = capacitors(NETLIST.replace("C3 xarray_ngd pg 2f", "C3 xarray_ngd pg 2f\nC4 snk0 vss 1f\nC5 src0 vdd 1f"
+                                      "\nC6 xloop_x vss 1f\nC7 ng vss 1f\nC8 snk1 vss 1f\nC9 snk2 vss 1f"
+                                      "\nC10 snk3 vss 1f\nC11 src1 vdd 1f"), "pohsib_core")
+    macro = MACRO.replace("C4 snk0 vss 3f", "C4 snk0 vss 3f\nC5 src0 vdd 1f\nC6 xcore_xloop_x vss 1f"
+                          "\nC7 xcore_ng vss 1f\nC8 snk1 vss 1f\nC9 snk2 vss 1f\nC10 snk3 vss 1f\nC11 src1 vdd 1f")
+    return core, capacitors(macro, "pohsib")
+
+
+def test_macro_adds_to_the_lines():
+    core, macro = macro_netlists()
+    rows, over = macro_table(core, macro)
+    assert not over
+    assert "| pg | 152.0 | 153.5 | 1.50 | 50 | 0.50 | 5 |" in rows
+    assert "| snk0 | 1.0 | 3.0 | 2.00 |  | 2.00 to VSS | 10 |" in rows
+
+
+def test_macro_over_budget_off_its_rail():
+    core, macro = macro_netlists()
+    macro.append(("xcore_pg", "en", 6e-15))
+    rows, over = macro_table(core, macro)
+    assert over
+    assert "| pg | 152.0 | 159.5 | 7.50 | 50 | 6.50 | 5 |" in rows
+
+
+def test_macro_without_the_core_nets():
+    core, _ = macro_netlists()
+    with pytest.raises(WiringError, match="xcore_pg"):
+        macro_table(core, capacitors(".subckt pohsib a\nC0 a vss 1f\n.ends\n", "pohsib"))

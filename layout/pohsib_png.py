@@ -2,13 +2,13 @@ import os
 
 import pya
 
-GDS = "build/gds/pohsib_core.gds"
-PNG = "doc/pohsib_core_layout.png"
+GDS = "build/gds/pohsib.gds"
+PNG = "doc/pohsib_layout.png"
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
-# drawn layers only; markers, pins, texts and the oxide would hide the devices
+# drawn layers and the pins; markers, texts and the oxide would hide the devices
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (36, 0),
-         (67, 0), (126, 0), (128, 0)}
+         (50, 0), (67, 0), (126, 0), (128, 0), (10, 2), (30, 2), (67, 2)}
 
 view = pya.LayoutView()
 view.load_layout(GDS, PROPERTIES, 0)
