@@ -427,3 +427,20 @@ has a 0.3/1 pull-up to VDD on EN: the power-down point is found by gmin stepping
 deck that failed, as it is for the core without the trim, and the start-up runs at every
 code tried at tt, ss and ff (plain ngspice runs of the line deck's circuit on the
 schematic, uncommitted variants before commit 7626829, which holds the pull-ups).
+
+Ports missing from the LEF
+--------------------------
+
+The first LEF that Magic wrote from the macro (uncommitted runs of the LEF script before
+commit 7cf5fb2, which holds the fix) had every pin but VDD and VSS without DIRECTION or USE. Magic's
+``port`` command acts on the first port whose pin shape lies under its cursor box. The
+right edge's pins interleave, Metal2 for TRIM0 to TRIM5 and Metal3 for the crossing inputs,
+and their shapes overlap in y, so the box at RANGE's text found TRIM5. Where the VDD pin
+covered the whole strap, the box at every right-edge pin under the strap found VDD. The
+macro's script now places each text at a point of its pin shape that no other pin shape
+comes near, VDD and VSS have a 2 um pin at the left end of their straps, and the LEF
+script stops when ``port class`` does not read back what it set.
+
+The core's port texts, which sat 0.15 um inside the edge where the macro draws its own,
+were moved 1 um in while the cause was sought. That was not the cause, but it keeps the
+core's texts away from the box.

@@ -97,9 +97,39 @@ Three crossings of the ranges were also run once by `make crossings` at commit 4
 
 ## Layout
 
-![pohsib_core layout](doc/pohsib_core_layout.png)
+![pohsib layout](doc/pohsib_layout.png)
 
-pohsib_core is drawn by layout/pohsib_core.py from the kit's PCells, 458.9 by 64.8 um (0.0298 mm2). A PMOS row of 55 units (MP2, MP3, SRC0 and SRC1, ten each, MP1 with six, the trim's whole units, four for TRIM6, two for TRIM5 and one for TRIM4, and a dummy at each end) sits in one n-well at the top, centred over the NMOS array of 52 three-device stacks (MND and SNK0 to SNK3) at the bottom, and one horizontal Metal2 track for each drain net between them. The loop (MN1, MN2, R as eight rppd strips, the MIM at X, the sense and start-up devices, the MP3 cascode with its bias, and the clamps) is on the right. The rest of the trim sits right of the loop: the 0.47/10 stacks of TRIM0 to TRIM3 in four rows with their power-down pull-ups, the seven drain switches under the loop's top row and the six inverters on the bottom rail. TRIM0 to TRIM6 enter on the left with the other control pins and cross the core on Metal2 tracks above the top rows. On the left, next to the arrays, are the switch drivers and the cancellation gates, PMOS above and NMOS below, with the six cancellation capacitors over the NMOS drivers, where only driven nodes lie beneath them, and beyond them the drain switches with their inverters. PG, NGD, EN and ENB reach the gates on the left over Metal4 straps, and grounded shield tracks run between the driver tracks of different sinks, because a driver's falling edge otherwise coupled into the next sink's switch gate. PG runs over the n-well beside a VDD track, so its wiring goes to the rail that it follows, and NGD runs beside a VSS track away from the switched buses. Grounded shield tracks separate the buses, pins and enables of different outputs, because a bus swings by about 2 V when its output is enabled and would otherwise kick its neighbour.
+The macro pohsib is drawn by layout/pohsib.py around the core's cell and measures 458.9 by 64.8 um (29753 um2, signoff's area figure). The core is placed as drawn, with the macro's lower-left corner at the origin. bias_enable is drawn in the free corner right of the trim block, its NMOS on the substrate below the core's n-well and its PMOS inside it, and its gate and drain rise on Metal3 to the EN and ENB tracks. VDD and VSS run as Metal5 straps along the top and bottom edges, stitched to the core's Metal1 rails by stacked vias wherever the core's own metal leaves room (43 on VDD and 45 on VSS). Every pin lies on the boundary, the outputs on the left beside their switches and the inputs on the right. Each is a pin shape with its text on datatype 2, from which Magic makes the LEF's ports.
+
+pohsib_core is drawn by layout/pohsib_core.py from the kit's PCells. A PMOS row of 55 units (MP2, MP3, SRC0 and SRC1, ten each, MP1 with six, the trim's whole units, four for TRIM6, two for TRIM5 and one for TRIM4, and a dummy at each end) sits in one n-well at the top, centred over the NMOS array of 52 three-device stacks (MND and SNK0 to SNK3) at the bottom, and one horizontal Metal2 track for each drain net between them. The loop (MN1, MN2, R as eight rppd strips, the MIM at X, the sense and start-up devices, the MP3 cascode with its bias, and the clamps) is on the right. The rest of the trim sits right of the loop: the 0.47/10 stacks of TRIM0 to TRIM3 in four rows with their power-down pull-ups, the seven drain switches under the loop's top row and the six inverters on the bottom rail. TRIM0 to TRIM5 leave their inverters for the right edge on Metal2 tracks above the n-well tie. The output enables, RANGE and TRIM6 rise from their tracks to Metal4 lines over the tie, which cross the core to Metal3 stubs at the right edge. The lines keep clear of the rail's middle, where the VDD stitches land, and stay above PG's gates but for the two lowest. On the left, next to the arrays, are the switch drivers and the cancellation gates, PMOS above and NMOS below, with the six cancellation capacitors over the NMOS drivers, where only driven nodes lie beneath them, and beyond them the drain switches with their inverters. PG, NGD, EN and ENB reach the gates on the left over Metal4 straps, and grounded shield tracks run between the driver tracks of different sinks, because a driver's falling edge otherwise coupled into the next sink's switch gate. PG runs over the n-well beside a VDD track, so its wiring goes to the rail that it follows, and NGD runs beside a VSS track away from the switched buses. Grounded shield tracks separate the buses, pins and enables of different outputs, because a bus swings by about 2 V when its output is enabled and would otherwise kick its neighbour.
+
+Pins, with y from the macro's lower-left corner (from `make layout`, which writes build/layout/pohsib_pins.tsv). Each signal pin is 0.5 um long from its edge, and the inputs on each metal lie at a pitch of 0.51 um.
+
+| Pin | Side | Layer | y, um | Width, um |
+|---|---|---|---|---|
+| VDD | top | Metal5 | 63.00 to 64.84, the whole length | 1.84 |
+| VSS | bottom | Metal5 | 0 to 1.50, the whole length | 1.50 |
+| SRC1 | left | Metal2 | 52.54 | 0.30 |
+| SRC0 | left | Metal2 | 48.34 | 0.30 |
+| SNK0 | left | Metal2 | 31.54 | 0.30 |
+| SNK1 | left | Metal2 | 29.44 | 0.30 |
+| SNK2 | left | Metal2 | 27.34 | 0.30 |
+| SNK3 | left | Metal2 | 25.24 | 0.30 |
+| RANGE | right | Metal3 | 64.49 | 0.20 |
+| TRIM5 | right | Metal2 | 64.35 | 0.30 |
+| OESRC1 | right | Metal3 | 63.98 | 0.20 |
+| TRIM4 | right | Metal2 | 63.84 | 0.30 |
+| TRIM3 | right | Metal2 | 63.33 | 0.30 |
+| TRIM2 | right | Metal2 | 62.82 | 0.30 |
+| OESRC0 | right | Metal3 | 62.70 | 0.20 |
+| TRIM1 | right | Metal2 | 62.31 | 0.30 |
+| OESNK3 | right | Metal3 | 62.19 | 0.20 |
+| TRIM0 | right | Metal2 | 61.80 | 0.30 |
+| OESNK2 | right | Metal3 | 61.68 | 0.20 |
+| OESNK1 | right | Metal3 | 61.17 | 0.20 |
+| OESNK0 | right | Metal3 | 60.66 | 0.20 |
+| TRIM6 | right | Metal3 | 60.15 | 0.20 |
+| EN | right | Metal2 | 37.14 | 0.30 |
 
 The unit order is common-centroid, as the placement table at the top of the script reads: every group has its centroid at the centre of its row, the sleep units sit beside the centre, TRIM4's unit on it, and the diode's units (MP1 and TRIM6) alternate with MP2. The script refuses a table that breaks these rules. Note that the kit's mismatch model has no position term, so the order cannot move any mismatch row in simulation, and it can only be judged by reading the table.
 
