@@ -1,0 +1,5 @@
+# the kit's rc takes its process from PDK, which a shell may have set for another kit
+set env(PDK) ihp-sg13g2
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
