@@ -1,5 +1,6 @@
 CONFIG := signoff/pohsib.toml
 CORE_CONFIG := signoff/pohsib_core.toml
+MACRO_CONFIG := signoff/pohsib_macro.toml
 BENCHES := enable ramp line loopgain match supply ripple switch model
 CORNERS := tt ss_cold ff_hot
 PYTHON := python3
@@ -75,8 +76,6 @@ layout-png: layout
 	@$(KLAYOUT) -r layout/pohsib_png.py
 
 # extracted wiring of the heavy lines against their budgets, and what the macro adds to them
-MACRO_CONFIG := signoff/pohsib_macro.toml
-
 wiring: layout
 	@signoff extract $(CORE_CONFIG) > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	@signoff extract $(MACRO_CONFIG) >> build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
@@ -126,12 +125,14 @@ records: layout
 datasheet:
 	@$(PYTHON) -m pohsib.datasheet --results build/results --records build/records --output doc
 
-pytest:
+# the view tests read the LEF
+pytest: lef
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core first, since the whole circuit simulates its extraction
-signoff: layout
+# the drawn core and the macro first, since the whole circuit simulates the macro's extraction
+signoff: layout lef
 	signoff run $(CORE_CONFIG)
+	signoff run $(MACRO_CONFIG)
 	signoff run $(CONFIG)
 
 check: pytest signoff
