@@ -131,6 +131,19 @@ Pins, with y from the macro's lower-left corner (from `make layout`, which write
 | TRIM6 | right | Metal3 | 60.15 | 0.20 |
 | EN | right | Metal2 | 37.14 | 0.30 |
 
+### Views
+
+| View | File | Made by | Checked by |
+|---|---|---|---|
+| GDS | build/gds/pohsib.gds | `make layout` (layout/pohsib_core.py, then layout/pohsib.py) | DRC and LVS in `signoff run signoff/pohsib_macro.toml` |
+| LEF | build/lef/pohsib.lef | `make lef`, Magic's `lef write -hide` from the GDS (layout/lef.tcl), with directions and use set from the pin table | signoff's lef check, and tests/test_views.py against ip/pohsib.sp and verilog/pohsib.v |
+| SPICE, schematic | ip/pohsib.sp and the blocks it calls | written by hand | LVS |
+| SPICE, extracted | build/extracted/pohsib.spice | signoff's extraction (capacitance only) | every row of signoff/pohsib.toml and macro_line simulate it |
+| Symbol | xschem/pohsib.sym, with the testbench xschem/pohsib_tb.sch and xschem/xschemrc | drawn by hand | tests/test_views.py netlists the testbench with xschem in batch and checks the call's port order and the fixture's loads |
+| Verilog | verilog/pohsib.v, a black box with VDD and VSS under USE_POWER_PINS | written by hand | tests/test_views.py reads it with Yosys, with and without the power pins, and compares its ports with ip/pohsib.sp and the LEF |
+
+GDS, LEF and extracted netlists are built, never committed.
+
 The unit order is common-centroid, as the placement table at the top of the script reads: every group has its centroid at the centre of its row, the sleep units sit beside the centre, TRIM4's unit on it, and the diode's units (MP1 and TRIM6) alternate with MP2. The script refuses a table that breaks these rules. Note that the kit's mismatch model has no position term, so the order cannot move any mismatch row in simulation, and it can only be judged by reading the table.
 
 The extracted wiring of the heavy lines, from `make wiring` at commit dd71225 (the layout as merged):
