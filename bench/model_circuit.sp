@@ -18,5 +18,5 @@ Voesrc0 oesrc0_drv vbat 0
 Voesrc1 oesrc1_drv vbat 0
 
 * start every run at the running point, never at the zero-current state
-.nodeset v(xcore.pg)={vbat_level-1.25} v(xcore.ng)=0.65 v(xcore.xloop.x)=1.45
-+ v(xcore.xarray.ngd)=1.15 v(xcore.s)=0
+.nodeset v(xdut.xcore.pg)={vbat_level-1.25} v(xdut.xcore.ng)=0.65 v(xdut.xcore.xloop.x)=1.45
++ v(xdut.xcore.xarray.ngd)=1.15 v(xdut.xcore.s)=0

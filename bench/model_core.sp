@@ -1,16 +1,12 @@
 pohsib core with its outputs held by ideal sources
 
-.include ../ip/bias_enable.sp
-.include ../ip/pohsib_core.sp
-
 .param range_level=1 held=1 vdrain=2.3 vload=1.0
 Vbat vbat 0 3.3
 Rbat vbat vdd 0.5
 Vipin vdd vdd_ip 0
 
-Xenable vdd_ip 0 en enb bias_enable
-Xcore vdd_ip 0 en enb range oesnk0 oesnk1 oesnk2 oesnk3 oesrc0 oesrc1
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 snk0 snk1 snk2 snk3 src0 src1 pohsib_core
+Xdut vdd_ip 0 en range oesnk0 oesnk1 oesnk2 oesnk3 oesrc0 oesrc1
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 snk0 snk1 snk2 snk3 src0 src1 pohsib
 
 * EN steps up to the rail in the transient and follows it in a supply sweep
 Ven en_drv vbat dc 0 pwl(0 -3.3 1u -3.3 1.01u 0)
@@ -51,5 +47,5 @@ Vsrc0 src0 dsrc 0
 Vsrc1 src1 dsrc 0
 
 * start every run at the running point, never at the zero-current state
-.nodeset v(xcore.pg)=2.05 v(xcore.ng)=0.65 v(xcore.xloop.x)=1.45
-+ v(xcore.xarray.ngd)=1.15 v(xcore.s)=0
+.nodeset v(xdut.xcore.pg)=2.05 v(xdut.xcore.ng)=0.65 v(xdut.xcore.xloop.x)=1.45
++ v(xdut.xcore.xarray.ngd)=1.15 v(xdut.xcore.s)=0

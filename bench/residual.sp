@@ -9,8 +9,8 @@ Vbat vbat 0 {vdd}
 Ven en_drv 0 pwl(0 0 {tstep} 0 {tstep+10n} {vdd})
 
 .control
-save @n.xcore.xstartup.xminj.nsg13_hv_nmos[ids]
+save @n.xdut.xcore.xstartup.xminj.nsg13_hv_nmos[ids]
 tran 20n 26u
-wrdata residual.txt @n.xcore.xstartup.xminj.nsg13_hv_nmos[ids]
+wrdata residual.txt @n.xdut.xcore.xstartup.xminj.nsg13_hv_nmos[ids]
 .endc
 .end

@@ -1,15 +1,11 @@
 * supply sweep from 2.7 to 3.6 V after a transient running point, fast range
-.include fixture.sp
+* the including deck gives the fixture and the node set, since their instance paths differ
 .include tracking.sp
 
 Vbat vbat 0 {vdd}
 
 * EN steps up to the rail in the transient and stays on it in the sweep
 Ven en_drv vbat dc 0 pwl(0 {-vdd} 1u {-vdd} 1.01u 0)
-
-* start the sweep at the running point, never at the zero-current state
-.nodeset v(xcore.pg)={vdd-1.25} v(xcore.ng)=0.65 v(xcore.xloop.x)=1.45
-+ v(xcore.xarray.ngd)=1.15 v(xcore.s)=0
 
 .control
 save i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1)

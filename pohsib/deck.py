@@ -6,12 +6,14 @@ from pathlib import Path
 TIMEOUT = 600
 
 # the levels that a schematic netlist leaves out and the deck loads from ip/
-LEVELS = {"pohsib_core": "ip/pohsib_core.sp"}
+LEVELS = {"pohsib": "ip/pohsib.sp"}
 
+# ngspice only warns of a node set or initial condition on a node that the netlist lacks,
+# and the run then starts from wherever it lands, so such a warning fails the run too
 FAILURE = re.compile(
     r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
     r"no such command|is not a valid .* line, ignored|^\s*undefined parameter|unable to open input file|"
-    r"can't open|cannot open|^\s*too (few|many) parameters for subcircuit",
+    r"can't open|cannot open|^\s*too (few|many) parameters for subcircuit|\b(nodeset|ic) on non-existent node",
     re.I,
 )
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -119,9 +121,14 @@ def header_at(text, temp):
     return re.sub(pattern, f".temp {temp:g}", text)
 
 
-def extracted_names(text):
-    """Probe names of the schematic, such as xcore.xloop.x, as the flat extracted core calls them."""
-    return re.sub(r"(?i)\bxcore\.(x\w+)\.(\w+)", r"xcore.\1_\2", text)
+def extracted_names(text, instance="xdut"):
+    """Probe names of the schematic, such as xdut.xcore.xloop.x, as the flat extracted macro calls them.
+
+    The levels below the instance are joined with underscores (xdut.xcore_xloop_x), as signoff does
+    for a plain deck. Device probes are left alone, because extraction renumbers the devices.
+    """
+    return re.sub(rf"(?i)(?<![\w.@])({re.escape(instance)}\.)((?:x\w*\.)+)",
+                  lambda found: found[1] + found[2].replace(".", "_"), text)
 
 
 def level_includes(root, netlist):

@@ -55,11 +55,11 @@ class Places:
         return f"v({self.nets['pg']})"
 
 
-# the schematic keeps the hierarchy, and extraction flattens the core with joined names
-SCHEMATIC = Places("bias_loop", "pg", "ng", "x", "xcore.xloop.",
-                   {"pg": "xcore.pg", "ng": "xcore.ng", "x": "xcore.xloop.x", "ngd": "xcore.xarray.ngd"})
-EXTRACTED = Places("pohsib_core", "pg", "ng", "xloop_x", "xcore.",
-                   {"pg": "xcore.pg", "ng": "xcore.ng", "x": "xcore.xloop_x", "ngd": "xcore.xarray_ngd"})
+# the schematic keeps the hierarchy, and extraction flattens the macro with joined names
+SCHEMATIC = Places("bias_loop", "pg", "ng", "x", "xdut.xcore.xloop.",
+                   {"pg": "xdut.xcore.pg", "ng": "xdut.xcore.ng", "x": "xdut.xcore.xloop.x", "ngd": "xdut.xcore.xarray.ngd"})
+EXTRACTED = Places("pohsib", "xcore_pg", "xcore_ng", "xcore_xloop_x", "xdut.",
+                   {"pg": "xdut.xcore_pg", "ng": "xdut.xcore_ng", "x": "xdut.xcore_xloop_x", "ngd": "xdut.xcore_xarray_ngd"})
 
 CORE = SCHEMATIC.core
 PROBE_VOLTAGE = SCHEMATIC.probe_voltage
@@ -199,12 +199,12 @@ def _logical(lines):
 
 
 def places(netlist):
-    """The probe places for a schematic (bias_loop present) or an extracted core (pohsib_core flat)."""
+    """The probe places for a schematic (bias_loop present) or an extracted macro (pohsib flat)."""
     if defined(netlist, "bias_loop"):
         return SCHEMATIC
-    if defined(netlist, "pohsib_core"):
+    if defined(netlist, "pohsib") and not defined(netlist, "pohsib_core"):
         return EXTRACTED
-    raise LoopgainError("the netlist defines neither bias_loop nor pohsib_core")
+    raise LoopgainError("the netlist defines neither bias_loop nor a flat pohsib")
 
 
 def _split_block(netlist, name):

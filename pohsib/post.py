@@ -10,6 +10,7 @@ from pohsib.measure import MeasureError
 OUTPUTS = ["snk0", "snk1", "snk2", "snk3", "src0", "src1"]
 CURRENTS = [f"i(v{name})" for name in OUTPUTS]
 NOMINAL = {"fast": 5.0e-6, "sleep": 0.5e-6}
+INJECTOR = "@n.xdut.xcore.xstartup.xminj.nsg13_hv_nmos[ids]"
 
 # settling windows, four times the enable limits of 5 us and 50 us
 WINDOW = {"fast": 20e-6, "sleep": 200e-6}
@@ -109,9 +110,8 @@ def supply(folder, vdd):
 
 
 def residual(folder, vdd):
-    injector = "@n.xcore.xstartup.xminj.nsg13_hv_nmos[ids]"
-    t, columns = measure.read_table(folder / "residual.txt", [injector])
-    emit("startup_residual_na", measure.window_mean(t, columns[injector], 24e-6, 26e-6) * 1e9)
+    t, columns = measure.read_table(folder / "residual.txt", [INJECTOR])
+    emit("startup_residual_na", measure.window_mean(t, columns[INJECTOR], 24e-6, 26e-6) * 1e9)
 
 
 def match(folder, vdd):

@@ -7,7 +7,7 @@ from pohsib.deck import (DeckError, compose, environment, extracted_names, heade
                          read_printed, run_ngspice, set_params, split_template, template)
 
 ROOT = Path(__file__).resolve().parents[1]
-CORE = "i(v.xcore.xloop.vcore)"
+CORE = "i(v.xdut.xcore.xloop.vcore)"
 
 
 @pytest.fixture
@@ -21,9 +21,9 @@ def project(tmp_path):
     """A project copy with ip/ and bench/, where the fixture includes a level and a deeper file."""
     (tmp_path / "ip").mkdir()
     (tmp_path / "bench").mkdir()
-    (tmp_path / "ip" / "pohsib_core.sp").write_text(".subckt pohsib_core a b\n.ends pohsib_core\n")
+    (tmp_path / "ip" / "pohsib.sp").write_text(".subckt pohsib a b\n.ends pohsib\n")
     (tmp_path / "bench" / "loads.sp").write_text("Rload out 0 1k\n")
-    (tmp_path / "bench" / "fixture.sp").write_text(".include ../ip/pohsib_core.sp\n.include loads.sp\nVin in 0 1\n")
+    (tmp_path / "bench" / "fixture.sp").write_text(".include ../ip/pohsib.sp\n.include loads.sp\nVin in 0 1\n")
     return tmp_path
 
 
@@ -36,7 +36,7 @@ def test_inline_writes_out_includes_and_leaves_the_levels(tmp_path):
     text = inline(path, root)
     assert text.split("\n") == ["title", "* .include fixture.sp", "* .include loads.sp", "Rload out 0 1k", "",
                                 "Vin in 0 1", "", ".param a=1", ""]
-    assert "pohsib_core" not in text
+    assert "pohsib" not in text
 
 
 def test_inline_of_a_missing_include_fails(tmp_path):
@@ -60,7 +60,7 @@ def test_split_template_writes_out_the_fixture():
     title, body, tran = split_template(path.read_text(), path, ROOT)
     assert title == path.read_text().split("\n")[0]
     assert tran == "20n 24u"
-    assert "Xcore vdd_ip 0 en" in body
+    assert "Xdut vdd_ip 0 en range" in body
     assert not any(line.lower().startswith((".include", ".tran", ".end")) for line in body.split("\n"))
 
 
@@ -82,7 +82,7 @@ def test_split_template_refuses_a_control_section(tmp_path):
 def test_template_of_the_model_bench():
     title, body = template(ROOT / "bench" / "model_circuit.sp", ROOT)
     assert title == (ROOT / "bench" / "model_circuit.sp").read_text().split("\n")[0]
-    assert "Xcore vdd_ip 0 en" in body
+    assert "Xdut vdd_ip 0 en range" in body
     assert not any(line.lower().startswith(".include") for line in body.split("\n"))
 
 
@@ -133,17 +133,22 @@ def test_header_with_two_temperatures_fails():
 
 
 def test_probe_names_follow_the_extraction():
-    text = ".nodeset v(xcore.pg)=2 v(xcore.xloop.x)=1.45 v(xcore.xarray.ngd)=1.15 v(xcore.xstartup.s)=0"
+    text = ".nodeset v(xdut.xcore.pg)=2 v(xdut.xcore.xloop.x)=1.45 v(XDUT.xcore.xarray.ngd)=1.15 v(xdut.enb)=0"
     assert extracted_names(text) == (
-        ".nodeset v(xcore.pg)=2 v(xcore.xloop_x)=1.45 v(xcore.xarray_ngd)=1.15 v(xcore.xstartup_s)=0")
+        ".nodeset v(xdut.xcore_pg)=2 v(xdut.xcore_xloop_x)=1.45 v(XDUT.xcore_xarray_ngd)=1.15 v(xdut.enb)=0")
+
+
+def test_probe_names_leave_devices_and_other_instances():
+    text = "save @n.xdut.xcore.xstartup.xminj.nsg13_hv_nmos[ids] i(v.xdut.xcore.xloop.vcore) v(xcore.xloop.x) v(xdut2.xa.b)"
+    assert extracted_names(text) == text
 
 
 # deck text
 
 def test_level_included_only_where_the_netlist_lacks_it(tmp_path):
     schematic = ".subckt bias_enable vdd vss en enb\n.ends bias_enable\n"
-    assert level_includes(tmp_path, schematic) == f".include {tmp_path / 'ip' / 'pohsib_core.sp'}"
-    assert level_includes(tmp_path, schematic + ".SUBCKT pohsib_core a b\n.ends\n") == ""
+    assert level_includes(tmp_path, schematic) == f".include {tmp_path / 'ip' / 'pohsib.sp'}"
+    assert level_includes(tmp_path, schematic + ".SUBCKT pohsib a b\n.ends\n") == ""
 
 
 def test_compose_keeps_the_order_of_its_parts(tmp_path):
@@ -180,6 +185,11 @@ def test_run_ngspice_fails_on_an_error_line(quiet_ngspice):
         run_ngspice(quiet_ngspice, "broken", DIVIDER.replace("R2 out 0 1k", "X2 out 0 missing_cell"))
 
 
+def test_run_ngspice_fails_on_a_node_set_of_a_missing_node(quiet_ngspice):
+    with pytest.raises(DeckError, match="non-existent node - xdut.xcore.pg"):
+        run_ngspice(quiet_ngspice, "nodeset", DIVIDER.replace(".control", ".nodeset v(xdut.xcore.pg)=1\n.control"))
+
+
 def test_run_ngspice_without_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(DeckError, match="not on the PATH"):
@@ -189,6 +199,8 @@ def test_run_ngspice_without_ngspice_fails(tmp_path, monkeypatch):
 def test_failure_lines():
     assert deck.FAILURE.search("Error: no such vector v(out)")
     assert deck.FAILURE.search("doAnalyses: TRAN:  Timestep too small; time = 1e-06")
+    assert deck.FAILURE.search("Warning : Nodeset on non-existent node - xdut.xcore.xloop.x, ignored")
+    assert deck.FAILURE.search("Warning : IC on non-existent node - xdut.xcore_pg, ignored")
     assert not deck.FAILURE.search("errors = 0")
 
 

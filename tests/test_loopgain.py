@@ -1,11 +1,12 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from pohsib import loopgain
-from pohsib.deck import run_ngspice, split_template
+from pohsib.deck import extracted_names, run_ngspice, split_template
 from pohsib.loopgain import (
     EXTRACTED,
     SCHEMATIC,
@@ -271,7 +272,7 @@ def test_surgery_without_mp2():
         probe_loop(text, "mirror")
 
 
-# extracted core
+# extracted macro
 
 def test_places_by_netlist_kind():
     assert places(stand_in()) is SCHEMATIC
@@ -280,31 +281,51 @@ def test_places_by_netlist_kind():
         places(".subckt bias_enable vdd vss en enb\n.ends bias_enable\n")
 
 
-def test_tian_surgery_on_the_extracted_core():
+def test_places_refuse_a_core_extracted_apart_from_the_macro():
+    core = extracted().replace(".subckt pohsib ", ".subckt pohsib_core ").replace(".ends pohsib", ".ends pohsib_core")
+    with pytest.raises(LoopgainError, match="neither"):
+        places(core)
+    with pytest.raises(LoopgainError, match="neither"):
+        places(core + ".subckt pohsib vdd vss\nXcore vdd vss pohsib_core\n.ends pohsib\n")
+
+
+def test_tian_surgery_on_the_extracted_macro():
     text = probe_loop(extracted(), "tian")
-    core = text[text.index(".subckt pohsib_core"):text.index(".ends pohsib_core")]
-    assert "X4 mn2_drain mn2_gate ng vss sg13_hv_nmos w=10u l=1u" in core
-    assert "X5 ng mn2_gate mn2_drain vss sg13_hv_nmos w=10u l=1u" in core
-    assert "Vcore pg mn2_drain 0" in core
-    assert "\n".join(probe_lines("xloop_x", "mn2_gate")) in core
-    assert "X3 xloop_x ng vss vss" in core
-    assert text.split(".subckt pohsib_core")[0] == extracted().split(".subckt pohsib_core")[0]
+    macro = text[text.index(".subckt pohsib"):text.index(".ends pohsib")]
+    assert "X6 mn2_drain mn2_gate xcore_ng vss sg13_hv_nmos w=10u l=1u" in macro
+    assert "X7 xcore_ng mn2_gate mn2_drain vss sg13_hv_nmos w=10u l=1u" in macro
+    assert "Vcore xcore_pg mn2_drain 0" in macro
+    assert "\n".join(probe_lines("xcore_xloop_x", "mn2_gate")) in macro
+    assert "X5 xcore_xloop_x xcore_ng vss vss" in macro
+    assert "X9 xcore_xloop_x enb vss vss" in macro
+    assert text.split(".subckt pohsib")[0] == extracted().split(".subckt pohsib")[0]
 
 
-def test_mirror_surgery_on_the_extracted_core():
+def test_mirror_surgery_on_the_extracted_macro():
     text = probe_loop(extracted(), "mirror")
-    assert "X1 xloop_x mp2_gate vdd vdd" in text
-    assert "X2 vdd mp2_gate xloop_x vdd" in text
-    assert "X0 pg pg vdd vdd" in text
-    assert "X6 xarray_ngd pg vdd vdd" in text
+    assert "X3 xcore_xloop_x mp2_gate vdd vdd" in text
+    assert "X4 vdd mp2_gate xcore_xloop_x vdd" in text
+    assert "X2 xcore_pg xcore_pg vdd vdd" in text
+    assert "X8 xcore_xarray_ngd xcore_pg vdd vdd" in text
 
 
 def test_extracted_probe_names():
-    assert EXTRACTED.core == "i(v.xcore.vcore)"
-    assert EXTRACTED.probe_voltage == "v(xcore.xloop_x)"
-    assert EXTRACTED.probe_current == "i(v.xcore.vprobe)"
-    assert SCHEMATIC.probe_voltage == "v(xcore.xloop.x)"
-    assert SCHEMATIC.nets["ngd"] == "xcore.xarray.ngd" and EXTRACTED.nets["ngd"] == "xcore.xarray_ngd"
+    assert EXTRACTED.core == "i(v.xdut.vcore)"
+    assert EXTRACTED.probe_voltage == "v(xdut.xcore_xloop_x)"
+    assert EXTRACTED.probe_current == "i(v.xdut.vprobe)"
+    assert EXTRACTED.injection == "i.xdut.iprobe"
+    assert EXTRACTED.returned == "v(xdut.xcore_pg)"
+    assert SCHEMATIC.core == "i(v.xdut.xcore.xloop.vcore)"
+    assert SCHEMATIC.probe_voltage == "v(xdut.xcore.xloop.x)"
+    assert SCHEMATIC.nets["ngd"] == "xdut.xcore.xarray.ngd" and EXTRACTED.nets["ngd"] == "xdut.xcore_xarray_ngd"
+
+
+def test_extracted_nets_follow_the_renamed_schematic_probes():
+    for name, net in SCHEMATIC.nets.items():
+        assert extracted_names(f"v({net})") == f"v({EXTRACTED.nets[name]})"
+    flat = extracted()
+    for net in EXTRACTED.nets.values():
+        assert re.search(rf"\s{net.removeprefix('xdut.')}\s", flat)
 
 
 def test_surgery_leaves_a_unit_on_another_gate():
@@ -337,11 +358,11 @@ def test_deck_defines_each_level_once(tmp_path):
     assert text.startswith(title + "\n")
     assert text.count(".subckt bias_loop") == 1
     includes = [line.split()[1] for line in text.split("\n") if line.startswith(".include")]
-    assert includes == [str(tmp_path / "header.spice"), str(ROOT / "ip" / "pohsib_core.sp")]
+    assert includes == [str(tmp_path / "header.spice"), str(ROOT / "ip" / "pohsib.sp")]
     assert text.rstrip().endswith(".endc\n.end")
 
 
-def test_deck_of_the_extracted_core_loads_no_level(tmp_path):
+def test_deck_of_the_extracted_macro_loads_no_level(tmp_path):
     path = ROOT / "bench" / "loopgain.sp"
     title, body, tran = split_template(path.read_text(), path, ROOT)
     netlists = {"tian": probe_loop(extracted(), "tian")}
@@ -350,7 +371,7 @@ def test_deck_of_the_extracted_core_loads_no_level(tmp_path):
     includes = [line.split()[1] for line in text.split("\n") if line.startswith(".include")]
     assert includes == [str(tmp_path / "header.spice")]
     assert loopgain.nodeset_card({"pg": 1.0, "ng": 0.5, "x": 1.5, "ngd": 1.1}, EXTRACTED) == (
-        ".nodeset v(xcore.pg)=1 v(xcore.ng)=0.5 v(xcore.xloop_x)=1.5 v(xcore.xarray_ngd)=1.1")
+        ".nodeset v(xdut.xcore_pg)=1 v(xdut.xcore_ng)=0.5 v(xdut.xcore_xloop_x)=1.5 v(xdut.xcore_xarray_ngd)=1.1")
 
 
 # result files
@@ -397,7 +418,10 @@ PROBE
 .subckt pohsib_core ref
 Xloop ref bias_loop
 .ends pohsib_core
-Xcore 0 pohsib_core
+.subckt pohsib ref
+Xcore ref pohsib_core
+.ends pohsib
+Xdut 0 pohsib
 .param gm1=1m gm2=1m rn=100k cn=1.6n rx=10k cx=32p rg=10k cg=32p cc=CC
 """
 

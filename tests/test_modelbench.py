@@ -1,12 +1,15 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pohsib import modelbench
+from pohsib import loopgain, modelbench
 from pohsib.modelbench import BenchError
 
 FREQ = np.logspace(-1, 5, 121)
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "loopgain"
 
 
 # noise integral
@@ -94,3 +97,30 @@ def test_a_run_in_the_wrong_range_fails():
         modelbench.nominal(5.0e-6, "sleep", "snk0")
     with pytest.raises(BenchError, match="fast range"):
         modelbench.nominal(0.0, "fast", "snk0")
+
+
+# decks on either netlist
+
+def written_deck(tmp_path, monkeypatch, netlist, template_name):
+    written = {}
+    monkeypatch.setattr(modelbench, "run_ngspice", lambda folder, name, text: written.setdefault(name, text))
+    setup = modelbench.Setup(ROOT, tmp_path, "* tt\n.temp 27\n", netlist, loopgain.places(netlist) is loopgain.EXTRACTED)
+    setup.deck("run", template_name, 85.0, "op")
+    return written["run"]
+
+
+@pytest.mark.parametrize("template_name", ["model_core.sp", "model_circuit.sp"])
+def test_deck_on_the_extracted_macro_names_its_flat_nets(tmp_path, monkeypatch, template_name):
+    text = written_deck(tmp_path, monkeypatch, (CASES / "extracted.sp").read_text(), template_name)
+    assert "v(xdut.xcore_xloop_x)=1.45" in text and "v(xdut.xcore_xarray_ngd)=1.15" in text
+    assert "xdut.xcore." not in text
+    assert "Xdut vdd_ip 0 en range" in text
+    assert [line for line in text.split("\n") if line.startswith(".include")] == [f".include {tmp_path / 'header_run.spice'}"]
+    assert ".temp 85" in (tmp_path / "header_run.spice").read_text()
+
+
+def test_deck_on_the_schematic_keeps_the_hierarchy(tmp_path, monkeypatch):
+    netlist = (CASES / "netlist.sp").read_text()
+    text = written_deck(tmp_path, monkeypatch, netlist, "model_circuit.sp")
+    assert "v(xdut.xcore.xloop.x)=1.45" in text
+    assert f".include {ROOT / 'ip' / 'pohsib.sp'}" in text

@@ -184,7 +184,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Two 
 
 Each configuration includes its locked limits (`signoff/pohsib_core.limits.toml`, `signoff/pohsib.limits.toml`). The GDS is not committed, so `make layout` draws it before either run.
 
-Every bench is a plain ngspice deck. The fixture holds pohsib's two instances itself (Xenable and Xcore), so that probes such as xcore.xloop.x reach their nets when the core is replaced by its extracted netlist.
+Every bench is a plain ngspice deck or a command. The fixture instantiates the macro pohsib as Xdut, and probes name the schematic's nets, such as xdut.xcore.xloop.x. On the extracted macro, which is flat, signoff renames them for a plain deck and the command benches rename them themselves (xdut.xcore_xloop_x). The core bench has a fixture of its own with the two instances Xenable and Xcore, because signoff/pohsib_core.toml lists pohsib_core alone.
 
 | Bench | What it runs | Figures |
 |---|---|---|
