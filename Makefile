@@ -107,16 +107,17 @@ results: layout
 	@$(PYTHON) -m pohsib.results $(CONFIG) build/results/schematic/spec/values.csv build/results/extracted/spec/values.csv \
 		| tee build/results/table.md
 
-# the model over the whole operating area and the charge of a duty-cycled output, from
-# the model and enable runs on the extracted core at three corners
+# the model over the whole operating area, untrimmed and trimmed, and the charge of a
+# duty-cycled output, from the model, trim and enable runs on the extracted core at three corners;
+# the trim bench's mismatch samples are left to make results
 records: layout
 	@rm -rf build/records
-	@mkdir -p build/records/enable
+	@mkdir -p build/records/enable build/records/trim
 	@git describe --always --dirty > build/records/revision.txt
 	@for corner in $(CORNERS); do \
-		for bench in model enable; do \
-			out=build/records/$$([ $$bench = model ] && echo $$corner || echo enable/$$corner); \
-			signoff sim $(CONFIG) $$bench --corner $$corner --out $$out > $$out.log 2>&1 \
+		for bench in model enable trim; do \
+			out=build/records/$$([ $$bench = model ] && echo $$corner || echo $$bench/$$corner); \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --out $$out > $$out.log 2>&1 \
 				|| { tail -n 20 $$out.log; exit 1; }; \
 		done; \
 	done

@@ -6,7 +6,7 @@ import numpy as np
 
 from pohsib import measure
 from pohsib.measure import MeasureError
-from pohsib.model import OUTPUTS, SINKS, SOURCES, UNITS, Model, ModelError
+from pohsib.model import CODES, OUTPUTS, SINKS, SOURCES, UNITS, Model, ModelError, Trim
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 NOMINAL = {"fast": 5.0e-6, "sleep": 0.5e-6}
@@ -31,9 +31,10 @@ class RecordError(Exception):
     pass
 
 
-def current_error(model, vdd, temp, range_name):
-    """(output, error in % of nominal) of the output farthest from its nominal current."""
-    errors = {k: (float(model.current(k, vdd, temp, range_name)) / NOMINAL[range_name] - 1) * 100 for k in OUTPUTS}
+def current_error(model, vdd, temp, range_name, outputs=OUTPUTS, factor=1.0):
+    """(output, error in % of nominal) of the output farthest from its nominal current, scaled by a trim factor."""
+    errors = {k: (factor * float(model.current(k, vdd, temp, range_name)) / NOMINAL[range_name] - 1) * 100
+              for k in outputs}
     worst = max(errors, key=lambda k: abs(errors[k]))
     return worst, errors[worst]
 
@@ -96,6 +97,108 @@ def current_table(models):
                 cells.append(errors.pop())
             lines.append(f"| {temp:g} | " + " | ".join(cells) + " |")
     return lines
+
+
+# trimmed current
+
+# supplies and temperatures of the trimmed-current plot
+PLOT_SUPPLIES = [2.7, 3.3, 3.6]
+PLOT_TEMPERATURES = np.linspace(-40, 85, 126)
+SUPPLY_COLORS = dict(zip(PLOT_SUPPLIES, ["tab:orange", "tab:blue", "tab:purple"]))
+
+
+def load_trim(path, corner):
+    """(trim, code) of one trim record, the code being the one that the bench wrote at 27 C and 3.3 V."""
+    trim, context = Trim.load(path)
+    if context.get("corner") != corner:
+        raise RecordError(f"{path} holds the corner {context.get('corner')!r}, not {corner}")
+    if context.get("netlist") != "extracted":
+        raise RecordError(f"{path} was fitted on the {context.get('netlist')} netlist, not the extracted one")
+    code = context.get("code")
+    if type(code) is not int or code not in CODES:
+        raise RecordError(f"{path} holds the code {code!r}, not a whole number from {CODES.start} to {CODES.stop - 1}")
+    return trim, code
+
+
+def load_trims(records):
+    return {corner: load_trim(records / "trim" / corner / "spec" / "trim" / corner / "trim.json", corner)
+            for corner in CORNERS}
+
+
+def trimmed_error(model, factor, vdd, temp, outputs=OUTPUTS):
+    """(output, error in % of nominal) of the trimmed output farthest from nominal, the same in both ranges."""
+    found = [current_error(model, vdd, temp, range_name, outputs, factor) for range_name in UNITS]
+    if any(abs(error - found[0][1]) > 1e-6 for _, error in found):
+        raise RecordError(f"the two ranges differ at {vdd:g} V, {temp:g} C: {found}")
+    return found[0]
+
+
+def worst_trimmed(model, factor, outputs=OUTPUTS):
+    """(error %, output, VDD, T) of the trimmed current farthest from nominal over the records' grid."""
+    points = [(trimmed_error(model, factor, vdd, temp, outputs), vdd, temp)
+              for vdd in SUPPLIES for temp in TEMPERATURES]
+    (output, error), vdd, temp = max(points, key=lambda point: abs(point[0][1]))
+    return error, output, vdd, temp
+
+
+def worst_text(worst):
+    error, output, vdd, temp = worst
+    return f"{error:+.2f} at {vdd:g} V, {temp:g} C ({output.upper()})"
+
+
+def trimmed_tables(models, trims):
+    lines = ["", "| Corner | Code | g(code) | Worst sink (%) | Worst source (%) |", "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        trim, code = trims[corner]
+        factor = trim.factor(code)
+        cells = [worst_text(worst_trimmed(models[corner], factor, outputs)) for outputs in GROUPS.values()]
+        lines.append(f"| {corner} | {code} | {factor:.5f} | " + " | ".join(cells) + " |")
+    for corner in CORNERS:
+        trim, code = trims[corner]
+        factor = trim.factor(code)
+        lines += ["", f"Trimmed current error at {corner}, code {code}, % of nominal, sinks / sources", "",
+                  "| T (C) | " + " | ".join(f"{vdd:g} V" for vdd in SUPPLIES) + " |",
+                  "|---" * (len(SUPPLIES) + 1) + "|"]
+        for temp in TEMPERATURES:
+            cells = [" / ".join(f"{trimmed_error(models[corner], factor, vdd, temp, outputs)[1]:+.2f}"
+                                for outputs in GROUPS.values())
+                     for vdd in SUPPLIES]
+            lines.append(f"| {temp:g} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def group_curves(model, temps, supplies=PLOT_SUPPLIES):
+    """{(VDD, group): mean fast-range current of the group over the temperatures}, untrimmed."""
+    return {(vdd, group): np.mean([model.current(k, vdd, temps, "fast") for k in outputs], axis=0)
+            for vdd in supplies for group, outputs in GROUPS.items()}
+
+
+def curve_spread_pct(model, temps):
+    """Largest spread of the plotted curves at one temperature, % of their mean; the trim factor cancels."""
+    curves = np.array(list(group_curves(model, temps).values()))
+    return float(np.max((curves.max(axis=0) - curves.min(axis=0)) / curves.mean(axis=0)) * 100)
+
+
+def plot_trim(models, trims, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, panels = plt.subplots(1, len(CORNERS), figsize=(6.4, 4.0), dpi=100, sharey=True, squeeze=False)
+    for axes, corner in zip(panels[0], CORNERS):
+        trim, code = trims[corner]
+        factor = trim.factor(code)
+        for (vdd, group), current in group_curves(models[corner], PLOT_TEMPERATURES).items():
+            axes.plot(PLOT_TEMPERATURES, factor * current * 1e6, "-" if group == "sinks" else "--",
+                      color=SUPPLY_COLORS[vdd], linewidth=1.0, label=f"{vdd:g} V, {group}")
+        axes.set_title(f"{corner}, code {code}", fontsize=9)
+        axes.set_xlabel("temperature (C)")
+        axes.grid(True, alpha=0.3)
+    panels[0][0].set_ylabel("trimmed fast-range current (uA)")
+    panels[0][0].legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 def lost_time(t, current, start):
@@ -221,18 +324,40 @@ def main(argv):
         if not revision:
             raise RecordError(f"{args.records / 'revision.txt'} is empty")
         models = load_models(args.records)
+        trims = load_trims(args.records)
         enable = load_enable(args.records)
-        lines = [f"Written by `make records` (pohsib/records.py) from the model and enable runs under build/records "
-                 f"at revision {revision}.", "", "# Long records from the model", "",
+        lines = [f"Written by `make records` (pohsib/records.py) from the model, trim and enable runs under "
+                 f"build/records at revision {revision}.", "", "# Long records from the model", "",
                  "The current error is the model's, fitted on the extracted core at each corner's process and "
                  "passives and run over the whole operating area. Its temperature term was fitted at -40, 27 and "
                  "85 C, so the table interpolates between those. Each cell gives the output farthest from its "
                  "nominal current. The model counts exactly 10 units in the fast range and 1 in the sleep range, "
                  "so both ranges have the same relative error, and the ratio of the ranges is held by its own row. "
                  "Figures at 3.6 V rest on sg13_hv models that state 3.3 V as their highest drain-source voltage. "
-                 "Nothing is trimmed."]
+                 "These figures are untrimmed, with every TRIM pin low."]
         lines += current_table(models)
         lines += ["", "![Current error against temperature, from the model](records_current.png)"]
+        lines += ["", "The trimmed current is the model's current at each point times the trim factor g of the code "
+                  "that the trim bench wrote at the same corner. The bench runs the whole circuit on the extracted "
+                  "netlist at 27 C and 3.3 V with the corner's process and passives, fits g(code) there from each "
+                  "trim bit alone, and writes the code whose g lies nearest 5.0 uA over the untrimmed mean of the six "
+                  "outputs. In the model, g is one factor for every output and both ranges and has no temperature "
+                  "or supply term, so the figures below take the trim as independent of temperature and supply. "
+                  "The model is fitted from the core alone at the default code, and its temperature and supply "
+                  "terms are those of the untrimmed diode. The line sensitivity at the end codes is measured by the "
+                  "trim bench itself (line_end_pct_per_v), and it is not carried here. At 27 C and 3.3 V the "
+                  "trimmed figure differs from the bench's own trimmed mean by the model's error against the whole "
+                  "circuit and by the place of the code within its step. The first table gives the output of each "
+                  "group farthest from its nominal current over the whole grid, and the tables that follow give it "
+                  "at each point. Both ranges have the same relative error, because g scales them alike."]
+        lines += trimmed_tables(models, trims)
+        lines += ["", "![Trimmed fast-range current against temperature, from the model and the trim runs]"
+                  "(records_trim.png)", "",
+                  "The plot gives the mean of the sinks and the mean of the sources at each supply. At any one "
+                  "temperature these six curves lie within "
+                  f"{max(curve_spread_pct(model, PLOT_TEMPERATURES) for model in models.values()):.2f} % of each "
+                  "other at every corner, so they overlap. The trim scales the current alike at every "
+                  "temperature, so the temperature term of the model is left as it is."]
         lines += ["", "The charge error of a duty-cycled output is taken from the enable bench's settling on the "
                   "extracted core. Each on-time is taken to start from the clamped core that the bench starts "
                   "from, held for 2 us, so an off-time shorter than 2 us is not modelled. The charge after EN falls "
@@ -249,6 +374,7 @@ def main(argv):
         (args.output / "records.md").write_text("\n".join(lines) + "\n")
         plot(models, args.output / "records_current.png")
         plot_charge(enable, args.output / "records_charge.png")
+        plot_trim(models, trims, args.output / "records_trim.png")
     except (RecordError, ModelError, MeasureError, OSError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

@@ -1,12 +1,16 @@
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from pohsib import records
 from pohsib.measure import MeasureError
-from pohsib.model import OUTPUTS, SINKS, Model, ModelError
+from pohsib.model import OUTPUTS, SINKS, SOURCES, Model, ModelError
 from pohsib.records import RecordError
 
 T = np.linspace(0, 20e-6, 2001)
+CASES = Path(__file__).parent / "cases" / "records"
 
 
 def flat(level):
@@ -66,6 +70,94 @@ def test_zero_on_time_fails():
 def test_output_that_never_starts_fails():
     with pytest.raises(RecordError, match="zero"):
         records.charge_error_pct(T, np.zeros_like(T), 1e-6, 10e-6)
+
+
+# trimmed current
+
+def write_trims(folder, **changes):
+    """The case trim record at every corner: g = 10/11 at code 16, since K and mu are zero."""
+    for corner in records.CORNERS:
+        record = json.loads((CASES / "trim.json").read_text())
+        record["corner"] = corner
+        record.update(changes)
+        path = folder / "trim" / corner / "spec" / "trim" / corner
+        path.mkdir(parents=True)
+        (path / "trim.json").write_text(json.dumps(record))
+
+
+def test_trim_records_give_the_code_and_its_factor(tmp_path):
+    write_trims(tmp_path)
+    trims = records.load_trims(tmp_path)
+    assert list(trims) == records.CORNERS
+    trim, code = trims["ss_cold"]
+    assert code == 16
+    assert trim.factor(code) == pytest.approx(10 / 11)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"netlist": "schematic"}, "schematic netlist"),
+    ({"code": 64}, "64"),
+    ({"code": 2.5}, "2.5"),
+    ({"code": None}, "None"),
+])
+def test_a_trim_record_that_does_not_fit_is_refused(tmp_path, changes, message):
+    write_trims(tmp_path, **changes)
+    with pytest.raises(RecordError, match=message):
+        records.load_trims(tmp_path)
+
+
+def test_a_trim_record_of_another_corner_is_refused(tmp_path):
+    write_trims(tmp_path)
+    path = tmp_path / "trim" / "ff_hot" / "spec" / "trim" / "ff_hot" / "trim.json"
+    path.write_text(path.read_text().replace('"ff_hot"', '"tt"'))
+    with pytest.raises(RecordError, match="'tt', not ff_hot"):
+        records.load_trims(tmp_path)
+
+
+def test_a_garbled_trim_record_fails(tmp_path):
+    write_trims(tmp_path)
+    (tmp_path / "trim" / "tt" / "spec" / "trim" / "tt" / "trim.json").write_text("{\"trim\": {")
+    with pytest.raises(ModelError, match="not a trim record"):
+        records.load_trims(tmp_path)
+
+
+def test_trimmed_error_known_answer():
+    # 0.55 uA units give 5.5 uA, which code 16 brings to 5.0 uA
+    assert records.trimmed_error(flat(0.55e-6), 10 / 11, 3.3, 27.0) == ("snk0", pytest.approx(0.0, abs=1e-9))
+    assert records.trimmed_error(flat(0.55e-6), 1.0, 3.3, 27.0)[1] == pytest.approx(10.0)
+    assert records.trimmed_error(flat(0.55e-6), 0.9, 2.7, -40.0, SOURCES) == ("src0", pytest.approx(-1.0))
+
+
+def test_worst_trimmed_takes_the_farthest_point_of_each_group():
+    # -1000 ppm/K, and 1 %/V on the sinks alone: 1.067 x 1.003 at -40 C and 3.6 V
+    model = Model({k: 0.5e-6 for k in OUTPUTS}, -1e-3, 0.0, 0.0, 0.0, {k: (0.01 if k in SINKS else 0.0) for k in OUTPUTS})
+    assert records.worst_trimmed(model, 1.0, SINKS) == (pytest.approx(7.0201), "snk0", 3.6, -40.0)
+    assert records.worst_trimmed(model, 1.0, SOURCES) == (pytest.approx(6.7), "src0", 2.7, -40.0)
+    assert records.worst_trimmed(model, 1 / 1.067, SOURCES) == (pytest.approx(-11.7151, abs=1e-4), "src0", 2.7, 85.0)
+
+
+def test_worst_trimmed_takes_the_farthest_output_in_either_order():
+    for far in ("snk0", "snk3"):
+        currents = {k: 0.5e-6 for k in OUTPUTS}
+        currents[far] = 0.52e-6
+        model = Model(currents, 0.0, 0.0, 0.0, 0.0, {k: 0.0 for k in OUTPUTS})
+        assert records.worst_trimmed(model, 0.99, SINKS)[:2] == (pytest.approx(2.96), far)
+
+
+def test_trimmed_tables_known_answer(tmp_path):
+    write_trims(tmp_path)
+    models = {corner: flat(0.56e-6) for corner in records.CORNERS}
+    models["ff_hot"] = Model({k: 0.55e-6 for k in OUTPUTS}, -1e-3, 0.0, 0.0, 0.0,
+                             {k: (0.01 if k in SINKS else 0.0) for k in OUTPUTS})
+    lines = records.trimmed_tables(models, records.load_trims(tmp_path))
+    assert lines[1:6] == [
+        "| Corner | Code | g(code) | Worst sink (%) | Worst source (%) |", "|---|---|---|---|---|",
+        "| tt | 16 | 0.90909 | +1.82 at 2.7 V, -40 C (SNK0) | +1.82 at 2.7 V, -40 C (SRC0) |",
+        "| ss_cold | 16 | 0.90909 | +1.82 at 2.7 V, -40 C (SNK0) | +1.82 at 2.7 V, -40 C (SRC0) |",
+        "| ff_hot | 16 | 0.90909 | +7.02 at 3.6 V, -40 C (SNK0) | +6.70 at 2.7 V, -40 C (SRC0) |",
+    ]
+    assert "Trimmed current error at ff_hot, code 16, % of nominal, sinks / sources" in lines
+    assert "| 85 | -6.37 / -5.80 | -6.08 / -5.80 | -5.80 / -5.80 | -5.52 / -5.80 |" in lines
 
 
 # inputs
@@ -180,10 +272,12 @@ def test_records_written_from_runs(tmp_path):
             columns = [en] + [step_at(1e-6 if k in records.SINKS else 0.2e-6) * size / 5e-6 for k in OUTPUTS]
             np.savetxt(enable / f"enable_{range_name}.txt",
                        np.column_stack([array for column in columns for array in (T, column)]))
+    write_trims(folder)
     (folder / "revision.txt").write_text("abc1234\n")
     assert records.main(["records", "--records", str(folder), "--output", str(tmp_path / "doc")]) == 0
     text = (tmp_path / "doc" / "records.md").read_text()
     assert "at revision abc1234." in text
     assert "| ss_cold | sleep | 1.000 | 0.200 |" in text
-    for name in ("records_current.png", "records_charge.png"):
+    assert "| tt | 16 | 0.90909 | -7.27 at 2.7 V, -40 C (SNK0) | -7.27 at 2.7 V, -40 C (SRC0) |" in text
+    for name in ("records_current.png", "records_charge.png", "records_trim.png"):
         assert (tmp_path / "doc" / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
