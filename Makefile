@@ -93,7 +93,7 @@ residual:
 
 # every row at three corners, on the schematic and on the extracted core, and the switch
 # bench for the datasheet
-ROW_BENCHES := enable ramp line loopgain match supply ripple model switch
+ROW_BENCHES := enable ramp line loopgain match supply ripple model switch trim
 
 results: layout
 	@rm -rf build/results

@@ -11,8 +11,10 @@ from matplotlib.figure import Figure
 from pohsib import measure
 from pohsib.crossings import CrossingError, load_config, worst
 from pohsib.measure import MeasureError
-from pohsib.model import OUTPUTS, SINKS, SOURCES, UNITS, V_REF, Model, ModelError
-from pohsib.records import GROUPS, RecordError, group_lost_time
+from pohsib.model import (CODES, DESIGN_CURVE, DESIGN_SENSE, DESIGN_WEIGHTS, OUTPUTS, SINKS, SOURCES, UNITS, V_REF,
+                          Model, ModelError, bits, diode_units)
+from pohsib.records import (GROUPS, SUPPLIES, SUPPLY_COLORS, TEMPERATURES, RecordError, curve_spread_pct, group_curves,
+                            group_lost_time, load_trim, worst_text, worst_trimmed)
 from pohsib.results import limit_text, read_values
 
 CURRENTS = [f"i(v{k})" for k in OUTPUTS]
@@ -26,6 +28,14 @@ KIT_VDS_MAX = 3.3
 SWITCH_EVENTS = [(10e-6, "RANGE low"), (20e-6, "RANGE high"), (30e-6, "OESNK0 low"), (40e-6, "OESNK0 high"),
                  (50e-6, "OESRC1 low"), (60e-6, "OESRC1 high")]
 
+# codes of the trim table, both ends and either side of the default
+TABLE_CODES = [CODES.start, -1, 0, 1, CODES.stop - 1]
+
+# figures that the trim bench prints once at each corner, and once in each mismatch sample
+TRIM_FIGURES = ["untrimmed_ua", "code", "code_margin", "mean_error_pct", "output_error_pct", "step_max_pct",
+                "step_min_pct", "range_low", "range_high", "carry_error_pct", "design_error_pct", "line_end_pct_per_v"]
+SAMPLE_FIGURES = ["code", "mean_error_pct"]
+
 # enable plots span this long after the EN edge, twice the fast-range settling limit
 ENABLE_SPAN = 10e-6
 
@@ -38,7 +48,7 @@ COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(r"^\s*(error|traceback|fatal)\b", re.I)
-EXTRACTED_CELLS = re.compile(r"^\*\s*pohsib_core, extracted\b", re.M)
+EXTRACTED_CELLS = re.compile(r"^\*\s*pohsib, extracted\b", re.M)
 CHECK_TEMPERATURE = re.compile(r"^temperature check at ([-+]?\d+(?:\.\d*)?) C\b", re.M)
 
 
@@ -112,10 +122,10 @@ class Inputs:
         return revision
 
     def run(self, bench, corner):
-        """The folder of one bench run, refused unless it simulated the extracted core."""
+        """The folder of one bench run, refused unless it simulated the extracted macro."""
         folder = self.spec / bench / corner
         if not EXTRACTED_CELLS.search(self.text(folder / "cells.spice")):
-            raise DatasheetError(f"{shown(folder)} did not simulate the extracted pohsib_core")
+            raise DatasheetError(f"{shown(folder)} did not simulate the extracted macro pohsib")
         return folder
 
     def log(self, bench, corner):
@@ -172,18 +182,33 @@ class Inputs:
                 return path, model, context
         raise DatasheetError(f"no model.json for {corner} under {shown(self.records)} or {shown(self.spec / 'model')}")
 
+    def trim(self, corner):
+        """(path, trim, code) of a corner's trim record, the records' own before the results run's."""
+        folder = self.spec / "trim" / corner
+        for path in (self.records / "trim" / corner / "spec" / "trim" / corner / "trim.json", folder / "trim.json"):
+            if path.exists():
+                if path.is_relative_to(self.spec):
+                    self.run("trim", corner)
+                self.text(path)
+                return (path, *load_trim(path, corner))
+        raise DatasheetError(f"no trim.json for {corner} under {shown(self.records / 'trim')} or {shown(folder)}")
+
     def sources(self, config):
         """One line naming what was read, grouped by folder."""
-        benches, records = set(), []
+        benches, records = set(), {}
         for path in self.read:
-            if path.is_relative_to(self.records) and path.name == "model.json":
-                records.append(path.parts[len(self.records.parts)])
+            if path.is_relative_to(self.records) and path.name in ("model.json", "trim.json"):
+                parts = path.relative_to(self.records).parts
+                records.setdefault(path.stem, set()).add(parts[1] if path.name == "trim.json" else parts[0])
             elif path.is_relative_to(self.spec) and path.name != "values.csv":
                 benches.add(path.parts[len(self.spec.parts)])
         parts = [f"{shown(self.spec / 'values.csv')} and the {words(sorted(benches))} runs beside it"]
-        if records:
-            parts.append(f"the model records of {words(sorted(set(records)))} in {shown(self.records)}")
-        parts.append(f"{config} with its limits and the pin table of README.md")
+        kinds = {}
+        for kind, corners in sorted(records.items()):
+            kinds.setdefault(tuple(sorted(corners)), []).append(kind)
+        for corners, names in kinds.items():
+            parts.append(f"the {words(names)} records of {words(corners)} in {shown(self.records)}")
+        parts.append(f"{config} with its limits and the pin and pin placement tables of README.md")
         return ", ".join(parts)
 
 
@@ -300,7 +325,8 @@ def collect(inputs, config_path):
     for row in rows:
         for corner in held_corners(row, corners):
             inputs.run(row["figure"].split(".", 1)[0], corner)
-    data["pins"] = pin_table(inputs)
+    data["pins"] = readme_table(inputs, "Pins", "pin")
+    data["placement"] = readme_table(inputs, "Layout", "pin placement", PLACEMENT_HEADER)
 
     outputs = len(OUTPUTS)
     data["enable"] = {corner: {mode: max(inputs.figure("enable", corner, f"peak_{mode}_pct", outputs))
@@ -338,10 +364,11 @@ def collect(inputs, config_path):
                                  for name, values in figures.items()}
         data["checks"][corner] = check_temperature(inputs, corner)
         data["records"][corner] = inputs.model(corner)
-        path = data["records"][corner][0]
-        data["fits"][corner] = (f"`make records` at {inputs.revision(inputs.records)}"
-                                if path.is_relative_to(inputs.records) else f"`make results` at {data['revision']}")
-    if any(path.is_relative_to(inputs.records) for path, _, _ in data["records"].values()):
+        data["fits"][corner] = run_of(inputs, data, data["records"][corner][0])
+
+    collect_trim(inputs, data, bench_corners("trim", rows, corners), top, samples(rows, "trim"))
+    records = [path for path, _, _ in list(data["records"].values()) + list(data["trim_records"].values())]
+    if any(path.is_relative_to(inputs.records) for path in records):
         data["records_revision"] = inputs.revision(inputs.records)
 
     data["waveforms"] = waveforms(inputs, names, top, next(c["vdd"] for c in corners if c["name"] == top))
@@ -358,25 +385,59 @@ def check_temperature(inputs, corner):
     raise DatasheetError(f"the model bench at {corner} names no temperature for its check")
 
 
-def pin_table(inputs):
-    """The pin table of the README, the one place where the pins are listed."""
+PLACEMENT_HEADER = "| Pin | Side | Layer | y, um | Width, um |"
+
+
+def readme_table(inputs, section, what, header=None):
+    """A table of a README section, the first there or the first with the given header line.
+
+    The README is the one place where the pins and their placement are listed.
+    """
     path = inputs.root / "README.md"
     lines = inputs.text(path).splitlines()
     try:
-        start = lines.index("## Pins")
+        start = lines.index(f"## {section}")
     except ValueError:
-        raise DatasheetError(f"{shown(path)} has no Pins section") from None
-    table = []
-    for line in lines[start + 1:]:
+        raise DatasheetError(f"{shown(path)} has no {section} section") from None
+    tables, table = [], []
+    for line in lines[start + 1:] + [""]:
         if line.startswith("#"):
             break
         if line.startswith("|"):
             table.append(line)
         elif table:
-            break
-    if len(table) < 3:
-        raise DatasheetError(f"{shown(path)} has no pin table under Pins")
-    return "\n".join(table)
+            tables.append(table)
+            table = []
+    tables.append(table)
+    for table in tables:
+        if len(table) >= 3 and (header is None or table[0].strip() == header):
+            return "\n".join(table)
+    raise DatasheetError(f"{shown(path)} has no {what} table under {section}")
+
+
+def collect_trim(inputs, data, corners, top, count):
+    """The trim bench's figures at its corners and in its samples, and the trimmed current from the records."""
+    data["trim"] = {corner: {name: inputs.figure("trim", corner, name, 1)[0] for name in TRIM_FIGURES}
+                    for corner in corners}
+    sampled = [{name: inputs.figure("trim", f"{top}_sample_{sample}", name, 1)[0] for name in SAMPLE_FIGURES}
+               for sample in range(1, count + 1)]
+    data["trim_spread"] = {"samples": count, "error_pct": max(sample["mean_error_pct"] for sample in sampled),
+                           "codes": sorted({int(sample["code"]) for sample in sampled})}
+
+    data["trim_records"], data["trim_fits"], data["trimmed"], data["trimmed_runs"] = {}, {}, {}, {}
+    for corner, (_, model, _) in data["records"].items():
+        path, trim, code = inputs.trim(corner)
+        data["trim_records"][corner] = (path, trim, code)
+        data["trim_fits"][corner] = run_of(inputs, data, path)
+        data["trimmed"][corner] = {group: worst_trimmed(model, trim.factor(code), outputs)
+                                   for group, outputs in GROUPS.items()}
+        data["trimmed_runs"][corner] = " and ".join(dict.fromkeys([data["fits"][corner], data["trim_fits"][corner]]))
+
+
+def run_of(inputs, data, path):
+    if path.is_relative_to(inputs.records):
+        return f"`make records` at {inputs.revision(inputs.records)}"
+    return f"`make results` at {data['revision']}"
 
 
 def waveforms(inputs, names, top, vdd):
@@ -501,6 +562,29 @@ def plot_ripple(data, path, note):
     save(plot, path, note)
 
 
+def trim_temperatures(data):
+    return np.linspace(min(c["temp"] for c in data["corners"]), max(c["temp"] for c in data["corners"]), 126)
+
+
+def plot_trim(data, path, note):
+    temps = trim_temperatures(data)
+    plot = Figure(figsize=FIGURE_SIZE, dpi=DPI)
+    FigureCanvasAgg(plot)
+    panels = list(plot.subplots(1, len(data["trimmed"]), sharey=True, squeeze=False)[0])
+    for axes, corner in zip(panels, data["trimmed"]):
+        _, trim, code = data["trim_records"][corner]
+        factor = trim.factor(code)
+        for (vdd, group), current in group_curves(data["records"][corner][1], temps).items():
+            axes.plot(temps, factor * current * 1e6, "-" if group == "sinks" else "--", color=SUPPLY_COLORS[vdd],
+                      linewidth=1.0, label=f"{vdd:g} V, {group}")
+        axes.set_title(f"{corner}, code {code}", fontsize=9)
+        axes.set_xlabel("temperature (C)")
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("trimmed fast-range current (uA)")
+    panels[0].legend(fontsize=7, loc="lower left")
+    save(plot, path, note)
+
+
 # document
 
 def corner_table(data, cells):
@@ -576,10 +660,11 @@ def introduction(data):
         "and Kim, \"High PSRR Wide Supply Range Dual-Voltage Reference Circuit for Bio-Implantable Applications\" "
         "(Section 2 and Appendix A).",
         "",
-        "Every figure in this datasheet is untrimmed, and each is marked extracted, schematic or model with the run "
-        "that made it. Extracted figures simulate pohsib_core from its drawn layout with its capacitance extracted, "
-        "and bias_enable as a schematic. Model figures come from the Python model described under Model. Figures "
-        f"that name no other run come from {results_run(data)}.",
+        "Figures are untrimmed, taken at the default code with every TRIM pin low, except those of the trim bench "
+        "(the trim rows of the specification and the Trim section). Each is marked extracted, schematic or model "
+        "with the run that made it. Extracted figures simulate the whole macro pohsib from its drawn layout with its "
+        "capacitance extracted. Model figures come from the Python model described under Model. Figures that name "
+        f"no other run come from {results_run(data)}.",
         "",
     ]
 
@@ -634,7 +719,7 @@ def specification_section(data):
         "its figure at each corner. A row with a two-sided limit, or with none, shows its least and greatest figure "
         "over the outputs and modes, and any other row its worst. A stretch row is printed and gates nothing. "
         f"Mismatch rows are statistics over {samples(sampled, 'match')} fixed-seed samples at "
-        f"{typical(data['corners'])}. Rows marked extracted simulate the whole circuit with the extracted core. Rows "
+        f"{typical(data['corners'])}. Rows marked extracted simulate the extracted macro. Rows "
         "marked model come from the model bench, which compares the Python model with those transistors and "
         f"estimates their noise from .noise. Every figure is from {run}.",
         "",
@@ -764,6 +849,105 @@ def mismatch_section(data):
     return text
 
 
+def trim_section(data):
+    trim = data["trim"]
+    top = typical(data["corners"])
+    _, fitted, _ = data["trim_records"][top]
+    sampled = data["trim_spread"]
+    codes = sampled["codes"]
+    code_text = f"the code {codes[0]} in each" if len(codes) == 1 else f"codes from {codes[0]} to {codes[-1]}"
+    runs = set(data["trimmed_runs"].values())
+    overlap = max(curve_spread_pct(model, trim_temperatures(data)) for _, model, _ in data["records"].values())
+
+    lines = [
+        "## Trim", "",
+        "TRIM0 to TRIM6 set a static code in two's complement, with TRIM6 the sign, that scales every output in "
+        "both ranges by one factor g(code). With every pin low the code is 0, the default, and the outputs carry "
+        "their untrimmed current. A higher code gives a lower current. Like the other control pins, the trim pins "
+        "must be driven to VSS or VDD. Each pin switches a PMOS segment beside the diode MP1 at its drain, so the "
+        "mirror ratio of MP3, both sources and the sense device changes while nothing is added in series with R.",
+        "",
+        "| Code | TRIM6 to TRIM0 | Diode (units) | g |", "|---|---|---|---|",
+    ]
+    for code in TABLE_CODES:
+        pins = "".join(str(level) for level in reversed(bits(code)))
+        name = f"{code} (default)" if code == 0 else f"{code}"
+        diode = number(diode_units(code, fitted.weights))
+        lines.append(f"| {name} | {pins} | {diode} | {number(fitted.factor(code))} |")
+    lines += [
+        "",
+        f"The diode size and g are those fitted at {top} on the extracted macro, from {data['trim_fits'][top]}. "
+        "The current follows the loop's own equation",
+        "",
+        "    g (D/10 + K) = 1 + K + mu ln g",
+        "",
+        "where D is the diode in units (10 at the default code), K the sense current over the loop current and mu "
+        "the relative slope of MN1's gate voltage. Its design form takes K = "
+        f"{DESIGN_SENSE:g}, mu = {DESIGN_CURVE:g} and the segment weights "
+        f"{', '.join(f'{weight:g}' for weight in DESIGN_WEIGHTS)} units for TRIM0 to TRIM6.",
+        "",
+        "### Production trim", "",
+        "The code is set once in production. With every TRIM pin low, the generator runs in the fast range at 27 C "
+        "and 3.3 V and the mean of the six output currents is measured. The target factor is 5.0 uA over that mean, "
+        "and the code whose g in the design form lies nearest the target is written to TRIM0 to TRIM6.",
+        "",
+        "The trim bench follows the same procedure at each corner on the whole circuit, with g fitted at that "
+        "corner from each bit alone and checked against the transistors at both codes of each carry into TRIM4 to "
+        "TRIM6. A step is the change of current from one code to the next, g(c) / g(c + 1) - 1, over every code of "
+        "the fitted form and at each of those carries. The line sensitivity is that of the worst output at either "
+        f"end code from 2.7 to 3.6 V at the corner's temperature. Extracted, trim bench, {results_run(data)}.",
+        "",
+        corner_table(data, [
+            ("Untrimmed mean at 27 C and 3.3 V (uA)", {c: number(v["untrimmed_ua"]) for c, v in trim.items()},
+             "trim, untrimmed_ua"),
+            ("Code written", {c: f"{v['code']:g}" for c, v in trim.items()}, "trim, code"),
+            ("Codes to the nearer end", {c: f"{v['code_margin']:g}" for c, v in trim.items()}, "trim, code_margin"),
+            ("Trimmed mean from 5.0 uA (%)", {c: number(v["mean_error_pct"]) for c, v in trim.items()},
+             "trim, mean_error_pct"),
+            ("Worst output from 5.0 uA (%)", {c: number(v["output_error_pct"]) for c, v in trim.items()},
+             "trim, output_error_pct"),
+            ("Largest step (%)", {c: number(v["step_max_pct"]) for c, v in trim.items()}, "trim, step_max_pct"),
+            ("Smallest step (%)", {c: number(v["step_min_pct"]) for c, v in trim.items()}, "trim, step_min_pct"),
+            (f"g at code {CODES.stop - 1}", {c: number(v["range_low"]) for c, v in trim.items()}, "trim, range_low"),
+            (f"g at code {CODES.start}", {c: number(v["range_high"]) for c, v in trim.items()}, "trim, range_high"),
+            ("Fit against the transistors at the carries (%)",
+             {c: number(v["carry_error_pct"]) for c, v in trim.items()}, "trim, carry_error_pct"),
+            ("Design form against the fit, worst code (%)",
+             {c: number(v["design_error_pct"]) for c, v in trim.items()}, "trim, design_error_pct"),
+            ("Line sensitivity at the end codes (%/V)", {c: number(v["line_end_pct_per_v"]) for c, v in trim.items()},
+             "trim, line_end_pct_per_v"),
+        ]),
+        "",
+    ] + high_lines(data)
+    lines += [
+        f"In each of {sampled['samples']} fixed-seed mismatch samples at {top} the bench trims with the design form. "
+        f"The trimmed mean lies within {number(sampled['error_pct'])} % of 5.0 uA there, with {code_text} "
+        f"(trim, mean_error_pct and code). Extracted, {results_run(data)}.",
+        "",
+        "### Trimmed current over temperature and supply", "",
+        "![Trimmed output current against temperature](datasheet_trim.png)", "",
+        "The trimmed current is the model's current times g of the code that the trim bench wrote at the same "
+        "corner, shown in the fast range at 2.7, 3.3 and 3.6 V, with the sinks and the sources each averaged. At any "
+        f"one temperature these curves lie within {number(overlap)} % of each other, so they overlap. The model is "
+        "fitted from the core alone at the default code. In the model g is one factor for every output and "
+        "both ranges, fitted at 27 C and 3.3 V, with no temperature or supply term of its own, so these figures take "
+        "the trim as independent of temperature and supply. The table gives the output farthest from its nominal "
+        f"current at {words(f'{temp:g}' for temp in TEMPERATURES)} C and {words(f'{vdd:g}' for vdd in SUPPLIES)} V, "
+        "the same in both ranges. The records give the error at each of these points (see Records).",
+        "",
+    ]
+    cells = [("Code", {c: f"{v[2]}" for c, v in data["trim_records"].items()}, "trim record, code")]
+    cells += [(f"Worst of the {group} from nominal (%)", {c: worst_text(v[group]) for c, v in data["trimmed"].items()},
+               "model and trim records")
+              for group in GROUPS]
+    if len(runs) == 1:
+        lines += [corner_table(data, cells), "", f"Model and trim records, from {runs.pop()}.", ""]
+    else:
+        cells.append(("Run", data["trimmed_runs"], ""))
+        lines += [corner_table(data, cells), "", "Model and trim records, from the runs that the table names.", ""]
+    return lines + high_lines(data)
+
+
 def model_section(data):
     model = data["model"]
     names = [corner["name"] for corner in data["corners"]]
@@ -819,10 +1003,15 @@ def model_section(data):
 def layout_section(data):
     return [
         "## Layout", "",
-        "![pohsib_core layout](pohsib_core_layout.png)", "",
-        "The drawn cell pohsib_core holds the loop, the compensation branch, the start-up injector and the "
-        "distribution array. bias_enable stays a schematic outside it.",
+        f"![pohsib layout]({LAYOUT_PICTURE})", "",
+        "The macro pohsib holds the core pohsib_core as drawn, with bias_enable drawn in the corner right of the "
+        "trim block. VDD and VSS run as Metal5 straps along the two long sides, the outputs leave on the left edge "
+        "and the inputs on the right.",
         "",
+        "Pins are placed as below, with y from the macro's lower-left corner, as the Layout section of the README "
+        "gives them from `make layout`.",
+        "",
+        data["placement"], "",
     ]
 
 
@@ -830,15 +1019,16 @@ def records_section(data):
     return [
         "## Records", "",
         "Records too long for CI are made with the model and are kept in "
-        "[Long records from the model](records.md). They include the charge error of a duty-cycled output against "
-        "the EN period and duty, for the sinks and the sources apart, from the lost time of the enable runs.",
+        "[Long records from the model](records.md). They include the untrimmed and the trimmed current error over "
+        "temperature and supply at each corner, and the charge error of a duty-cycled output against the EN period "
+        "and duty, for the sinks and the sources apart, from the lost time of the enable runs.",
         "",
     ]
 
 
 SECTIONS = [introduction, pins_section, conditions_section, control_section, specification_section,
             supply_section, temperature_section, enable_section, switch_section, ripple_section, mismatch_section,
-            model_section, layout_section, records_section]
+            trim_section, model_section, layout_section, records_section]
 
 
 def document(data, note):
@@ -848,7 +1038,8 @@ def document(data, note):
     return "\n".join(text)
 
 PLOTS = ["datasheet_supply.png", "datasheet_temperature.png", "datasheet_enable.png", "datasheet_switch.png",
-         "datasheet_ripple.png"]
+         "datasheet_ripple.png", "datasheet_trim.png"]
+LAYOUT_PICTURE = "pohsib_layout.png"
 
 
 def main(argv):
@@ -863,13 +1054,12 @@ def main(argv):
     try:
         inputs = Inputs(arguments.results, arguments.records, arguments.root)
         data = collect(inputs, arguments.config)
-        if not (arguments.output / "pohsib_core_layout.png").exists():
-            raise DatasheetError(f"{shown(arguments.output / 'pohsib_core_layout.png')} is missing, "
-                                 "and the datasheet shows it")
+        if not (arguments.output / LAYOUT_PICTURE).exists():
+            raise DatasheetError(f"{shown(arguments.output / LAYOUT_PICTURE)} is missing, and the datasheet shows it")
         note = (f"`make datasheet` wrote this file with pohsib/datasheet.py from {data['sources']}, "
                 f"revision {data['revision']}.")
         if "records_revision" in data:
-            note = note[:-1] + f" (model records {data['records_revision']})."
+            note = note[:-1] + f" (records {data['records_revision']})."
         text = document(data, note)
 
         picture = note.replace("this file", "this picture")
@@ -878,6 +1068,7 @@ def main(argv):
         plot_enable(data, arguments.output / PLOTS[2], picture)
         plot_switch(data, arguments.output / PLOTS[3], picture, SWITCH_LIMIT_UA)
         plot_ripple(data, arguments.output / PLOTS[4], picture)
+        plot_trim(data, arguments.output / PLOTS[5], picture)
         (arguments.output / "datasheet.md").write_text(text)
     except (DatasheetError, CrossingError, ModelError, MeasureError, RecordError) as error:
         print(f"error: datasheet: {error}", file=sys.stderr)

@@ -13,9 +13,10 @@ from pohsib.results import read_values
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "datasheet"
+FIXTURES = Path(__file__).parent / "fixtures"
 CONFIG = "tests/cases/datasheet/config.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-CELLS = "* The cells of bench {bench}\n* pohsib_core, extracted by Magic\n"
+CELLS = "* The cells of bench {bench}\n* pohsib, extracted by Magic\n"
 
 MAX_ROW = {"name": "line_fast", "max": 1.0}
 MIN_ROW = {"name": "enable_started", "min": 50.0}
@@ -87,6 +88,12 @@ def results(tmp_path):
     # two samples of six outputs, 5.0 uA in the first and 5.2 uA in the second
     for sample, current in ((1, 5.0), (2, 5.2)):
         (run_folder(spec, "match", f"tt_sample_{sample}") / "post.log").write_text(printed("iout_fast_ua", [current] * 6))
+
+    # trim runs of the extracted core, from a sign-off run
+    for corner in CORNERS + ["tt_sample_1", "tt_sample_2"]:
+        trim = run_folder(spec, "trim", corner)
+        for path in (FIXTURES / "trim" / corner).iterdir():
+            shutil.copy(path, trim / path.name)
     return folder
 
 
@@ -94,7 +101,7 @@ def results(tmp_path):
 def output(tmp_path):
     folder = tmp_path / "doc"
     folder.mkdir()
-    (folder / "pohsib_core_layout.png").write_bytes(b"")
+    (folder / "pohsib_layout.png").write_bytes(b"")
     return folder
 
 
@@ -129,6 +136,10 @@ def test_spec_table_known_answer():
         "| model |",
         "| noise_estimate (stretch) | Output noise, an estimate from .noise | none | 0.1571 to 1.46 | 1.44 "
         "| 0.1553 to 1.44 | model |",
+        "| trim_error | Mean of the six outputs after trim, from 5.0 uA | at most 1 % | 0.07073 | 0.08537 | 0.03182 "
+        "| extracted |",
+        "| trim_error_mismatch | Mean of the six outputs after trim, every mismatch sample | every sample at most 1 % "
+        "| 0.1179 | not held | not held | extracted |",
         "| oe_isolation | Largest current shift of an enabled output | at most 1 % | 0.007334 | 0.001994 | 0.01154 "
         "| extracted |",
     ]
@@ -195,6 +206,56 @@ def test_generator_writes_the_datasheet_and_plots(results, output, capsys):
         assert png_size(output / name) == (640, 400)
 
 
+def test_trim_section_reads_the_trim_runs(results, output):
+    assert generate(results, output) == 0
+    text = (output / "datasheet.md").read_text()
+    assert "| 63 | 0111111 | 13.97 | 0.7599 |" in text
+    assert "| -1 | 1111111 | 9.967 | 1.003 |" in text
+    assert "| Code written | 0 | -4 | 4 | trim, code |" in text
+    assert "| Trimmed mean from 5.0 uA (%) | 0.07073 | 0.08537 | 0.03182 | trim, mean_error_pct |" in text
+    assert "| Largest step (%) | 0.7342 | 0.7355 | 0.7325 | trim, step_max_pct |" in text
+    assert "| Smallest step (%) | 0.1953 | 0.1977 | 0.201 | trim, step_min_pct |" in text
+    assert "The trimmed mean lies within 0.1179 % of 5.0 uA there, with the code 0 in each " in text
+
+    # the case model at tt, code 0: 1.010548 x (1 - 67 x 1207.02e-6 - 67^2 x 3.31197e-6) x 1.000495 at -40 C, 3.6 V
+    assert "| Worst of the sinks from nominal (%) | +7.78 at 3.6 V, -40 C (SNK0) |" in text
+    assert "Model and trim records, from `make results` at abc1234." in text
+
+
+def test_layout_section_shows_the_macro_and_its_pin_placement(results, output):
+    assert generate(results, output) == 0
+    text = (output / "datasheet.md").read_text()
+    assert "![pohsib layout](pohsib_layout.png)" in text
+    assert "pohsib_core_layout" not in text
+    assert "\n| Pin | Side | Layer | y, um | Width, um |\n|---|---|---|---|---|\n| VDD | top | Metal5 |" in text
+    assert "Extracted figures simulate the whole macro pohsib from its drawn layout" in text
+
+
+def test_a_readme_without_the_pin_placement_fails(results, output, tmp_path, capsys):
+    root = tmp_path / "root"
+    shutil.copytree(CASES, root / "tests" / "cases" / "datasheet")
+    readme = (ROOT / "README.md").read_text()
+    readme = readme.replace(datasheet.PLACEMENT_HEADER, "| Pin | Edge | Layer | y, um | Width, um |")
+    (root / "README.md").write_text(readme)
+    assert datasheet.main(["--results", str(results), "--records", str(tmp_path / "records"), "--output", str(output),
+                           "--config", CONFIG, "--root", str(root)]) == 1
+    assert "has no pin placement table under Layout" in capsys.readouterr().err
+
+
+def test_a_missing_layout_picture_fails(results, output, capsys):
+    (output / "pohsib_layout.png").unlink()
+    assert generate(results, output) == 1
+    assert "pohsib_layout.png is missing" in capsys.readouterr().err
+    assert not (output / "datasheet.md").exists()
+
+
+def test_a_trim_record_of_the_schematic_is_refused(results, output, capsys):
+    path = results / "extracted" / "spec" / "trim" / "ss_cold" / "trim.json"
+    path.write_text(path.read_text().replace('"extracted"', '"schematic"'))
+    assert generate(results, output) == 1
+    assert "was fitted on the schematic netlist" in capsys.readouterr().err
+
+
 def test_records_take_precedence_and_name_their_revision(results, output, tmp_path):
     records = tmp_path / "records"
     record = json.loads((CASES / "model.json").read_text())
@@ -204,11 +265,22 @@ def test_records_take_precedence_and_name_their_revision(results, output, tmp_pa
         record["corner"] = corner
         record["model"]["tc1"] = -2e-3
         (folder / "model.json").write_text(json.dumps(record))
+    for corner in CORNERS:
+        folder = records / "trim" / corner / "spec" / "trim" / corner
+        folder.mkdir(parents=True)
+        trim = json.loads((FIXTURES / "trim" / corner / "trim.json").read_text())
+        trim["code"] = 10
+        (folder / "trim.json").write_text(json.dumps(trim))
     (records / "revision.txt").write_text("def5678\n")
     assert generate(results, output, records) == 0
     text = (output / "datasheet.md").read_text()
     assert "| tc1 | ppm/K | -2000 | -2000 | -2000 |" in text
     assert "`make records` at def5678" in text
+    assert "| Code | 10 | 10 | 10 | trim record, code |" in text
+    assert "| Code written | 0 | -4 | 4 | trim, code |" in text
+    assert "Model and trim records, from `make records` at def5678." in text
+    assert "the model and trim records of ff_hot, ss_cold and tt in " in text.split("\n")[0]
+    assert text.split("\n")[0].endswith("revision abc1234 (records def5678).")
 
 
 @pytest.mark.parametrize("path, message", [
@@ -218,6 +290,8 @@ def test_records_take_precedence_and_name_their_revision(results, output, tmp_pa
     ("extracted/spec/line/ss_cold/line_dc.txt", "line_dc.txt"),
     ("extracted/spec/enable/ff_hot/enable_sleep.txt", "enable_sleep.txt"),
     ("extracted/spec/match/tt_sample_2/post.log", "tt_sample_2 holds no post.log"),
+    ("extracted/spec/trim/ff_hot/trim.json", "no trim.json for ff_hot"),
+    ("extracted/spec/trim/tt_sample_2/command.log", "trim/tt_sample_2 holds no post.log or command.log"),
 ])
 def test_a_missing_file_fails(results, output, capsys, path, message):
     (results / path).unlink()
@@ -241,10 +315,11 @@ def test_a_short_count_of_values_fails(results, output, capsys):
     assert "enable at ss_cold printed 2 values of peak_sleep_pct, 6 expected" in capsys.readouterr().err
 
 
-def test_a_run_of_the_schematic_is_refused(results, output, capsys):
-    (results / "extracted" / "spec" / "ripple" / "tt" / "cells.spice").write_text("* The cells of bench ripple\n* pohsib_core\n")
+@pytest.mark.parametrize("cells", ["* pohsib_core\n", "* pohsib_core, extracted by Magic\n", "* pohsib\n"])
+def test_a_run_of_anything_but_the_extracted_macro_is_refused(results, output, capsys, cells):
+    (results / "extracted" / "spec" / "ripple" / "tt" / "cells.spice").write_text(f"* The cells of bench ripple\n{cells}")
     assert generate(results, output) == 1
-    assert "ripple/tt did not simulate the extracted pohsib_core" in capsys.readouterr().err
+    assert "ripple/tt did not simulate the extracted macro pohsib" in capsys.readouterr().err
 
 
 def test_a_garbled_values_line_fails(results, output, capsys):

@@ -83,3 +83,18 @@ figure = "model.noise_na_rms"
 stretch = true
 unit = "nA"
 about = "Output noise, an estimate from .noise"
+
+[[spec]]
+name = "trim_error"
+figure = "trim.mean_error_pct"
+max = 1.0
+unit = "%"
+about = "Mean of the six outputs after trim, from 5.0 uA"
+
+[[spec]]
+name = "trim_error_mismatch"
+figure = "trim.mean_error_pct"
+max = 1.0
+unit = "%"
+samples = 2
+about = "Mean of the six outputs after trim, every mismatch sample"
