@@ -170,7 +170,7 @@ The parameters on the extracted core (`make results` at commit 4d5ba1a):
 
 Note that s_mp3 is the sinks' slope less the sources' in the core run, so it holds whatever differs between the polarities, not only MP3's own channel-length slope, which the cascode has cut to about 0.01 %/V.
 
-`make records` runs the model over the whole operating area and writes doc/records.md: the current error from 2.7 to 3.6 V and -40 to 85 C in both ranges, and the charge error of a duty-cycled output against the EN period and duty, taken from the enable settling. The sinks and the sources are given apart: an on-time loses the charge of 1.23 to 1.51 us of a sink's settled current and of 0.36 to 0.46 us of a source's over the corners and ranges (`make records` at commit 4d5ba1a), because the sources follow PG as soon as the core starts while the sinks also wait for NGD. A 100 us on-time therefore delivers about 1.5 % less than a sink's settled current would and about 0.5 % less than a source's.
+`make records` runs the model over the whole operating area and writes doc/records.md: the current error from 2.7 to 3.6 V and -40 to 85 C in both ranges, untrimmed and at the code that the trim bench writes at each corner, and the charge error of a duty-cycled output against the EN period and duty, taken from the enable settling. The sinks and the sources are given apart: an on-time loses the charge of 1.23 to 1.51 us of a sink's settled current and of 0.36 to 0.46 us of a source's over the corners and ranges (`make records` at commit 4d5ba1a), because the sources follow PG as soon as the core starts while the sinks also wait for NGD. A 100 us on-time therefore delivers about 1.5 % less than a sink's settled current would and about 0.5 % less than a source's.
 
 ## Trim
 
@@ -277,9 +277,9 @@ On a fresh machine with the PDK, ngspice, KLayout and `signoff` installed:
 | `make wiring` | extracts the core and tabulates the wiring of PG, NGD, X and NG against their budgets |
 | `make residual` | the start-up residual at three corners, schematic |
 | `make crossings` | the crossing corners, outside CI |
-| `make records` | the model's long records, doc/records.md and its plot |
+| `make records` | the model's long records, untrimmed and trimmed, doc/records.md and its plots |
 | `make datasheet` | writes doc/datasheet.md and its plots from the results and records runs |
-| `make layout-png` | redraws doc/pohsib_core_layout.png |
+| `make layout-png` | redraws doc/pohsib_layout.png |
 | `bash .ci/run` | installs what the project uses, then runs `make check`: the unit tests and `signoff run` on both configurations |
 
 `make bench-NAME` runs one bench at tt, and `signoff sim signoff/pohsib.toml NAME --corner ss_cold` runs it at another corner (add `--schematic` for the schematic).
@@ -296,5 +296,5 @@ Python code runs on python3 with numpy, scipy, matplotlib and pytest from PyPI (
 | pohsib/ | deck plumbing, measurement, loop-gain, model, wiring, crossing, records, datasheet and table code |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, which CI does not run |
-| tests/ | unit tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | unit tests, their own inputs in tests/cases/, files copied from runs in tests/fixtures/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet and the model's records (both generated), the design review table, the design notes, the crossings and the layout picture |
