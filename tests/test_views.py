@@ -142,7 +142,8 @@ def fixture_cards(text, ground):
 
 def test_testbench_loads_match_the_fixture(tmp_path):
     schematic = fixture_cards(xschem_netlist(tmp_path), "GND")
-    bench = fixture_cards((ROOT / "bench" / "fixture.sp").read_text(), "0")
+    text = "\n".join((ROOT / "bench" / name).read_text() for name in ("fixture.sp", "board.sp"))
+    bench = fixture_cards(text, "0")
     assert len(bench) == 21
     for name, fields in bench.items():
         assert schematic.get(name) == fields, name
