@@ -128,16 +128,20 @@ trim and the whole macro) added T1 to T5.
        nothing that is simulated, so the planted circuit faults go uncaught.
      - A circuit fault in a drawn block patches its schematic and the layout script's
        table together, so that LVS still matches and the extraction carries the slip.
-     - the faults of both configurations, run against the drawn core
+     - the faults of signoff/pohsib.toml, run against the drawn macro, and the layout
+       fault of signoff/pohsib_core.toml
    * - R14
      - serious
      - Probes through the top level (xdut.xcore.xloop.x) are not renamed for the
        extracted core, so nodesets miss and a device current disappears.
-     - The fixture holds pohsib_core and bias_enable itself. The start-up residual comes
-       from its own bench on the schematic, and the loop-gain bench finds MN2 and MP2 by
-       their nets.
-     - every bench on the extracted core at three corners, and the loop-gain tests on a
-       schematic and an extracted stand-in
+     - The fixture instantiates the whole macro as Xdut, whose extraction is flat, so that
+       signoff renames xdut.xcore.xloop.x to xdut.xcore_xloop_x, and the command benches
+       rename their probes the same way. The core's configuration keeps a fixture of its
+       own with pohsib_core. The start-up residual comes from its own bench on the
+       schematic, and the loop-gain bench finds MN2 and MP2 by their nets.
+     - every bench on the extracted macro at three corners, tests/test_benches.py, which
+       checks every probe and node set of the decks against the schematic and the macro's
+       flat names, and the loop-gain tests on a schematic and an extracted stand-in
    * - R15
      - minor
      - A slip in the common-centroid order keeps every connection, and the kit's mismatch

@@ -218,14 +218,15 @@ The smallest step is the carry into TRIM4, where the four narrow segments add up
 
 ## Verification
 
-The project needs `signoff`, the sign-off command installed on the machine. Two configurations are signed off, and only a run whose last line is SIGNOFF PASS is signed off. A check that is not met stands in `signoff/pending` with its reason, and a run with such a row ends in SIGNOFF OPEN. Every row of the specification is met, and no row of signoff/pohsib.toml is on the list. The list holds the parts not built yet (the drawn macro, and the trim's records and datasheet section), the design budgets still missed (enable settling of 2.5 us at ff_hot and at two crossings, the output-enable kick and recovery at one crossing, the trim's range at code 63 at one crossing, the range-step charge, the output-enable kick in the sleep range), the figures of this README and the datasheet that predate the trim, and one item whose reason starts with 'tool:'. That item records that signoff labels the rows of signoff/pohsib.toml as met on the schematic although pohsib_core is simulated from its extraction, and no check depends on it.
+The project needs `signoff`, the sign-off command installed on the machine. Three configurations are signed off, and only a run whose last line is SIGNOFF PASS is signed off. A check that is not met stands in `signoff/pending` with its reason, and a run with such a row ends in SIGNOFF OPEN. Every row of the specification is met, and no row of the three configurations is on the list. The list holds the parts not built yet (the trim's records and datasheet section, which wait for the runs below), the design budgets still missed (enable settling of 2.5 us at ff_hot and at two crossings, the output-enable kick and recovery at one crossing, the trim's range at code 63 at one crossing, the range-step charge, the output-enable kick in the sleep range), the figures of this README and the datasheet that predate the trim and the macro, and one item whose reason starts with 'tool:'. That item records that signoff labels the rows of signoff/pohsib.toml as met on the schematic although the macro is simulated from its extraction, and no check depends on it.
 
 | Configuration | Kind | What it checks |
 |---|---|---|
 | signoff/pohsib_core.toml | analog | the drawn core alone: zero DRC errors in the kit's deck, an LVS match against the schematic, capacitance extraction, the row core_line at every corner, and the planted layout fault |
-| signoff/pohsib.toml | models | the whole circuit with the extracted core: every row of the specification at tt, ss_cold and ff_hot, the mismatch samples, the project's rows (oe_isolation, line_flat, oe_kick, oe_recovery, enable_peak_fast, enable_peak_sleep, the model's rows model_slope, model_temperature, model_line and model_line_typ, and the trim's rows trim_error, trim_error_mismatch, trim_step, trim_monotonic, trim_margin, trim_line and trim_line_typ), and the planted circuit faults |
+| signoff/pohsib_macro.toml | analog | the drawn macro pohsib: DRC, LVS, extraction, the LEF against the layout, and the row macro_line (the line sweep on the extracted macro) at every corner |
+| signoff/pohsib.toml | models | the whole circuit from the extracted macro: every row of the specification at tt, ss_cold and ff_hot, the mismatch samples, the project's rows (oe_isolation, line_flat, oe_kick, oe_recovery, enable_peak_fast, enable_peak_sleep, the model's rows model_slope, model_temperature, model_line and model_line_typ, and the trim's rows trim_error, trim_error_mismatch, trim_step, trim_monotonic, trim_margin, trim_line and trim_line_typ), and the planted circuit faults |
 
-Each configuration includes its locked limits (`signoff/pohsib_core.limits.toml`, `signoff/pohsib.limits.toml`). The GDS is not committed, so `make layout` draws it before either run.
+Each configuration includes its locked limits (`signoff/pohsib_core.limits.toml`, `signoff/pohsib_macro.limits.toml`, `signoff/pohsib.limits.toml`). The GDS and the LEF are not committed, so `make layout lef` builds them before any run.
 
 Every bench is a plain ngspice deck or a command. The fixture instantiates the macro pohsib as Xdut, and probes name the schematic's nets, such as xdut.xcore.xloop.x. On the extracted macro, which is flat, signoff renames them for a plain deck and the command benches rename them themselves (xdut.xcore_xloop_x). The core bench has a fixture of its own with the two instances Xenable and Xcore, because signoff/pohsib_core.toml lists pohsib_core alone.
 
@@ -280,34 +281,37 @@ That is about 6300 CPU seconds, or 14 to 17 minutes on 8 cores and about 55 minu
 
 ## Use
 
-On a fresh machine with the PDK, ngspice, KLayout and `signoff` installed:
+On a fresh machine with the PDK, ngspice, KLayout, Magic, xschem, Yosys and `signoff` installed:
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws build/gds/pohsib_core.gds |
+| `make layout` | draws build/gds/pohsib_core.gds and the macro build/gds/pohsib.gds |
+| `make lef` | writes the macro's LEF, build/lef/pohsib.lef, with Magic |
 | `make install table` | simulates the whole circuit at tt, one bench at a time, and writes build/table_tt.md |
 | `make results` | every row at three corners on the schematic and on the extracted core, as the table above |
-| `make wiring` | extracts the core and tabulates the wiring of PG, NGD, X and NG against their budgets |
+| `make wiring` | extracts the core and the macro, and tabulates the wiring of PG, NGD, X and NG and what the macro adds to them and to the outputs, against their budgets |
 | `make residual` | the start-up residual at three corners, schematic |
 | `make crossings` | the crossing corners, outside CI |
 | `make records` | the model's long records, untrimmed and trimmed, doc/records.md and its plots |
 | `make datasheet` | writes doc/datasheet.md and its plots from the results and records runs |
 | `make layout-png` | redraws doc/pohsib_layout.png |
-| `bash .ci/run` | installs what the project uses, then runs `make check`: the unit tests and `signoff run` on both configurations |
+| `bash .ci/run` | installs what the project uses, then runs `make check`: the unit tests and `signoff run` on the three configurations |
 
 `make bench-NAME` runs one bench at tt, and `signoff sim signoff/pohsib.toml NAME --corner ss_cold` runs it at another corner (add `--schematic` for the schematic).
 
-Python code runs on python3 with numpy, scipy, matplotlib and pytest from PyPI (requirements.txt). The layout script runs in KLayout's own Python. The CI script also installs make, patch, time and klayout from Debian's packages.
+Python code runs on python3 with numpy, scipy, matplotlib and pytest from PyPI (requirements.txt). The layout scripts run in KLayout's own Python, and the LEF script in Magic's Tcl. The CI script also installs make, patch, time and klayout from Debian's packages, and stops if ngspice, Magic, xschem, Yosys or signoff is missing.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the levels pohsib_core and pohsib |
-| layout/ | the layout script of pohsib_core and the script of its picture |
+| layout/ | the layout scripts of pohsib_core and of the macro, the LEF script and the script of the macro's picture |
+| xschem/ | the macro's symbol, its testbench and the rc file that finds the kit's symbols |
+| verilog/ | the macro's black-box module |
 | bench/ | one ngspice deck a bench, with the common fixture of loads, ammeters and pin drivers |
 | pohsib/ | deck plumbing, measurement, loop-gain, model, wiring, crossing, records, datasheet and table code |
-| signoff/ | the two configurations, the locked limits and the pending list |
+| signoff/ | the three configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, which CI does not run |
 | tests/ | unit tests, their own inputs in tests/cases/, files copied from runs in tests/fixtures/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet and the model's records (both generated), the design review table, the design notes, the crossings and the layout picture |
