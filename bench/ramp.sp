@@ -23,7 +23,7 @@ wrdata ramp_fast.txt v(vbat) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc
 
 alterparam range_level=0
 reset
-tran 200n 211u 0 100n
+tran 200n 211u 0 50n
 wrdata ramp_sleep.txt v(vbat) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1)
 .endc
 .end

@@ -64,6 +64,13 @@ The sleep-range ramp, run with a 200 ns step cap, stopped with "timestep too sma
 the end of the supply ramp (ramp bench at tt, circuit of commit 02d5f8c). A 100 ns cap
 runs it, at about 10 s.
 
+On the extracted macro the same run stopped again at ss_cold, at 4.59 us into the ramp
+(about 1.24 V) with trouble at node vdd (``signoff run signoff/pohsib.toml`` at commit
+8f0a6c8). It stopped at the same time whether the fast ramp ran before it or not, and a
+12 us run of the sleep ramp alone passed, so the failure follows the time steps that the
+211 us window gives rather than the state the fast run leaves. A 50 ns cap runs it at
+every corner, in about 65 s a run against 45 to 59 s before.
+
 Disabled output current
 -----------------------
 
