@@ -103,6 +103,30 @@ The macro pohsib is drawn by layout/pohsib.py around the core's cell and measure
 
 pohsib_core is drawn by layout/pohsib_core.py from the kit's PCells. A PMOS row of 55 units (MP2, MP3, SRC0 and SRC1, ten each, MP1 with six, the trim's whole units, four for TRIM6, two for TRIM5 and one for TRIM4, and a dummy at each end) sits in one n-well at the top, centred over the NMOS array of 52 three-device stacks (MND and SNK0 to SNK3) at the bottom, and one horizontal Metal2 track for each drain net between them. The loop (MN1, MN2, R as eight rppd strips, the MIM at X, the sense and start-up devices, the MP3 cascode with its bias, and the clamps) is on the right. The rest of the trim sits right of the loop: the 0.47/10 stacks of TRIM0 to TRIM3 in four rows with their power-down pull-ups, the seven drain switches under the loop's top row and the six inverters on the bottom rail. TRIM0 to TRIM5 leave their inverters for the right edge on Metal2 tracks above the n-well tie. The output enables, RANGE and TRIM6 rise from their tracks to Metal4 lines over the tie, which cross the core to Metal3 stubs at the right edge. The lines keep clear of the rail's middle, where the VDD stitches land, and stay above PG's gates but for the two lowest. On the left, next to the arrays, are the switch drivers and the cancellation gates, PMOS above and NMOS below, with the six cancellation capacitors over the NMOS drivers, where only driven nodes lie beneath them, and beyond them the drain switches with their inverters. PG, NGD, EN and ENB reach the gates on the left over Metal4 straps, and grounded shield tracks run between the driver tracks of different sinks, because a driver's falling edge otherwise coupled into the next sink's switch gate. PG runs over the n-well beside a VDD track, so its wiring goes to the rail that it follows, and NGD runs beside a VSS track away from the switched buses. Grounded shield tracks separate the buses, pins and enables of different outputs, because a bus swings by about 2 V when its output is enabled and would otherwise kick its neighbour.
 
+The unit order is common-centroid, as the placement table at the top of the script reads: every group has its centroid at the centre of its row, the sleep units sit beside the centre, TRIM4's unit on it, and the diode's units (MP1 and TRIM6) alternate with MP2. The script refuses a table that breaks these rules. Note that the kit's mismatch model has no position term, so the order cannot move any mismatch row in simulation, and it can only be judged by reading the table.
+
+The extracted wiring of the heavy lines and what the macro adds to them, from `make wiring` at commit COMMIT. The first table is the core's own extraction. The second compares the macro's flat extraction with it, and counts as off its rail everything but VDD for PG, everything but VSS for NGD, and VSS for a sink's pin or VDD for a source's, the rail that its load does not follow.
+
+| Net | Wiring fF | To VDD fF | To VSS fF | Budget fF |
+|---|---|---|---|---|
+| PG | 277.3 | 185.7 | 14.7 | 500 |
+| NGD | 390.4 | 10.2 | 329.2 | 500 |
+| X | 63.5 | 23.2 | 12.7 | |
+| NG | 32.6 | 0.6 | 16.4 | |
+
+| Net | Core fF | Macro fF | Added fF | Budget fF | Added off its rail fF | Budget fF |
+|---|---|---|---|---|---|---|
+| PG | 277.3 | 278.5 | 1.17 | 50 | 0.07 | 5 |
+| NGD | 390.4 | 391.6 | 1.23 | 50 | 0.02 | 10 |
+| X | 63.5 | 63.5 | -0.01 | 50 | | |
+| NG | 32.6 | 32.6 | 0.01 | 50 | | |
+| SNK0 to SNK3 | 14.1 to 20.8 | 14.1 to 20.8 | 0.01 | | 0.01 to VSS | 10 |
+| SRC0, SRC1 | 19.2, 20.1 | 19.2, 20.1 | 0.01 | | 0.01 to VDD | 10 |
+
+Moving the inputs to the right edge changed the core's own wiring against the core of commit 59d06aa, before the macro (signoff's extraction of each). PG fell from 282.1 to 277.3 fF, with 0.1 fF more to VSS, NGD went from 390.6 to 390.4 fF, with 0.4 fF more to VDD, and X and NG moved by 0.01 fF or less. The sink pins lost the enable tracks that ran beside them to the left edge, so their wiring fell by 3 to 5 fF, but the grounded shields now face them alone, and their capacitance to VSS rose by 0.5 to 2.9 fF (SNK0 from 10.5 to 13.4 fF). The source pins gained 0.4 fF to VDD.
+
+NGD also carries about 6.3 pF of gate oxide of the sink units and MND, which the extraction keeps in the devices, and 0.22 pF of cancellation MIM, about 6.9 pF in all. PG carries 607 um2 of gate (2.83 pF at 4.67 fF/um2), 36 fF of cancellation MIM and the wiring above, 3.15 pF against the design's budget of 4 pF. The trim added 140.5 um2 of gate (seven whole units and fifteen 0.47/10 devices) and removed MP1's four units (40 um2), and its T6 track beside PG adds 24 fF of the wiring.
+
 Pins, with y from the macro's lower-left corner (from `make layout`, which writes build/layout/pohsib_pins.tsv). Each signal pin is 0.5 um long from its edge, and the inputs on each metal lie at a pitch of 0.51 um.
 
 | Pin | Side | Layer | y, um | Width, um |
@@ -143,19 +167,6 @@ Pins, with y from the macro's lower-left corner (from `make layout`, which write
 | Verilog | verilog/pohsib.v, a black box with VDD and VSS under USE_POWER_PINS | written by hand | tests/test_views.py reads it with Yosys, with and without the power pins, and compares its ports with ip/pohsib.sp and the LEF |
 
 GDS, LEF and extracted netlists are built, never committed.
-
-The unit order is common-centroid, as the placement table at the top of the script reads: every group has its centroid at the centre of its row, the sleep units sit beside the centre, TRIM4's unit on it, and the diode's units (MP1 and TRIM6) alternate with MP2. The script refuses a table that breaks these rules. Note that the kit's mismatch model has no position term, so the order cannot move any mismatch row in simulation, and it can only be judged by reading the table.
-
-The extracted wiring of the heavy lines, from `make wiring` at commit dd71225 (the layout as merged):
-
-| Net | Wiring fF | To VDD fF | To VSS fF | Budget fF |
-|---|---|---|---|---|
-| PG | 282.1 | 185.5 | 14.6 | 500 |
-| NGD | 390.6 | 9.8 | 329.1 | 500 |
-| X | 63.5 | 23.2 | 12.7 | |
-| NG | 32.6 | 0.6 | 16.4 | |
-
-NGD also carries about 6.3 pF of gate oxide of the sink units and MND, which the extraction keeps in the devices, and 0.22 pF of cancellation MIM, about 6.9 pF in all. PG carries 607 um2 of gate (2.83 pF at 4.67 fF/um2), 36 fF of cancellation MIM and the wiring above, 3.15 pF against the design's budget of 4 pF. The trim added 140.5 um2 of gate (seven whole units and fifteen 0.47/10 devices) and removed MP1's four units (40 um2), and its T6 track beside PG adds 24 fF of the wiring.
 
 ## Model
 
