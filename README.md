@@ -105,7 +105,7 @@ pohsib_core is drawn by layout/pohsib_core.py from the kit's PCells. A PMOS row 
 
 The unit order is common-centroid, as the placement table at the top of the script reads: every group has its centroid at the centre of its row, the sleep units sit beside the centre, TRIM4's unit on it, and the diode's units (MP1 and TRIM6) alternate with MP2. The script refuses a table that breaks these rules. Note that the kit's mismatch model has no position term, so the order cannot move any mismatch row in simulation, and it can only be judged by reading the table.
 
-The extracted wiring of the heavy lines and what the macro adds to them, from `make wiring` at commit COMMIT. The first table is the core's own extraction. The second compares the macro's flat extraction with it, and counts as off its rail everything but VDD for PG, everything but VSS for NGD, and VSS for a sink's pin or VDD for a source's, the rail that its load does not follow.
+The extracted wiring of the heavy lines and what the macro adds to them, from `make wiring` at commit 8d8e6f3. The first table is the core's own extraction. The second compares the macro's flat extraction with it, and counts as off its rail everything but VDD for PG, everything but VSS for NGD, and VSS for a sink's pin or VDD for a source's, the rail that its load does not follow.
 
 | Net | Wiring fF | To VDD fF | To VSS fF | Budget fF |
 |---|---|---|---|---|
