@@ -47,47 +47,54 @@ Control pins swing between VSS and VDD.
 
 ## Results
 
-Every figure below is untrimmed and comes from `make results` at commit 4d5ba1a, before the trim was added; the trim's 0.5 pF on PG has since lengthened enable settling at ff_hot to 2.66 us fast and 2.93 us sleep on the extraction (signoff run at commit 06dc5a5), and the table is to be run again (signoff/pending). Every row is met on the extracted core at every corner. The schematic columns have no wiring on the lines, so their output-enable kick (up to 16.9 %) is larger than the extraction's, and only the extraction is held to the oe_kick row.
+Every figure below comes from `make results` at commit 3362b7d, on the schematic and on the extracted macro pohsib, at the default trim code except for the trim rows. Every row is met on the extracted macro at every corner. The schematic columns have no wiring on the lines, so their output-enable kick (up to 14.7 %) is larger than the extraction's, and only the extraction is held to the oe_kick row.
 
 | Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|---|
-| line_fast | at most 1 %/V | 0.08116 | 0.08181 | 0.0898 | 0.09096 | 0.07625 | 0.07699 |
-| line_fast_typ (stretch) | at most 0.3 %/V | 0.08116 | 0.08181 |  |  |  |  |
-| ripple (stretch) | at most 1 % | 0.05539 | 0.1753 | 0.05996 | 0.1751 | 0.05967 | 0.1868 |
-| settle_fast | at most 5 us | 2.032 | 2.269 | 1.886 | 2.124 | 2.244 | 2.494 |
-| settle_sleep | at most 50 us | 2.222 | 2.47 | 1.997 | 2.295 | 2.505 | 2.784 |
-| enable_started | at least 50 % | 100.5 | 100 | 104.9 | 104.4 | 93.47 | 93.04 |
-| ramp_settle_fast | at most 5 us | 0 | 0 | 0 | 0 | 0 | 0.001759 |
-| ramp_settle_sleep | at most 50 us | 0.2063 | 0.2679 | 0.1276 | 0.159 | 0.2619 | 0.3448 |
-| ramp_started | at least 50 % | 100.5 | 100 | 104.9 | 104.4 | 93.47 | 93.04 |
-| loop_gain | at most 1 | 0.08584 | 0.08496 | 0.06661 | 0.06513 | 0.1129 | 0.1125 |
-| phase_margin | at least 45 deg | 67.91 | 70 | 67.56 | 69.43 | 68.33 | 70.63 |
+| line_fast | at most 1 %/V | 0.0759 | 0.07575 | 0.09271 | 0.09261 | 0.07187 | 0.07265 |
+| line_fast_typ (stretch) | at most 0.3 %/V | 0.0759 | 0.07575 |  |  |  |  |
+| ripple (stretch) | at most 1 % | 0.05981 | 0.187 | 0.06049 | 0.1637 | 0.06487 | 0.2013 |
+| settle_fast | at most 5 us | 2.147 | 2.406 | 1.979 | 2.239 | 2.385 | 2.655 |
+| settle_sleep | at most 50 us | 2.31 | 2.603 | 2.083 | 2.393 | 2.645 | 2.927 |
+| enable_started | at least 50 % | 100.5 | 100 | 104.9 | 104.4 | 93.48 | 93.05 |
+| ramp_settle_fast | at most 5 us | 0 | 0 | 0 | 0 | 0 | 0.002373 |
+| ramp_settle_sleep | at most 50 us | 0.2111 | 0.2736 | 0.1261 | 0.1429 | 0.2727 | 0.3563 |
+| ramp_started | at least 50 % | 100.5 | 100 | 104.9 | 104.4 | 93.48 | 93.05 |
+| loop_gain | at most 1 | 0.08584 | 0.08497 | 0.06663 | 0.06515 | 0.1129 | 0.1125 |
+| phase_margin | at least 45 deg | 67.65 | 69.87 | 67.32 | 69.3 | 68.06 | 70.5 |
 | ratio | 9.7 to 10.3 | 9.996 to 9.998 | 9.996 to 9.998 | 9.995 to 9.997 | 9.995 to 9.997 | 9.994 to 9.997 | 9.994 to 9.997 |
-| ratio_sigma_sink | at most 0.01 | 0.005395 | 0.006084 |  |  |  |  |
-| ratio_sigma_source | at most 0.01 | 0.005218 | 0.005508 |  |  |  |  |
-| mismatch_fast_sink | at most 1 % | 0.2296 | 0.2527 |  |  |  |  |
-| mismatch_fast_source | at most 1 % | 0.3089 | 0.2642 |  |  |  |  |
-| mismatch_sleep_sink | at most 2 % | 0.7663 | 0.8879 |  |  |  |  |
-| mismatch_sleep_source | at most 2 % | 0.8409 | 0.8282 |  |  |  |  |
+| ratio_sigma_sink | at most 0.01 | 0.005098 | 0.004499 |  |  |  |  |
+| ratio_sigma_source | at most 0.01 | 0.005505 | 0.004075 |  |  |  |  |
+| mismatch_fast_sink | at most 1 % | 0.2435 | 0.2448 |  |  |  |  |
+| mismatch_fast_source | at most 1 % | 0.3071 | 0.2177 |  |  |  |  |
+| mismatch_sleep_sink | at most 2 % | 0.7995 | 0.8472 |  |  |  |  |
+| mismatch_sleep_source | at most 2 % | 0.8925 | 0.7317 |  |  |  |  |
 | iout_typ | 4.5 to 5.5 uA | 5.024 to 5.027 | 5.002 to 5.004 |  |  |  |  |
-| iout_corners | 2.5 to 7.5 uA | 5.024 to 5.027 | 5.002 to 5.004 | 5.247 to 5.253 | 5.221 to 5.229 | 4.674 to 4.682 | 4.652 to 4.66 |
-| iout_disabled | at most 50 nA | 0.2095 | 0.5203 | 0.1529 | 0.3901 | 0.3222 | 0.6857 |
+| iout_corners | 2.5 to 7.5 uA | 5.024 to 5.027 | 5.002 to 5.004 | 5.247 to 5.254 | 5.222 to 5.229 | 4.674 to 4.682 | 4.652 to 4.66 |
+| iout_disabled | at most 50 nA | 0.2095 | 0.5188 | 0.1529 | 0.3889 | 0.3222 | 0.6838 |
 | overhead | at most 40 uA | 18.08 | 17.99 |  |  |  |  |
-| idd_off | at most 20 nA |  |  |  |  | 1.722 | 1.177 |
-| model_agreement | at most 2 % | 0.04983 | 0.04995 | 0.05128 | 0.05483 | 0.08243 | 0.08342 |
-| noise_estimate (stretch) | none | 0.1487 to 1.369 | 0.1481 to 1.364 | 0.1463 to 1.354 | 0.1456 to 1.347 | 0.1469 to 1.349 | 0.1464 to 1.344 |
-| oe_isolation | at most 1 % | 0.001119 | 0.009599 | 0.000894 | 0.002051 | 0.001785 | 0.01591 |
-| line_flat | at most 0.12 %/V | 0.08116 | 0.08181 | 0.0898 | 0.09096 | 0.07625 | 0.07699 |
-| oe_kick | at most 10 % | 13.5 | 6.491 | 16.85 | 4.832 | 12.1 | 7.203 |
-| oe_recovery | at most 0.5 us | 0.2975 | 0.2559 | 0.2509 | 0.2375 | 0.1593 | 0.2015 |
-| enable_peak_fast | at most 130 % | 100 | 100.9 | 100 | 101.3 | 100 | 100 |
-| enable_peak_sleep | at most 130 % | 100 | 104.1 | 100.1 | 104.9 | 100 | 102.5 |
-| model_slope | at most 0.05 %/V | 0.01685 | 0.01688 | 0.01982 | 0.01964 | 0.01901 | 0.01917 |
-| model_temperature | at most 2 % | 0.03409 | 0.03418 | 0.04417 | 0.04596 | 0.04379 | 0.04917 |
-| model_line | at most 0.7 %/V | 0.08594 | 0.0868 | 0.09542 | 0.09538 | 0.09526 | 0.09616 |
-| model_line_typ | at most 0.3 %/V | 0.08594 | 0.0868 |  |  |  |  |
+| idd_off | at most 20 nA |  |  |  |  | 1.911 | 1.366 |
+| model_agreement | at most 2 % | 0.05098 | 0.05109 | 0.05085 | 0.05441 | 0.08309 | 0.08408 |
+| noise_estimate (stretch) | none | 0.1487 to 1.37 | 0.1481 to 1.364 | 0.1463 to 1.354 | 0.1456 to 1.348 | 0.1469 to 1.349 | 0.1464 to 1.344 |
+| oe_isolation | at most 1 % | 0.001157 | 0.009272 | 0.0009109 | 0.002069 | 0.001787 | 0.01534 |
+| line_flat | at most 0.12 %/V | 0.0759 | 0.07575 | 0.09271 | 0.09261 | 0.07187 | 0.07265 |
+| oe_kick | at most 10 % | 11.96 | 6.738 | 14.74 | 4.958 | 10.69 | 6.982 |
+| oe_recovery | at most 0.5 us | 0.2976 | 0.2999 | 0.251 | 0.2748 | 0.1593 | 0.2209 |
+| enable_peak_fast | at most 130 % | 100 | 100 | 100 | 100.2 | 100 | 100 |
+| enable_peak_sleep | at most 130 % | 100 | 101.9 | 100 | 103.5 | 100 | 100 |
+| model_slope | at most 0.05 %/V | 0.01685 | 0.01688 | 0.01983 | 0.01964 | 0.01901 | 0.01917 |
+| model_temperature | at most 2 % | 0.03413 | 0.03431 | 0.04416 | 0.04594 | 0.04387 | 0.04991 |
+| model_line | at most 0.7 %/V | 0.08816 | 0.08797 | 0.1056 | 0.1054 | 0.09088 | 0.09182 |
+| model_line_typ | at most 0.3 %/V | 0.08816 | 0.08797 |  |  |  |  |
+| trim_error | at most 1 % | 0.01229 | 0.07073 | 0.02293 | 0.08537 | 0.0337 | 0.03182 |
+| trim_error_mismatch | at most 1 % | 0.2665 | 0.4874 |  |  |  |  |
+| trim_step | at most 0.75 % | 0.735 | 0.7342 | 0.7363 | 0.7355 | 0.7333 | 0.7325 |
+| trim_monotonic | at least 0.01 % | 0.1959 | 0.1953 | 0.1982 | 0.1977 | 0.2016 | 0.201 |
+| trim_margin | at least 4 | 62 | 63 | 61 | 60 | 58 | 59 |
+| trim_line | at most 1 %/V | 0.1247 | 0.1254 | 0.1302 | 0.1313 | 0.127 | 0.1279 |
+| trim_line_typ | at most 0.3 %/V | 0.1247 | 0.1254 |  |  |  |  |
 
-The enable settling of the sleep range, 2.78 us at ff_hot on the extraction, is past the design's own budget of 2.5 us, though far inside the specification's 50 us; it stands in signoff/pending with the two repairs tried so far.
+The enable settling of the sleep range, 2.60 us at tt and 2.93 us at ff_hot on the extraction, and of the fast range at ff_hot, 2.65 us, is past the design's own budget of 2.5 us, though far inside the specification's 5 us and 50 us. It stands in signoff/pending with the two repairs tried so far.
 
 The model rows compare the Python model, fitted from runs of the core alone at the same corner, with the whole circuit on the same netlist (see Model below). The noise estimate is the output-current noise of a .noise run integrated from 0.1 Hz to 100 kHz, from 0.15 nA rms in the sleep range to 1.36 nA rms in the fast range at tt on the extraction. It is an estimate, because ngspice's devices are silent in transient.
 
