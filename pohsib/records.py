@@ -78,7 +78,7 @@ def load_models(records):
         if context.get("corner") != corner:
             raise RecordError(f"{path} holds the corner {context.get('corner')!r}, not {corner}")
         if context.get("netlist") != "extracted":
-            raise RecordError(f"{path} was fitted on the {context.get('netlist')} netlist, not the extracted core")
+            raise RecordError(f"{path} was fitted on the {context.get('netlist')} netlist, not the extracted macro")
     return models
 
 
@@ -328,7 +328,7 @@ def main(argv):
         enable = load_enable(args.records)
         lines = [f"Written by `make records` (pohsib/records.py) from the model, trim and enable runs under "
                  f"build/records at revision {revision}.", "", "# Long records from the model", "",
-                 "The current error is the model's, fitted on the extracted core at each corner's process and "
+                 "The current error is the model's, fitted on the extracted macro at each corner's process and "
                  "passives and run over the whole operating area. Its temperature term was fitted at -40, 27 and "
                  "85 C, so the table interpolates between those. Each cell gives the output farthest from its "
                  "nominal current. The model counts exactly 10 units in the fast range and 1 in the sleep range, "
@@ -359,7 +359,7 @@ def main(argv):
                   "other at every corner, so they overlap. The trim scales the current alike at every "
                   "temperature, so the temperature term of the model is left as it is."]
         lines += ["", "The charge error of a duty-cycled output is taken from the enable bench's settling on the "
-                  "extracted core. Each on-time is taken to start from the clamped core that the bench starts "
+                  "extracted macro. Each on-time is taken to start from the clamped core that the bench starts "
                   "from, held for 2 us, so an off-time shorter than 2 us is not modelled. The charge after EN falls "
                   "is left out. An on-time loses the charge that the settled current delivers in the lost time "
                   "below, so its error falls as one over the on-time. The sinks and the sources are given apart, "

@@ -4,7 +4,7 @@ POHSIB is a duty-cycled bias generator for a battery-charger and buck PMIC on IH
 
 The core is a VGS-over-rppd self-biased loop with a simple PMOS mirror. A sense PMOS tied to the supply injects a current into the top of the resistor whose supply slope cancels the mean channel-length slope of the output mirrors, so the delivered current stays flat while the battery rail moves. MP3, the PMOS copy that feeds the sinks' NMOS diode, is cascoded from a bias that follows VDD, so the sinks carry no slope of its own and both polarities stay within about 0.1 %/V.
 
-Range and output enables switch the drains of the output units, never their gates. A group that is switched off takes gate-channel charge from its line (PG or NGD) as its bus falls to the rail, and gives it back when it is switched on. Each fast group therefore has a MIM capacitor into its line, driven by the complement of the group's two switches, that returns about the same charge, and the switch and capacitor edges are paced by copies of the bias current (starved drivers), so the charge is returned while the bus moves. A step of one output enable moves the other outputs by 7 % at most, back within 1 % in 0.26 us. This nonlinear current compensation follows Zawawi, Choi and Kim, "High PSRR Wide Supply Range Dual-Voltage Reference Circuit for Bio-Implantable Applications" (Section 2 and Appendix A).
+Range and output enables switch the drains of the output units, never their gates. A group that is switched off takes gate-channel charge from its line (PG or NGD) as its bus falls to the rail, and gives it back when it is switched on. Each fast group therefore has a MIM capacitor into its line, driven by the complement of the group's two switches, that returns about the same charge, and the switch and capacitor edges are paced by copies of the bias current (starved drivers), so the charge is returned while the bus moves. A step of one output enable moves the other outputs by 7.0 % at most, back within 1 % in 0.30 us (extracted macro, `make results` at commit 3362b7d). This nonlinear current compensation follows Zawawi, Choi and Kim, "High PSRR Wide Supply Range Dual-Voltage Reference Circuit for Bio-Implantable Applications" (Section 2 and Appendix A).
 
 ## Block diagram
 
@@ -191,17 +191,17 @@ where n is 10 in the fast range and 1 in the sleep range, and s_k is the output'
 
 The bench then sweeps the whole circuit with its diode loads from 2.7 to 3.6 V in both ranges, and prints the model's worst current error (error_pct), the difference of its line sensitivity from the circuit's (sens_error_pct_per_v, signed slopes, so a slope of the wrong sign is seen), and the line sensitivity that it predicts (sens_pct_per_v). It checks the temperature term on the whole circuit at 3.3 V and a temperature that the fit did not use, 30 C above the corner's or below it at ff_hot (temp_error_pct). Each sweep is checked against a running transient, so a sweep that finds the zero-current state fails. The .noise runs use the SPARSE solver, because KLU breaks .noise.
 
-The parameters on the extracted core (`make results` at commit 4d5ba1a):
+The parameters on the extracted macro (`make records` at commit 3362b7d):
 
 | Corner | I_u sink / source uA | tc1 ppm/K | tc2 ppm/K2 | s_core %/V | s_mp3 %/V | s_k sink / source %/V |
 |---|---|---|---|---|---|---|
-| tt | 0.5004 / 0.5002 | -1210 | -3.35 | -0.072 | 0.076 | 0.159 / -0.009 |
-| ss_cold | 0.4914 / 0.4913 | -1152 | -3.07 | -0.085 | 0.111 | 0.156 / -0.011 |
-| ff_hot | 0.5102 / 0.5097 | -1287 | -3.68 | -0.068 | 0.050 | 0.164 / -0.004 |
+| tt | 0.5005 / 0.5002 | -1210 | -3.35 | -0.079 | 0.076 | 0.159 / -0.009 |
+| ss_cold | 0.4915 / 0.4914 | -1152 | -3.07 | -0.095 | 0.111 | 0.156 / -0.011 |
+| ff_hot | 0.5102 / 0.5098 | -1287 | -3.69 | -0.072 | 0.050 | 0.164 / -0.004 |
 
 Note that s_mp3 is the sinks' slope less the sources' in the core run, so it holds whatever differs between the polarities, not only MP3's own channel-length slope, which the cascode has cut to about 0.01 %/V.
 
-`make records` runs the model over the whole operating area and writes doc/records.md: the current error from 2.7 to 3.6 V and -40 to 85 C in both ranges, untrimmed and at the code that the trim bench writes at each corner, and the charge error of a duty-cycled output against the EN period and duty, taken from the enable settling. The sinks and the sources are given apart: an on-time loses the charge of 1.23 to 1.51 us of a sink's settled current and of 0.36 to 0.46 us of a source's over the corners and ranges (`make records` at commit 4d5ba1a), because the sources follow PG as soon as the core starts while the sinks also wait for NGD. A 100 us on-time therefore delivers about 1.5 % less than a sink's settled current would and about 0.5 % less than a source's.
+`make records` runs the model over the whole operating area and writes doc/records.md: the current error from 2.7 to 3.6 V and -40 to 85 C in both ranges, untrimmed and at the code that the trim bench writes at each corner, and the charge error of a duty-cycled output against the EN period and duty, taken from the enable settling. The sinks and the sources are given apart: an on-time loses the charge of 1.30 to 1.59 us of a sink's settled current and of 0.45 to 0.55 us of a source's over the corners and ranges (`make records` at commit 3362b7d), because the sources follow PG as soon as the core starts while the sinks also wait for NGD. A 100 us on-time therefore delivers about 1.6 % less than a sink's settled current would and about 0.5 % less than a source's.
 
 ## Trim
 
@@ -217,11 +217,11 @@ The current follows the loop's own equation, g (D/10 + K) = 1 + K + mu ln g, whe
 
 In production the mean of the six outputs is measured at the default code at 27 C and 3.3 V, the code whose g lies nearest 5.0 uA over that mean is computed from the design form, and the code is written. The trim bench does the same at each corner with the factor fitted there, and in each of the 30 mismatch samples at tt with the design form. At each corner it measures every bit alone, fits K and mu from the whole units and the narrow weights from their own runs, and checks the fit against the transistors at both codes of each of the seven carries into TRIM4 to TRIM6. It never sweeps every code.
 
-Figures on the extracted core, `signoff run signoff/pohsib.toml` on the circuit of commit 06dc5a5:
+Figures on the extracted macro, from `make results` at commit 3362b7d (the datasheet's Trim section gives the same run):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| untrimmed mean at 27 C and 3.3 V, uA | 5.0035 | 4.9141 | 5.1006 |
+| untrimmed mean at 27 C and 3.3 V, uA | 5.004 | 4.914 | 5.101 |
 | code | 0 | -4 | 4 |
 | trimmed mean error, % | 0.071 | 0.085 | 0.032 |
 | worst output from 5.0 uA, % | 0.088 | 0.090 | 0.095 |
@@ -232,7 +232,7 @@ Figures on the extracted core, `signoff run signoff/pohsib.toml` on the circuit 
 | design form against the fit, worst code, % | 0.052 | 0.051 | 0.067 |
 | line sensitivity at the end codes, %/V | 0.125 | 0.131 | 0.128 |
 
-The smallest step is the carry into TRIM4, where the four narrow segments add up to 0.97 unit. In the 30 mismatch samples the trimmed mean lies within 0.51 % of 5.0 uA. The step budget of 0.75 % and the range budget of 0.76 at code 63 leave a window of about 3 % on the narrow segments' weight (see the design notes). The design meets the range budget with almost no margin, 0.75996 at ss_cold, and the step budget with 0.015 % to spare.
+The smallest step is the carry into TRIM4, where the four narrow segments add up to 0.97 unit. In the 30 mismatch samples the trimmed mean lies within 0.49 % of 5.0 uA. The step budget of 0.75 % and the range budget of 0.76 at code 63 leave a window of about 3 % on the narrow segments' weight (see the design notes). The design meets the range budget with almost no margin, 0.7600 at ss_cold, and the step budget with 0.015 % to spare.
 
 ## Verification
 
@@ -277,25 +277,27 @@ Five faults are planted by `signoff run` in copies of the project, and each copy
 | the clamp of X takes EN in place of ENB | layout table alone | LVS |
 | the drain switches of the TRIM2 and TRIM3 segments take each other's bit | schematic and layout table | trim_monotonic |
 
-The time of one run on one thread, from the extracted half of `make results` at commit 4d5ba1a (each run folder's wall time, with eight runs at a time on 8 cores), and of the layout steps, from `make layout`, `signoff run signoff/pohsib_core.toml --only drc,lvs,pex` and `signoff sim signoff/pohsib_core.toml core --corner ss_cold` at the same commit:
+The time of one run on one thread, from the extracted half of `make results` at commit 3362b7d (each run folder's wall time, with eight runs at a time on 8 cores while `make records` ran beside them, so the figures are somewhat high), and of the layout steps, from `make layout lef`, `signoff run signoff/pohsib_macro.toml` at commit fbd1348 and the core's figures of commit 4d5ba1a:
 
 | Step | s a run | Runs in `make check` | s |
 |---|---|---|---|
-| layout script | 4 | 1, and 4 in the fault copies | 20 |
-| DRC, LVS and extraction | 35 | 1, and LVS again for the layout fault | 50 |
+| layout scripts, core and macro | 5 | 1, and 4 in the fault copies | 25 |
+| LEF | 5 | 1 | 5 |
+| DRC, LVS and extraction | 35 (core), 41 (macro) | 2, and LVS again for the layout fault | 90 |
 | core | 16 | 3 | 48 |
-| enable | 74 to 98 | 3, and 3 for the dead-injector fault | 520 |
-| ramp | 45 to 59 | 3 | 150 |
-| line | 20 to 23 | 3 | 65 |
-| loopgain | 92 to 103 | 3 | 296 |
-| match | 53 to 73, 60 a sample | 3 corners and 30 samples, and 3 for the crossed-enable fault | 2150 |
-| supply | 16 to 21 | 2 | 37 |
-| ripple | 179 to 228 | 3 | 617 |
-| switch | 37 to 39 | 3 | 115 |
-| model | 104 to 113 | 3, and 1 for the sense-length fault | 430 |
-| trim (from `signoff run signoff/pohsib.toml` at commit 06dc5a5) | 181 to 219, 34 a sample | 3 corners and 30 samples, and 3 for the swapped-bits fault | 1800 |
+| macro | 20 to 25 | 3 | 65 |
+| enable | 107 to 111 | 3, and 3 for the dead-injector fault | 650 |
+| ramp | 85 to 90 | 3 | 260 |
+| line | 25 to 30 | 3 | 80 |
+| loopgain | 168 to 188 | 3 | 540 |
+| match | 78 to 85, 76 to 89 a sample | 3 corners and 30 samples, and 3 for the crossed-enable fault | 2900 |
+| supply | 22 to 25 | 2 | 47 |
+| ripple | 265 to 268 | 3 | 800 |
+| switch | 65 to 69 | 3 | 200 |
+| model | 276 to 289 | 3, and 1 for the sense-length fault | 1120 |
+| trim | 232 to 242, 40 to 52 a sample | 3 corners and 30 samples, and 3 for the swapped-bits fault | 2800 |
 
-That is about 6300 CPU seconds, or 14 to 17 minutes on 8 cores and about 55 minutes on 2, plus the unit tests, the installs and the copies that the faults make. The longest single run, ripple at ff_hot, takes under 4 minutes. Before the least pivot was lowered (see the design notes) the runs at ss_cold took three to six times as long, and the last CI run that landed took 1885 s.
+That is about 9600 CPU seconds, or about 20 minutes on 8 cores and well over an hour on 2, plus the unit tests, the installs and the copies that the faults make. The longest single run, the model bench at ff_hot, takes under 5 minutes. Before the least pivot was lowered (see the design notes) the runs at ss_cold took three to six times as long.
 
 ## Use
 
@@ -306,7 +308,7 @@ On a fresh machine with the PDK, ngspice, KLayout, Magic, xschem, Yosys and `sig
 | `make layout` | draws build/gds/pohsib_core.gds and the macro build/gds/pohsib.gds |
 | `make lef` | writes the macro's LEF, build/lef/pohsib.lef, with Magic |
 | `make install table` | simulates the whole circuit at tt, one bench at a time, and writes build/table_tt.md |
-| `make results` | every row at three corners on the schematic and on the extracted core, as the table above |
+| `make results` | every row at three corners on the schematic and on the extracted macro, as the table above |
 | `make wiring` | extracts the core and the macro, and tabulates the wiring of PG, NGD, X and NG and what the macro adds to them and to the outputs, against their budgets |
 | `make residual` | the start-up residual at three corners, schematic |
 | `make crossings` | the crossing corners, outside CI |

@@ -2,7 +2,7 @@ Written by `make records` (pohsib/records.py) from the model, trim and enable ru
 
 # Long records from the model
 
-The current error is the model's, fitted on the extracted core at each corner's process and passives and run over the whole operating area. Its temperature term was fitted at -40, 27 and 85 C, so the table interpolates between those. Each cell gives the output farthest from its nominal current. The model counts exactly 10 units in the fast range and 1 in the sleep range, so both ranges have the same relative error, and the ratio of the ranges is held by its own row. Figures at 3.6 V rest on sg13_hv models that state 3.3 V as their highest drain-source voltage. These figures are untrimmed, with every TRIM pin low.
+The current error is the model's, fitted on the extracted macro at each corner's process and passives and run over the whole operating area. Its temperature term was fitted at -40, 27 and 85 C, so the table interpolates between those. Each cell gives the output farthest from its nominal current. The model counts exactly 10 units in the fast range and 1 in the sleep range, so both ranges have the same relative error, and the ratio of the ranges is held by its own row. Figures at 3.6 V rest on sg13_hv models that state 3.3 V as their highest drain-source voltage. These figures are untrimmed, with every TRIM pin low.
 
 Current error, fitted at tt, % of nominal (5.0 uA fast, 0.5 uA sleep)
 
@@ -84,7 +84,7 @@ Trimmed current error at ff_hot, code 4, % of nominal, sinks / sources
 
 The plot gives the mean of the sinks and the mean of the sources at each supply. At any one temperature these six curves lie within 0.14 % of each other at every corner, so they overlap. The trim scales the current alike at every temperature, so the temperature term of the model is left as it is.
 
-The charge error of a duty-cycled output is taken from the enable bench's settling on the extracted core. Each on-time is taken to start from the clamped core that the bench starts from, held for 2 us, so an off-time shorter than 2 us is not modelled. The charge after EN falls is left out. An on-time loses the charge that the settled current delivers in the lost time below, so its error falls as one over the on-time. The sinks and the sources are given apart, because the sources follow PG as soon as the core starts while the sinks also wait for NGD to charge, and each figure is the largest of its group. The plot shows how the lost time builds up over an on-time.
+The charge error of a duty-cycled output is taken from the enable bench's settling on the extracted macro. Each on-time is taken to start from the clamped core that the bench starts from, held for 2 us, so an off-time shorter than 2 us is not modelled. The charge after EN falls is left out. An on-time loses the charge that the settled current delivers in the lost time below, so its error falls as one over the on-time. The sinks and the sources are given apart, because the sources follow PG as soon as the core starts while the sinks also wait for NGD to charge, and each figure is the largest of its group. The plot shows how the lost time builds up over an on-time.
 
 | Corner | Range | Sinks, lost time (us) | Sources, lost time (us) |
 |---|---|---|---|
