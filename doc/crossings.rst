@@ -54,31 +54,31 @@ prefix. The table script accepts exit status 1 only when the log names a missed 
 Results
 -------
 
-The table below is from ``make crossings`` at commit 06dc5a5. The core is simulated from
-its extracted layout and bias_enable from its schematic, as in sign-off. Each cell gives
+The table below is from ``make crossings`` at commit 9d8a7af. The whole macro is simulated
+from its extracted layout, as in sign-off. Each cell gives
 the worst figure and whether it meets the row.
 
 =================  =========================  =============  ====  ===============  =====================  ====================
 Row                Figure                     Limit          Unit  ff_hot_low       ss_cold_fast_passives  ff_hot_slow_passives
 =================  =========================  =============  ====  ===============  =====================  ====================
 line_fast          line.sens_pct_per_v        at most 1      %/V   0.07265 met      0.08145 met            0.08304 met
-settle_fast        enable.settle_fast_us      at most 5      us    2.72 met         1.95 met               3.046 met
-settle_sleep       enable.settle_sleep_us     at most 50     us    3.005 met        2.068 met              3.402 met
+settle_fast        enable.settle_fast_us      at most 5      us    2.719 met        1.949 met              3.046 met
+settle_sleep       enable.settle_sleep_us     at most 50     us    2.999 met        2.062 met              3.393 met
 enable_started     enable.iout_min_pct        at least 50    %     93.1 met         129.8 met              74.02 met
 loop_gain          loopgain.gain              at most 1            0.1125 met       0.06886 met            0.1096 met
-phase_margin       loopgain.phase_margin_deg  at least 45    deg   70.47 met        67.24 met              72.63 met
+phase_margin       loopgain.phase_margin_deg  at least 45    deg   70.47 met        67.25 met              72.64 met
 ratio              match.ratio                9.7 to 10.3          9.994 met        9.994 met              9.993 met
 iout_typ           match.iout_fast_ua         4.5 to 5.5     uA    4.655 not held   6.499 not held         3.701 not held
 iout_corners       match.iout_fast_ua         2.5 to 7.5     uA    4.655 met        6.499 met              3.701 met
-iout_disabled      match.iout_disabled_na     at most 50     nA    0.678 met        0.391 met              0.6901 met
+iout_disabled      match.iout_disabled_na     at most 50     nA    0.6739 met       0.3884 met             0.686 met
 overhead           supply.overhead_ua         at most 40     uA    16.45 not held   22.94 not held         13.6 not held
-idd_off            supply.idd_off_na          at most 20     nA    0.9469 not held  -8.701e-05 not held    1.366 met
-oe_isolation       match.enabled_shift_pct    at most 1      %     0.004088 met     0.001696 met           0.02427 met
+idd_off            supply.idd_off_na          at most 20     nA    0.9469 not held  -7.29e-05 not held     1.366 met
+oe_isolation       match.enabled_shift_pct    at most 1      %     0.003327 met     0.001663 met           0.02374 met
 line_flat          line.sens_pct_per_v        at most 0.12   %/V   0.07265 met      0.08145 met            0.08304 met
-oe_kick            switch.oe_dip_pct          at most 10     %     4.229 met        3.524 met              10.57 missed
-oe_recovery        switch.oe_recovery_us      at most 0.5    us    0.3748 met       0.1444 met             0.7056 missed
+oe_kick            switch.oe_dip_pct          at most 10     %     4.254 met        3.552 met              10.85 missed
+oe_recovery        switch.oe_recovery_us      at most 0.5    us    0.3301 met       0.1098 met             0.7401 missed
 enable_peak_fast   enable.peak_fast_pct       at most 130    %     100 met          100 met                100 met
-enable_peak_sleep  enable.peak_sleep_pct      at most 130    %     100 met          102.7 met              108.3 met
+enable_peak_sleep  enable.peak_sleep_pct      at most 130    %     100 met          102.9 met              108.2 met
 trim_error         trim.mean_error_pct        at most 1      %     0.03182 met      0.1829 met             0.05131 met
 trim_step          trim.step_max_pct          at most 0.75   %     0.7325 met       0.7395 met             0.7288 met
 trim_monotonic     trim.step_min_pct          at least 0.01  %     0.201 met        0.2177 met             0.179 met
@@ -90,12 +90,12 @@ trim_line_typ      trim.line_end_pct_per_v    at most 0.3    %/V   0.1279 not he
 Every block runs and every row of the specification is met at the three crossings, so
 none of them is added to the sign-off configuration. Two of the design's own rows are
 missed at ff_hot_slow_passives, the crossing with the smallest current: when SNK0 is
-enabled again the other sinks move by 10.6 % against a budget of 10 %, and after SNK0 is
-disabled they take 0.71 us to come back within 1 % against 0.5 us. The sinks hang on
+enabled again the other sinks move by 10.9 % against a budget of 10 %, and after SNK0 is
+disabled they take 0.74 us to come back within 1 % against 0.5 us. The sinks hang on
 NGD, about 6.9 pF, which the MND units restore, and there each output carries 3.7 uA in
 place of 5.0 uA, so NGD is restored more slowly; this cause is read from the circuit and
 not yet tried by a run. The enable settling there is 3.05 us in the fast range and
-3.40 us in the sleep range, and 2.72 and 3.01 us at ff_hot_low, past the design's budget
+3.39 us in the sleep range, and 2.72 and 3.00 us at ff_hot_low, past the design's budget
 of 2.5 us, though far inside the specification's 5 and 50 us; the trim's 0.5 pF on PG
 added about 0.17 us to each. These misses stand in signoff/pending (oe-kick-crossing and
 enable-settle-budget).
@@ -111,7 +111,7 @@ signoff/pending (trim-range-end).
 The crossings bound the output current. The core current is VGS(MN1)/R less the sense
 current, and here R sits at the end opposite to the MOS. The fast-range output spans
 3.70 to 6.50 uA over the crossings, against 4.65 to 5.23 uA over tt, ss_cold and ff_hot
-on the extracted core (``make results`` at the same commit). The margin of iout_corners
+on the extracted macro (``make results`` at commit 3362b7d, the same circuit). The margin of iout_corners
 is therefore 1.00 uA at the top (ss_cold_fast_passives) and 1.20 uA at the bottom
 (ff_hot_slow_passives), and the smallest started output of the enable bench (74.0 % of
 nominal) is also found at ff_hot_slow_passives. The line sensitivity, the loop gain and

@@ -100,7 +100,7 @@ The model rows compare the Python model, fitted from runs of the core alone at t
 
 The figures that no row holds (output peaks after enable and range steps, ripple against frequency, the absolute-current sigma, the range-switch recovery and the powered-down output current) are in the datasheet, doc/datasheet.md, with the run that made each.
 
-Three crossings of the ranges were also run once by `make crossings` at commit 4d5ba1a (ff at 2.7 V and 85 C, ss at 2.7 V and -40 C with the passives at bcs, ff at 3.6 V and 85 C with them at wcs). Every block runs and every row of the specification is met there, and the fast-range current spans 3.70 to 6.50 uA there. At the crossing with the smallest current (ff, 3.6 V, 85 C, passives at wcs) the design's own budgets for the output-enable kick and its recovery are missed, 10.6 % and 0.70 us against 10 % and 0.5 us, and the enable settling takes 3.23 us in the sleep range (doc/crossings.rst).
+Three crossings of the ranges were also run by `make crossings` at commit 9d8a7af, on the extracted macro (ff at 2.7 V and 85 C, ss at 2.7 V and -40 C with the passives at bcs, ff at 3.6 V and 85 C with them at wcs). Every block runs and every row of the specification is met there, and the fast-range current spans 3.70 to 6.50 uA there. At the crossing with the smallest current (ff, 3.6 V, 85 C, passives at wcs) the design's own budgets for the output-enable kick and its recovery are missed, 10.9 % and 0.74 us against 10 % and 0.5 us, and the enable settling takes 3.39 us in the sleep range (doc/crossings.rst).
 
 ## Layout
 
