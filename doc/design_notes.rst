@@ -388,7 +388,7 @@ brought the factoring back to 2 to 3 s and 100 TOhm did not, which points to piv
 ngspice's least accepted pivot of 1e-13 in the cold runs, so that the solver orders the
 matrix afresh again and again.
 
-The least pivot is now 1e-17 (pivtol in the [spice] options of both configurations). No
+The least pivot is now 1e-17 (pivtol in the [spice] options of every configuration). No
 shunt is added, so no node carries current that the circuit doesn't: the first 3 us of
 the same run at ss_cold take 16 s with 2.3 s of factoring in place of 74 s with 52 s, at
 the same timepoints and with output currents within 35 pA of the slow run's. The whole
