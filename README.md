@@ -236,7 +236,7 @@ The smallest step is the carry into TRIM4, where the four narrow segments add up
 
 ## Verification
 
-The project needs `signoff`, the sign-off command installed on the machine. Three configurations are signed off, and only a run whose last line is SIGNOFF PASS is signed off. A check that is not met stands in `signoff/pending` with its reason, and a run with such a row ends in SIGNOFF OPEN. Every row of the specification is met, and no row of the three configurations is on the list. The list holds the parts not built yet (the trim's records and datasheet section, which wait for the runs below), the design budgets still missed (enable settling of 2.5 us at ff_hot and at two crossings, the output-enable kick and recovery at one crossing, the trim's range at code 63 at one crossing, the range-step charge, the output-enable kick in the sleep range), the figures of this README and the datasheet that predate the trim and the macro, and one item whose reason starts with 'tool:'. That item records that signoff labels the rows of signoff/pohsib.toml as met on the schematic although the macro is simulated from its extraction, and no check depends on it.
+The project needs `signoff`, the sign-off command installed on the machine. Three configurations are signed off, and only a run whose last line is SIGNOFF PASS is signed off. A check that is not met stands in `signoff/pending` with its reason, and a run with such a row ends in SIGNOFF OPEN. Every row of the specification is met, and no row of the three configurations is on the list. The list holds the design budgets still missed (enable settling of 2.5 us at tt in the sleep range, at ff_hot and at two crossings, the output-enable kick and recovery at one crossing, the trim's range at code 63 at one crossing, the range-step charge, the output-enable kick in the sleep range) and one item whose reason starts with 'tool:'. That item records that signoff does not fail a plain deck whose node set names a node that does not exist, and tests/test_benches.py stands in for that check.
 
 | Configuration | Kind | What it checks |
 |---|---|---|
