@@ -18,15 +18,11 @@ LAYER = {"poly": (5, 0), "cont": (6, 0), 1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (
 PIN_DEPTH = 0.5
 SPACE = 0.21
 
-# the core's rails and the free corner right of its trim block, in the core's own um
-RAIL_Y = 0.5
-TIE_Y = 62.34
+# the free corner right of the core's trim block, in the core's own um
 INVERTER_X = 243.0
 NMOS_Y = 2.0
 PMOS_Y = 4.4
 SPINE_X = 240.94
-EN_Y = 36.14
-ENB_Y = 36.84
 
 
 def fail(message):
@@ -98,6 +94,17 @@ def free(x, y, low, high):
 
 metals = {metal: flat(metal) for metal in (1, 2, 3, 4, 5)}
 
+# the core's port texts, which sit on its rails and tracks
+texts = {}
+for metal in (1, 2, 3):
+    for shape in core.shapes(layer(metal, 25)).each():
+        if shape.is_text():
+            texts[shape.text.string] = (metal, shape.text.trans.disp.to_dtype(layout.dbu))
+for name in ("VDD", "VSS", "EN", "ENB"):
+    if name not in texts:
+        fail(f"the core has no port {name}")
+RAIL_Y, TIE_Y, EN_Y, ENB_Y = (texts[name][1].y for name in ("VSS", "VDD", "EN", "ENB"))
+
 # bias_enable in the corner right of the trim block, the NMOS on the substrate below the
 # core's n-well and the PMOS inside it, their gates joined by one poly strip
 x = INVERTER_X
@@ -141,11 +148,6 @@ for net, (low, high) in straps.items():
 
 # pins where the core's port labels meet its edge, as pin shapes and texts on datatype 2,
 # which Magic reads as ports; VDD and VSS get a short pin at the left end of their straps
-texts = {}
-for metal in (1, 2, 3):
-    for shape in core.shapes(layer(metal, 25)).each():
-        if shape.is_text():
-            texts[shape.text.string] = (metal, shape.text.trans.disp.to_dtype(layout.dbu) + shift)
 sides, boxes = {}, {}
 for name in PINS:
     if name in ("VDD", "VSS"):
@@ -156,6 +158,7 @@ for name in PINS:
         if name not in texts:
             fail(f"the core has no port {name}")
         metal, point = texts[name]
+        point += shift
         edge = 0.0 if point.x < width / 2 else width
         sides[name] = "left" if edge == 0.0 else "right"
         wire = metals[metal].interacting(database(pya.DBox(point, point).enlarged(0.005, 0.005)))
