@@ -90,7 +90,7 @@ residual:
 		grep "^residual $$corner:" build/residual/$$corner.log || exit 1; \
 	done
 
-# every row at three corners, on the schematic and on the extracted core, and the switch
+# every row at three corners, on the schematic and on the extracted macro, and the switch
 # bench for the datasheet
 ROW_BENCHES := enable ramp line loopgain match supply ripple model switch trim
 
@@ -107,7 +107,7 @@ results: layout
 		| tee build/results/table.md
 
 # the model over the whole operating area, untrimmed and trimmed, and the charge of a
-# duty-cycled output, from the model, trim and enable runs on the extracted core at three corners;
+# duty-cycled output, from the model, trim and enable runs on the extracted macro at three corners;
 # the trim bench's mismatch samples are left to make results
 records: layout
 	@rm -rf build/records

@@ -446,7 +446,8 @@ and their shapes overlap in y, so the box at RANGE's text found TRIM5. Where the
 covered the whole strap, the box at every right-edge pin under the strap found VDD. The
 macro's script now places each text at a point of its pin shape that no other pin shape
 comes near, VDD and VSS have a 2 um pin at the left end of their straps, and the LEF
-script stops when ``port class`` does not read back what it set.
+script stops when the box finds a port of another name or ``port class`` does not read
+back what it set. A pin table with RANGE moved onto TRIM5's text stopped it, as it should.
 
 The core's port texts, which sat 0.15 um inside the edge where the macro draws its own,
 were moved 1 um in while the cause was sought. That was not the cause, but it keeps the

@@ -9,6 +9,10 @@ gets $table
 while {[gets $table line] > 0} {
     lassign [split $line "\t"] name direction side layer x y
     box values [expr {$x - 0.01}]um [expr {$y - 0.01}]um [expr {$x + 0.01}]um [expr {$y + 0.01}]um
+    if {[port name] ne $name} {
+        puts "ERROR: the box at $x $y finds the port [port name], not $name"
+        exit 1
+    }
     set class [string map {inout bidirectional} $direction]
     port class $class
     switch $name {
@@ -17,7 +21,7 @@ while {[gets $table line] > 0} {
         default {port use [expr {$direction eq "output" ? "analog" : "signal"}]}
     }
     if {[port class] ne $class} {
-        puts "ERROR: no port label of $name at $x $y"
+        puts "ERROR: the class of $name reads [port class], not $class"
         exit 1
     }
 }

@@ -87,7 +87,6 @@ def macro_table(core, macro):
         added = flat_total - total
         own, limit = OTHER_RAIL_BUDGET.get(net, (None, None))
         if own:
-            rail = "vss" if own == "vdd" else "vdd"
             to_other = sum(value for other, value in flat_shares.items() if other != own) - \
                 sum(value for other, value in shares.items() if other != own)
             over |= to_other > limit

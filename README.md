@@ -106,7 +106,7 @@ Three crossings of the ranges were also run by `make crossings` at commit 9d8a7a
 
 ![pohsib layout](doc/pohsib_layout.png)
 
-The macro pohsib is drawn by layout/pohsib.py around the core's cell and measures 458.9 by 64.8 um (29753 um2, signoff's area figure). The core is placed as drawn, with the macro's lower-left corner at the origin. bias_enable is drawn in the free corner right of the trim block, its NMOS on the substrate below the core's n-well and its PMOS inside it, and its gate and drain rise on Metal3 to the EN and ENB tracks. VDD and VSS run as Metal5 straps along the top and bottom edges, stitched to the core's Metal1 rails by stacked vias wherever the core's own metal leaves room (43 on VDD and 45 on VSS). Every pin lies on the boundary, the outputs on the left beside their switches and the inputs on the right. Each is a pin shape with its text on datatype 2, from which Magic makes the LEF's ports.
+The macro pohsib is drawn by layout/pohsib.py around the core's cell and measures 458.9 by 64.8 um (29753 um2, signoff's area figure from `signoff run signoff/pohsib_macro.toml` at commit fbd1348). The core is placed as drawn, with the macro's lower-left corner at the origin. bias_enable is drawn in the free corner right of the trim block, its NMOS on the substrate below the core's n-well and its PMOS inside it, and its gate and drain rise on Metal3 to the EN and ENB tracks. VDD and VSS run as Metal5 straps along the top and bottom edges, stitched to the core's Metal1 rails by stacked vias wherever the core's own metal leaves room (43 on VDD and 45 on VSS, as `make layout` prints at commit 7dc98f6). Every pin lies on the boundary, the outputs on the left beside their switches and the inputs on the right. Each is a pin shape with its text on datatype 2, from which Magic makes the LEF's ports.
 
 pohsib_core is drawn by layout/pohsib_core.py from the kit's PCells. A PMOS row of 55 units (MP2, MP3, SRC0 and SRC1, ten each, MP1 with six, the trim's whole units, four for TRIM6, two for TRIM5 and one for TRIM4, and a dummy at each end) sits in one n-well at the top, centred over the NMOS array of 52 three-device stacks (MND and SNK0 to SNK3) at the bottom, and one horizontal Metal2 track for each drain net between them. The loop (MN1, MN2, R as eight rppd strips, the MIM at X, the sense and start-up devices, the MP3 cascode with its bias, and the clamps) is on the right. The rest of the trim sits right of the loop: the 0.47/10 stacks of TRIM0 to TRIM3 in four rows with their power-down pull-ups, the seven drain switches under the loop's top row and the six inverters on the bottom rail. TRIM0 to TRIM5 leave their inverters for the right edge on Metal2 tracks above the n-well tie. The output enables, RANGE and TRIM6 rise from their tracks to Metal4 lines over the tie, which cross the core to Metal3 stubs at the right edge. The lines keep clear of the rail's middle, where the VDD stitches land, and stay above PG's gates but for the two lowest. On the left, next to the arrays, are the switch drivers and the cancellation gates, PMOS above and NMOS below, with the six cancellation capacitors over the NMOS drivers, where only driven nodes lie beneath them, and beyond them the drain switches with their inverters. PG, NGD, EN and ENB reach the gates on the left over Metal4 straps, and grounded shield tracks run between the driver tracks of different sinks, because a driver's falling edge otherwise coupled into the next sink's switch gate. PG runs over the n-well beside a VDD track, so its wiring goes to the rail that it follows, and NGD runs beside a VSS track away from the switched buses. Grounded shield tracks separate the buses, pins and enables of different outputs, because a bus swings by about 2 V when its output is enabled and would otherwise kick its neighbour.
 
@@ -134,7 +134,7 @@ Moving the inputs to the right edge changed the core's own wiring against the co
 
 NGD also carries about 6.3 pF of gate oxide of the sink units and MND, which the extraction keeps in the devices, and 0.22 pF of cancellation MIM, about 6.9 pF in all. PG carries 607 um2 of gate (2.83 pF at 4.67 fF/um2), 36 fF of cancellation MIM and the wiring above, 3.15 pF against the design's budget of 4 pF. The trim added 140.5 um2 of gate (seven whole units and fifteen 0.47/10 devices) and removed MP1's four units (40 um2), and its T6 track beside PG adds 24 fF of the wiring.
 
-Pins, with y from the macro's lower-left corner (from `make layout`, which writes build/layout/pohsib_pins.tsv). Each signal pin is 0.5 um long from its edge, and the inputs on each metal lie at a pitch of 0.51 um.
+Pins, with y from the macro's lower-left corner (from `make layout` at commit 7dc98f6, which writes build/layout/pohsib_pins.tsv). Each signal pin is 0.5 um long from its edge, and the inputs on each metal lie at a pitch of 0.51 um.
 
 | Pin | Side | Layer | y, um | Width, um |
 |---|---|---|---|---|
@@ -297,7 +297,7 @@ The time of one run on one thread, from the extracted half of `make results` at 
 | model | 276 to 289 | 3, and 1 for the sense-length fault | 1120 |
 | trim | 232 to 242, 40 to 52 a sample | 3 corners and 30 samples, and 3 for the swapped-bits fault | 2800 |
 
-That is about 9600 CPU seconds, or about 20 minutes on 8 cores and well over an hour on 2, plus the unit tests, the installs and the copies that the faults make. The longest single run, the model bench at ff_hot, takes under 5 minutes. Before the least pivot was lowered (see the design notes) the runs at ss_cold took three to six times as long.
+That is about 9600 CPU seconds, or about 20 minutes on 8 cores and well over an hour on 2, plus the unit tests, the installs and the copies that the faults make. The longest single run, the model bench at ff_hot, takes under 5 minutes. Before the least pivot was lowered (see the design notes) the runs at ss_cold took three to six times as long. The whole `.ci/run` took 1440 s on a clean clone at commit 7dc98f6, on 8 cores.
 
 ## Use
 
