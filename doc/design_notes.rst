@@ -452,3 +452,39 @@ back what it set. A pin table with RANGE moved onto TRIM5's text stopped it, as 
 The core's port texts, which sat 0.15 um inside the edge where the macro draws its own,
 were moved 1 um in while the cause was sought. That was not the cause, but it keeps the
 core's texts away from the box.
+
+Singular matrix at the joins of R
+---------------------------------
+
+Some runs on the extracted macro printed "singular matrix: check node" on a net between
+two strips of R and went on. The match bench at ff_hot (commit 56ab930, stopped once
+the first 15 samples had their operating points) printed it in samples 2, 7 and 14, on
+xdut.net_354_27_7, net_354_27_3 and net_354_27_11, and not in the nominal run or the
+other twelve samples. The enable, line and ripple benches at ff_hot printed none. The warning comes from the first factorization of the operating point, and
+gmin stepping then converges.
+
+R extracts as drawn. The eight strips are eight rppd devices of 1/44 with VSS as body
+terminal, and the seven joins carry 0.40 to 0.43 fF each. Magic also makes a net of every
+strip's own body, which no device names. Each holds 6.6 to 7.9 fF to VSS, 0.53 fF to the
+next body, 40 aF to each end of its strip, and up to 0.12 fF to NG and X, and signoff
+ties it to ground through 1e15 Ohm as floating metal. The rppd model already holds the
+body's capacitance to its body terminal (about 3.2 fF at each end of a 1/44 strip), so
+these nets count it a second time on nodes that follow nothing. With them in the matrix
+the factorization stops at a join. In sample 7 it stops at every least pivot from 1e-17
+to 1e-12 and with none given, so the pivtol option is not the cause. With every body net
+folded onto the two ends of its strip, half of each of its capacitances to each end, or
+dropped, the operating point of each of the three samples and the whole runs of samples
+2 and 7 printed no warning (plain ngspice runs of the same decks with the netlist so
+edited, not committed).
+
+The operating point that gmin stepping finds is the right one. In sample 2 every node
+lies within 76 nV of the point found with the body nets dropped, and the whole match runs
+of samples 2 and 7 with the body nets folded give every current, ratio and pair figure to
+six digits, the disabled current within 0.003 % and the enabled shift within 5e-5 % of
+the output current.
+
+The body nets come from Magic's extraction of any rppd, not from how R or its joins are
+drawn, so nothing in the layout, the schematic or the benches can remove them. The mend
+belongs to signoff's extraction, which should put a resistor body's capacitance on the
+device's ends or leave out the part that the model holds. Until then a singular matrix on
+a join of R, followed by converged gmin stepping, is this one.
