@@ -40,9 +40,9 @@ UNITS = {"MP1": 6, "MP2": 10, "MP3": 10, "SRC0": 10, "SRC1": 10, "T6": 4, "T5": 
 # a track where their extents stay apart, and the T tracks above PG pack closer than the
 # pitch, the highest landing on the drain contacts of the PMOS row
 TRACK = {
-    "NGD": 0, "VSS": 1, "DF3": 2, "DS3": 3, "DF2": 5, "DS2": 6, "DF1": 8, "DS1": 9,
+    "NGD": -1, "VSS": 0, "DF3": 2, "DS3": 3, "DF2": 5, "DS2": 6, "DF1": 8, "DS1": 9,
     "DF0": 11, "DS0": 12, "QF1": 14, "QS1": 15, "QF0": 17, "QS0": 18, "X": 20, "VDD": 21, "PG": 22,
-    "NG": 2, "S": 3, "EN": 4, "ENB": 5, "S3": 6, "VB": 7, "NC": 19,
+    "NG": 2, "S": 3, "ENB": 4, "EN": 5, "S3": 6, "VB": 7, "NC": 19,
     "QR0": 19, "SRC0": 20, "OESRCB0": 21, "OESRC0": 22,
     "OESRC1": 24, "OESRCB1": 25, "SRC1": 26, "QR1": 27, "RANGEB": 28, "RANGE": 29,
     "DR0": 1, "DR1": 0, "DR2": -1, "DR3": -2, "SNK0": -4, "OESNK0": -5, "SNK1": -7, "OESNK1": -8,
@@ -59,16 +59,22 @@ for k in range(4):
 
 # shield tracks between the nets of different outputs, each as long as the nets it
 # separates, with the place of its tie: the right end of the array, the gap between the
-# two rows of switches, or the gap on the left of a bottom switch
+# two rows of switches (from there on alone, where its track serves other nets further
+# left), or the gap on the left of a bottom switch; each shield sits on the
+# rail that its outputs' pins follow (VDD beside the sinks, VSS beside the sources), so
+# supply ripple draws no current through it, and the sinks meet the sources across a pair
+# of narrow shields, one on each rail
 SHIELD = {
-    4: ("VSS", "array", ["DS3", "DF2"]), 7: ("VSS", "array", ["DS2", "DF1"]),
-    10: ("VSS", "array", ["DS1", "DF0"]), 13: ("VSS", "array", ["DS0", "QF1"]),
+    1: ("VDD", "gap", ["VSS", "DF3"]),
+    4: ("VDD", "switches", ["DS3", "DF2"]), 7: ("VDD", "switches", ["DS2", "DF1"]),
+    10: ("VDD", "switches", ["DS1", "DF0"]),
+    12.657: ("VDD", "switches", ["DS0", "QF1"], 0.2), 13.343: ("VSS", "array", ["DS0", "QF1"], 0.2),
     16: ("VSS", "array", ["QS1", "QF0"]),
     23: ("VDD", "switches", ["QR0", "SRC0", "OESRCB0", "OESRC0", "OESRC1", "OESRCB1", "SRC1", "QR1"]),
-    -3: ("VSS", "switches", ["DR1", "DR2", "DR3", "SNK0", "OESNK0"]),
-    -6: ("VSS", "XSWF0", ["SNK0", "OESNK0", "SNK1", "OESNK1"]),
-    -9: ("VSS", "XSWF1", ["SNK1", "OESNK1", "SNK2", "OESNK2"]),
-    -12: ("VSS", "XSWF2", ["SNK2", "OESNK2", "SNK3", "OESNK3"]),
+    -3: ("VDD", "switches", ["DR1", "DR2", "DR3", "SNK0", "OESNK0"]),
+    -6: ("VDD", "XSWF0", ["SNK0", "OESNK0", "SNK1", "OESNK1"]),
+    -9: ("VDD", "XSWF1", ["SNK1", "OESNK1", "SNK2", "OESNK2"]),
+    -12: ("VDD", "XSWF2", ["SNK2", "OESNK2", "SNK3", "OESNK3"]),
 }
 # between the drivers of different sinks, since a driver's falling edge coupled into the
 # next driver's gate through their parallel tracks
@@ -127,7 +133,7 @@ SWITCH_TOP = [
 ]
 
 # switch drivers and charge cancellation, PMOS above and NMOS below, one output after the
-# other from the array; their bias gates (PG, NGD) reach Metal4 straps, not tracks
+# other from the array; their bias gates (PG, NGD) reach Metal5 straps, not tracks
 CANCEL_TOP = [
     ("XDRR_B", "pmosHV", 1, 1, 1, 1, ["VDD", "DRR_1"], "PG"),
     ("XDRR_E", "pmosHV", 1, 0.4, 1, 1, ["VDD", "DRR_1"], "EN"),
@@ -212,6 +218,7 @@ LAYER = {"poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0),
          1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), "tm1": (126, 0),
          "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0)}
 SPACE = {1: 0.18, 2: 0.21, 3: 0.21, 4: 0.21}
+STRAP_METAL = {"PG": 5, "NGD": 5, "EN": 4, "ENB": 4}
 
 
 class Watch:
@@ -454,7 +461,7 @@ def side_device(entry, x, row, metal, y=None, rail=None, passing=()):
     stack(x - 0.55, bar, 1, 3, gate)
     if gate in straps:
         rect(3, x - 0.65, bar, x - 0.45, straps[gate], gate)
-        stack(x - 0.55, straps[gate], 3, 4, gate)
+        stack(x - 0.55, straps[gate], 3, STRAP_METAL[gate], gate)
     else:
         drop(gate, x - 0.55, bar, 3)
 
@@ -627,11 +634,13 @@ for k, (low, high) in enumerate(TRIM_INVERTERS):
 if x > spine_x - 0.5:
     fail(f"trim inverters run to {x:.2f}, into the tie spine")
 
-# Metal4 straps that bring PG and NGD over the switch region, from their first gate taps
+# straps that bring PG and NGD over the switch region from their first gate taps, on Metal5,
+# two levels above the risers that cross them, because every crossing of a riser that
+# follows the other rail carries supply ripple into the line
 straps = {"PG": track_y("PG"), "NGD": track_y("NGD"), "EN": track_y("EN"), "ENB": track_y("ENB")}
 strap_right = {"PG": gap_x(tap_gaps(PMOS_ROW)[0], PMOS_ROW), "NGD": gap_x(tap_gaps(NMOS_ROW)[0])}
-stack(strap_right["PG"], straps["PG"], 2, 4, "PG")
-stack(strap_right["NGD"], straps["NGD"], 3, 4, "NGD")
+stack(strap_right["PG"], straps["PG"], 2, STRAP_METAL["PG"], "PG")
+stack(strap_right["NGD"], straps["NGD"], 3, STRAP_METAL["NGD"], "NGD")
 
 # EN and ENB come over the array from their gate drops in the loop region
 for line in ("EN", "ENB"):
@@ -672,7 +681,7 @@ for name, side, line, driven in CANCEL_CAPS:
     landings[driven].append(plate_x)
     via_x = x + 1.2
     via_y = straps[line]
-    stack(via_x, via_y, 4, 5, line)
+    stack(via_x, via_y, STRAP_METAL[line], 5, line)
     square(5, via_x, via_y, 0.8)
     square("tv1", via_x, via_y, 0.42)
     rect("tm1", via_x - 1.0, cap_bottom + side - 2.5, via_x + 1.0, via_y + 1.0)
@@ -693,7 +702,7 @@ for entry in SWITCH_BOTTOM:
 core_left_switches = x
 
 # the far PMOS slide left until their drops pass the gates of the switches below
-shield_risers = [switch_x[tie] - 0.55 for supply, tie, beside in SHIELD.values() if tie in switch_x]
+shield_risers = [switch_x[shield[1]] - 0.55 for shield in SHIELD.values() if shield[1] in switch_x]
 x = switch_gap_x - 1.0
 for entry in CANCEL_TOP_FAR:
     x -= side_width(entry) + DEVICE_GAP
@@ -706,7 +715,7 @@ core_left = min(x, core_left_switches) - 2.0
 # the straps reach every gate and top plate that uses them
 for line in ("PG", "NGD", "EN", "ENB"):
     half = 0.3 if line in ("PG", "NGD") else 0.15
-    rect(4, core_left + 1.0, straps[line] - half, strap_right[line] + 0.2, straps[line] + half)
+    rect(STRAP_METAL[line], core_left + 1.0, straps[line] - half, strap_right[line] + 0.2, straps[line] + half)
 core_right = max(loop_right, resistor_x + length + 2.0, via_x + 2.0) + 1.0
 edge_left, edge_right = core_left - 1.0, core_right + 1.0
 
@@ -728,23 +737,32 @@ for net in PORTS_LEFT + PORTS_RIGHT:
 
 # shields and their ties
 ties = {}
-for track, (supply, place_of_tie, beside) in SHIELD.items():
+for track, (supply, place_of_tie, beside, *width) in SHIELD.items():
     y = track_base + TRACK_PITCH * track
-    if not {-1, 1} <= {TRACK[net] - track for net in beside}:
+    half = width[0] / 2 if width else 0.15
+    offsets = [TRACK[net] - track for net in beside]
+    if not (any(-1 <= step < 0 for step in offsets) or any(0 < step <= 1 for step in offsets)) \
+            or not (any(step < 0 for step in offsets) and any(step > 0 for step in offsets)):
         fail(f"shield on track {track} has none of {beside} on one side")
     if place_of_tie == "array":
         tie = (array_right - 0.5, TOP_TAP_Y + 0.5)
+    elif place_of_tie == "gap":
+        tie = (switch_gap_x, NTAP_Y + 0.5)
     elif place_of_tie == "switches":
         tie = (switch_gap_x, RAIL_Y + 0.5 if supply == "VSS" else NTAP_Y + 0.5)
     else:
-        tie = (switch_x[place_of_tie] - 0.55, RAIL_Y + 0.5)
         # this riser also screens the gate riser of one output on Metal3 from the pin
         # riser of the next on Metal1, so it is drawn on both
-        rect(3, tie[0] - 0.1, NMOS_Y, tie[0] + 0.1, y, supply)
-        stack(tie[0], y, 1, 3, supply)
+        riser = switch_x[place_of_tie] - 0.55
+        rect(3, riser - 0.1, NMOS_Y, riser + 0.1, y, supply)
+        rect(1, riser - 0.1, NMOS_Y, riser + 0.1, y, supply)
+        stack(riser, y, 1, 3, supply)
+        tie = (switch_gap_x, NTAP_Y + 0.5) if supply == "VDD" else (riser, RAIL_Y + 0.5)
     left = max(min(spans[net][0] for net in beside) - 0.3, edge_left)
     right = max(spans[net][1] for net in beside) + 0.3
-    rect(2, min(left, tie[0] - 0.2), y - 0.15, max(right, tie[0] + 0.2), y + 0.15, supply)
+    if place_of_tie == "gap":
+        left = tie[0]
+    rect(2, min(left, tie[0] - 0.2), y - half, max(right, tie[0] + 0.2), y + half, supply)
     square(1, tie[0], y, 0.32, supply)
     square("v1", tie[0], y, 0.19)
     ties.setdefault((tie, supply), []).append(y)
@@ -759,10 +777,21 @@ rect(1, edge_left, NTAP_Y + 0.16, edge_right, NTAP_Y + 0.84, "VDD")
 rect(1, edge_left, RAIL_Y + 0.16, edge_right, RAIL_Y + 0.84, "VSS")
 port(1, "VDD", edge_left + 0.15, NTAP_Y + 0.5)
 port(1, "VSS", edge_left + 0.15, RAIL_Y + 0.5)
-rect("nwell", core_left - 0.62, track_y("QF1") - 0.35, core_right + 0.62, NTAP_Y + 1.62)
+# n-well under the nets that follow VDD and under the PMOS, substrate under those that
+# follow VSS: the source tracks and pins run on the substrate, over the array and in the
+# switch region, and so does NGD's strap; the sink tracks and pins and PG's strap keep the
+# n-well, whose parts meet at the left edge
+source_floor = track_y("QS0") + 0.5
+switch_floor = track_y("QR1") + 0.5
+switch_right = array_left - 2.0
+rect("nwell", switch_right, source_floor, core_right + 0.62, NTAP_Y + 1.62)
+rect("nwell", core_left - 0.62, switch_floor, switch_right, NTAP_Y + 1.62)
+rect("nwell", array_right, track_y("QF1") - 0.35, core_right + 0.62, source_floor)
 rect("nwell", trim_x - 0.62, inverter_tie - 0.62, core_right + 0.62, track_y("QF1") - 0.35)
-# the pin tracks of the sinks run over the n-well, as their schematic assumed
-rect("nwell", core_left - 0.62, track_y("OESNK3") - 1.0, array_left - 1.0, track_y("QF1"))
+rect("nwell", core_left - 0.62, track_y("OESNK3") - 1.0, switch_right, straps["NGD"] - 1.2)
+rect("nwell", core_left - 0.62, straps["NGD"] + 1.2, switch_right, track_y("DS0") + 1.0)
+rect("nwell", core_left - 0.62, track_y("OESNK3") - 1.0, core_left + 0.5, switch_floor)
+rect("nwell", core_left - 0.62, straps["PG"] - 0.8, switch_right - 1.5, straps["PG"] + 0.8)
 rect("tgo", edge_left, RAIL_Y - 1.0, edge_right, NTAP_Y + 2.0)
 
 # inputs that cross the core, each from a riser on its track to the right edge
