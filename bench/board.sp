@@ -28,18 +28,25 @@ Rtrim4 trim4_drv trim4 1k
 Rtrim5 trim5_drv trim5 1k
 Rtrim6 trim6_drv trim6 1k
 
-* sink loads, PMOS diodes near 1.0 V at 5 uA, each with its ammeter
+* sink loads, PMOS diodes near 1.0 V at 5 uA, each with its ammeter and a source between
+* the pin and the load, which stays at 0 V but in the compliance bench
 Vsnk0 vdd lsnk0 0
 Vsnk1 vdd lsnk1 0
 Vsnk2 vdd lsnk2 0
 Vsnk3 vdd lsnk3 0
-XLSNK0 snk0 snk0 lsnk0 lsnk0 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLSNK1 snk1 snk1 lsnk1 lsnk1 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLSNK2 snk2 snk2 lsnk2 lsnk2 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLSNK3 snk3 snk3 lsnk3 lsnk3 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Vpsnk0 snk0 psnk0 0
+Vpsnk1 snk1 psnk1 0
+Vpsnk2 snk2 psnk2 0
+Vpsnk3 snk3 psnk3 0
+XLSNK0 psnk0 psnk0 lsnk0 lsnk0 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLSNK1 psnk1 psnk1 lsnk1 lsnk1 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLSNK2 psnk2 psnk2 lsnk2 lsnk2 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLSNK3 psnk3 psnk3 lsnk3 lsnk3 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* source loads, NMOS diodes near 1.0 V at 5 uA
+* source loads, NMOS diodes near 1.0 V at 5 uA, the same way
 Vsrc0 lsrc0 0 0
 Vsrc1 lsrc1 0 0
-XLSRC0 src0 src0 lsrc0 0 sg13_hv_nmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XLSRC1 src1 src1 lsrc1 0 sg13_hv_nmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+Vpsrc0 src0 psrc0 0
+Vpsrc1 src1 psrc1 0
+XLSRC0 psrc0 psrc0 lsrc0 0 sg13_hv_nmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XLSRC1 psrc1 psrc1 lsrc1 0 sg13_hv_nmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u

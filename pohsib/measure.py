@@ -293,3 +293,60 @@ def pair_pct(a, b):
     if mean == 0:
         raise MeasureError("pair mean is zero")
     return 100 * (a - b) / mean
+
+
+def band_ends(x, y, x_ref, band=0.01):
+    """Lowest and highest x around x_ref between which y stays within band of y(x_ref).
+
+    x must be monotonic, in either direction. A side on which y never leaves the band
+    within the sweep, and a curve with no sample inside the band, raise MeasureError.
+    """
+    x = _array(x, "sweep")
+    y = _array(y, "curve")
+    x_ref = _number(x_ref, "reference")
+    band = _number(band, "band")
+    if band <= 0:
+        raise MeasureError(f"band must be positive, got {band:g}")
+    if x.size != y.size:
+        raise MeasureError(f"sweep has {x.size} points but the curve has {y.size}")
+    if x.size < 3:
+        raise MeasureError(f"sweep has {x.size} points, at least 3 are needed")
+    if np.all(np.diff(x) < 0):
+        x, y = x[::-1], y[::-1]
+    elif not np.all(np.diff(x) > 0):
+        raise MeasureError("sweep is not monotonic")
+    if not x[0] < x_ref < x[-1]:
+        raise MeasureError(f"reference {x_ref:g} is not inside the sweep ({x[0]:g}, {x[-1]:g})")
+
+    reference = float(np.interp(x_ref, x, y))
+    if reference == 0:
+        raise MeasureError(f"the curve is zero at the reference {x_ref:g}")
+    deviation = y / reference - 1
+    if not np.any(np.abs(deviation) <= band):
+        raise MeasureError(f"no sample lies within {band * 100:g} % of the value at the reference {x_ref:g}")
+
+    # walk out from the reference to the first sample outside the band on each side
+    ends = []
+    for side, order in (("low", np.flatnonzero(x < x_ref)[::-1]), ("high", np.flatnonzero(x > x_ref))):
+        previous_x, previous = x_ref, 0.0
+        for index in order:
+            if abs(deviation[index]) > band:
+                edge = math.copysign(band, deviation[index])
+                fraction = (edge - previous) / (deviation[index] - previous)
+                ends.append(float(previous_x + fraction * (x[index] - previous_x)))
+                break
+            previous_x, previous = x[index], deviation[index]
+        else:
+            end = x[0] if side == "low" else x[-1]
+            raise MeasureError(f"the curve stays within {band * 100:g} % on the {side} side to the sweep's end at {end:g}")
+    return ends[0], ends[1]
+
+
+def narrowest(ends):
+    """The highest low end and the lowest high end of (low, high) pairs."""
+    ends = list(ends)
+    if not ends:
+        raise MeasureError("no ends given")
+    lows = [_number(low, "low end") for low, _ in ends]
+    highs = [_number(high, "high end") for _, high in ends]
+    return max(lows), min(highs)

@@ -172,8 +172,55 @@ def switch(folder, vdd):
             emit("oe_recovery_us", measure.settle_time(t[inside], columns[current][inside], event, NOMINAL["fast"]) * 1e6)
 
 
+def compliance(folder, vdd):
+    """Pin voltage from the load's rail at each end of the 1 % band, each output and range."""
+    ends, nominal, checks = {}, {}, []
+    for mode in ("fast", "sleep"):
+        t, running = measure.read_table(folder / f"compliance_{mode}_tran.txt", CURRENTS)
+        for output, current in zip(OUTPUTS, CURRENTS):
+            pin = f"v({output})"
+            sweep, columns = measure.read_table(folder / f"compliance_{mode}_{output}.txt", [pin, "v(vdd)", current])
+            rail = columns["v(vdd)"] if output.startswith("snk") else 0.0
+            from_rail = columns[pin] - rail
+
+            # the nominal load point, checked against the transient as the line bench does
+            settled = measure.final_value(t, running[current], t[0])
+            static = float(np.interp(0.0, sweep, columns[current]))
+            checks.append(100 * (static - settled) / settled)
+            if abs(static - settled) > 0.01 * abs(settled):
+                raise MeasureError(f"{output}, {mode}: the sweep gives {static:.4g} A at 0 V, the transient {settled:.4g} A")
+            if static < NOMINAL[mode] / 2:
+                raise MeasureError(f"{output}, {mode}: {static * 1e6:.3g} uA at the nominal load, below half its nominal current")
+            nominal[mode, output] = (static, float(np.interp(0.0, sweep, from_rail)))
+
+            # the band is walked along the sweep, because a pin that its output no longer drives
+            # stops at a junction beside the rail while the source moves on
+            try:
+                low, high = measure.band_ends(sweep, columns[current], 0.0)
+            except MeasureError as error:
+                raise MeasureError(f"{output}, {mode}: {error}") from None
+            ends[mode, output] = tuple(float(np.interp(end, sweep, from_rail)) for end in (low, high))
+            if not ends[mode, output][0] < nominal[mode, output][1] < ends[mode, output][1]:
+                raise MeasureError(f"{output}, {mode}: the pin does not rise with the series source")
+
+    # each figure for every output in the fast range, then in the sleep range
+    modes = ("fast", "sleep")
+    for check in checks:
+        emit("dc_against_tran_pct", check)
+    for mode in modes:
+        for output in OUTPUTS:
+            emit("iout_nominal_ua", nominal[mode, output][0] * 1e6)
+    for mode in modes:
+        for output in OUTPUTS:
+            emit("pin_nominal_v", nominal[mode, output][1])
+    for side, name in ((0, "compliance_low_v"), (1, "compliance_high_v")):
+        for mode in modes:
+            for output in OUTPUTS:
+                emit(name, ends[mode, output][side])
+
+
 BENCHES = {"enable": enable, "ramp": ramp, "line": line, "ripple": ripple, "supply": supply, "residual": residual,
-           "match": match, "switch": switch}
+           "match": match, "switch": switch, "compliance": compliance}
 
 
 def main(argv):

@@ -6,10 +6,12 @@ import pytest
 
 from pohsib.measure import (
     MeasureError,
+    band_ends,
     crossing,
     excess_charge,
     final_value,
     line_sensitivity,
+    narrowest,
     on_time_ends,
     pair_pct,
     peak_pct,
@@ -416,3 +418,85 @@ def test_excess_charge_rejects_garbled_input():
         excess_charge(t, y[:-1], 20e-6, 5e-6)
     with pytest.raises(MeasureError, match="zero"):
         excess_charge(t, np.zeros_like(t), 20e-6, 5e-6)
+
+
+# band_ends
+
+def knee_curve(pin):
+    # flat at 5 uA between 0.5 and 2.0 V with a slope of 0.2 %/V, falling 50 %/V beyond either knee
+    current = 5e-6 * (1 + 0.002 * (pin - 1.0))
+    current = np.where(pin < 0.5, current - 5e-6 * 0.5 * (0.5 - pin), current)
+    return np.where(pin > 2.0, current - 5e-6 * 0.5 * (pin - 2.0), current)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_ends_of_a_known_curve(order):
+    pin = np.linspace(-1.0, 3.0, 401)[::order]
+    low, high = band_ends(pin, knee_curve(pin), 1.0)
+
+    # the band is 1 % of 5 uA at 1.0 V; at 0.5 V the slope has used 0.1 % of it and at 2.0 V
+    # it stands at +0.2 %, so 1.2 % remain to the lower edge
+    assert low == pytest.approx(0.5 - 0.009 / 0.502, abs=1e-6)
+    assert high == pytest.approx(2.0 + 0.012 / 0.498, abs=1e-6)
+
+
+def test_band_ends_follow_the_reference():
+    pin = np.linspace(-1.0, 3.0, 401)
+    curve = knee_curve(pin)
+    assert band_ends(pin, curve, 1.0) != pytest.approx(band_ends(pin, curve, 1.9), abs=1e-3)
+    assert band_ends(pin, -curve, 1.0) == pytest.approx(band_ends(pin, curve, 1.0), abs=1e-12)
+
+
+def test_band_ends_stop_at_the_first_exit():
+    # a dip outside the band at the one sample at 2.5 V ends the range there, though the curve
+    # returns beyond it
+    pin = np.linspace(0.0, 4.0, 401)
+    curve = np.where(np.abs(pin - 2.5) < 0.005, 0.9, 1.0)
+    curve = np.where(pin < 0.295, 0.5, curve)
+    low, high = band_ends(pin, curve, 1.0)
+    assert low == pytest.approx(0.3 - 0.02 * 0.01, abs=1e-9)
+    assert high == pytest.approx(2.49 + 0.1 * 0.01, abs=1e-9)
+
+
+@pytest.mark.parametrize("side, curve", [("low", lambda pin: np.where(pin > 2.0, 0.5, 1.0)),
+                                         ("high", lambda pin: np.where(pin < 0.0, 0.5, 1.0))])
+def test_band_ends_refuse_a_curve_that_never_leaves(side, curve):
+    pin = np.linspace(-1.0, 3.0, 41)
+    with pytest.raises(MeasureError, match=f"within 1 % on the {side} side"):
+        band_ends(pin, curve(pin), 1.0)
+
+
+def test_band_ends_refuse_a_curve_that_never_enters():
+    # a steep curve whose reference lies between two samples 20 % apart
+    pin = np.linspace(0.0, 2.0, 3)
+    with pytest.raises(MeasureError, match="no sample"):
+        band_ends(pin, np.array([1.0, 1.2, 1.4]), 0.5)
+
+
+@pytest.mark.parametrize("pin, curve, reference, message", [
+    (np.linspace(0, 1, 11), np.zeros(11), 0.5, "zero"),
+    (np.linspace(0, 1, 11), np.ones(11), 1.5, "not inside"),
+    (np.linspace(0, 1, 11), np.ones(10), 0.5, "points"),
+    (np.array([0, 0.2, 0.1, 0.3]), np.ones(4), 0.15, "monotonic"),
+    (np.linspace(0, 1, 11), np.where(np.arange(11) == 3, np.nan, 1.0), 0.5, "nan"),
+    (np.linspace(0, 1, 11), np.ones(11), "garbled", "not a number"),
+    (np.linspace(0, 1, 2), np.ones(2), 0.5, "at least 3"),
+])
+def test_band_ends_reject_garbled_input(pin, curve, reference, message):
+    with pytest.raises(MeasureError, match=message):
+        band_ends(pin, curve, reference)
+
+
+# narrowest
+
+def test_narrowest_in_both_orders():
+    ends = [(-2.3, 0.4), (-2.1, 0.7)]
+    assert narrowest(ends) == (-2.1, 0.4)
+    assert narrowest(ends[::-1]) == (-2.1, 0.4)
+
+
+def test_narrowest_rejects_garbled_input():
+    with pytest.raises(MeasureError, match="no ends"):
+        narrowest([])
+    with pytest.raises(MeasureError, match="not a number"):
+        narrowest([(-2.3, "x")])

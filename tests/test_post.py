@@ -308,6 +308,76 @@ def test_line_refuses_a_sweep_at_another_operating_point(tmp_path):
         post.line(tmp_path, VDD)
 
 
+# compliance
+
+def compliance_files(folder, shifts=None, settled=None):
+    """Sweeps whose band ends lie at known pin voltages from each load's rail, both ranges."""
+    shifts = shifts or {}
+    sweep = np.round(np.arange(-4.0, 4.0001, 0.02), 10)
+    for mode, nominal in (("fast", 5.2e-6), ("sleep", 0.52e-6)):
+        t = np.linspace(0, 16e-6, 801)
+        write_table(folder / f"compliance_{mode}_tran.txt", t,
+                    [np.full_like(t, nominal if settled is None else settled)] * 6)
+        for output in post.OUTPUTS:
+            sink = output.startswith("snk")
+            load = VDD - 1.15 if sink else 1.1
+            pin = load + sweep
+            rail = VDD if sink else 0.0
+            low, high = np.array([-2.3, 2.0]) if sink else np.array([-2.0, 2.9])
+            low, high = np.array([low, high]) + shifts.get((mode, output), (0.0, 0.0))
+
+            # flat, falling 50 %/V past the low end and rising 10 %/V past the high end
+            from_rail = pin - rail
+            current = nominal * (1 - 0.5 * np.clip(low - from_rail, 0, None) + 0.1 * np.clip(from_rail - high, 0, None))
+            write_table(folder / f"compliance_{mode}_{output}.txt", sweep, [pin, np.full_like(sweep, VDD), current])
+
+
+def test_compliance_known_ends(tmp_path, capsys):
+    compliance_files(tmp_path)
+    post.compliance(tmp_path, VDD)
+    found = figures(capsys)
+    sinks, sources = [-2.3 - 0.02, 2.0 + 0.1], [-2.0 - 0.02, 2.9 + 0.1]
+    for index in range(2):
+        block = slice(6 * index, 6 * index + 6)
+        assert found["compliance_low_v"][block] == pytest.approx([sinks[0]] * 4 + [sources[0]] * 2, abs=1e-6)
+        assert found["compliance_high_v"][block] == pytest.approx([sinks[1]] * 4 + [sources[1]] * 2, abs=1e-6)
+    assert found["pin_nominal_v"] == pytest.approx([-1.15] * 4 + [1.1] * 2 + [-1.15] * 4 + [1.1] * 2, abs=1e-9)
+    assert found["iout_nominal_ua"] == pytest.approx([5.2] * 6 + [0.52] * 6, rel=1e-9)
+
+
+def test_compliance_keeps_each_output_and_range_apart(tmp_path, capsys):
+    compliance_files(tmp_path, shifts={("fast", "snk2"): (0.3, 0.0), ("sleep", "src1"): (0.0, -0.4)})
+    post.compliance(tmp_path, VDD)
+    found = figures(capsys)
+    assert found["compliance_low_v"][2] == pytest.approx(-2.32 + 0.3, abs=1e-6)
+    assert found["compliance_high_v"][11] == pytest.approx(3.0 - 0.4, abs=1e-6)
+    assert found["compliance_low_v"][:2] + found["compliance_low_v"][3:4] == pytest.approx([-2.32] * 3, abs=1e-6)
+
+
+def test_compliance_refuses_a_sweep_at_another_operating_point(tmp_path):
+    compliance_files(tmp_path, settled=0.1e-6)
+    with pytest.raises(MeasureError, match="transient"):
+        post.compliance(tmp_path, VDD)
+
+
+def test_compliance_refuses_an_end_beyond_the_sweep(tmp_path):
+    compliance_files(tmp_path, shifts={("sleep", "src0"): (0.0, 5.0)})
+    with pytest.raises(MeasureError, match="src0, sleep: .*high side"):
+        post.compliance(tmp_path, VDD)
+
+
+def test_compliance_refuses_a_missing_or_garbled_file(tmp_path):
+    compliance_files(tmp_path)
+    (tmp_path / "compliance_sleep_snk3.txt").unlink()
+    with pytest.raises(MeasureError, match="compliance_sleep_snk3.txt"):
+        post.compliance(tmp_path, VDD)
+    compliance_files(tmp_path)
+    path = tmp_path / "compliance_fast_src1.txt"
+    path.write_text(path.read_text().replace("e-06", "e-0x", 1))
+    with pytest.raises(MeasureError, match="not a number"):
+        post.compliance(tmp_path, VDD)
+
+
 # command line
 
 def test_main_fails_on_missing_files(tmp_path, monkeypatch):

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "views"
 TIMEOUT = 120
 SUPPLIES = ["VDD", "VSS"]
-LOADS = re.compile(r"(?i)r(bat|en|range|oes(nk|rc)\d)|v(snk|src)\d|xls(nk|rc)\d")
+LOADS = re.compile(r"(?i)r(bat|en|range|oes(nk|rc)\d)|vp?(snk|src)\d|xls(nk|rc)\d")
 
 # the kit's MOS symbols leave area and perimeter to the model, which takes them from w
 IGNORED = ("as=", "ad=", "ps=", "pd=", "ng=", "m=")
@@ -144,7 +144,7 @@ def test_testbench_loads_match_the_fixture(tmp_path):
     schematic = fixture_cards(xschem_netlist(tmp_path), "GND")
     text = "\n".join((ROOT / "bench" / name).read_text() for name in ("fixture.sp", "board.sp"))
     bench = fixture_cards(text, "0")
-    assert len(bench) == 21
+    assert len(bench) == 27
     for name, fields in bench.items():
         assert schematic.get(name) == fields, name
 

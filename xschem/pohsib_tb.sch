@@ -53,52 +53,64 @@ N -760 1100 -760 1120 {lab=lsnk0}
 N -760 1150 -720 1150 {lab=lsnk0}
 N -720 1100 -720 1150 {lab=lsnk0}
 N -760 1100 -720 1100 {lab=lsnk0}
-N -760 1180 -760 1200 {lab=snk0}
-N -800 1150 -800 1200 {lab=snk0}
-N -800 1200 -760 1200 {lab=snk0}
+N -760 1180 -760 1200 {lab=psnk0}
+N -800 1150 -800 1200 {lab=psnk0}
+N -800 1200 -760 1200 {lab=psnk0}
 N -600 1000 -600 1020 {lab=vdd}
 N -600 1080 -600 1100 {lab=lsnk1}
 N -600 1100 -600 1120 {lab=lsnk1}
 N -600 1150 -560 1150 {lab=lsnk1}
 N -560 1100 -560 1150 {lab=lsnk1}
 N -600 1100 -560 1100 {lab=lsnk1}
-N -600 1180 -600 1200 {lab=snk1}
-N -640 1150 -640 1200 {lab=snk1}
-N -640 1200 -600 1200 {lab=snk1}
+N -600 1180 -600 1200 {lab=psnk1}
+N -640 1150 -640 1200 {lab=psnk1}
+N -640 1200 -600 1200 {lab=psnk1}
 N -440 1000 -440 1020 {lab=vdd}
 N -440 1080 -440 1100 {lab=lsnk2}
 N -440 1100 -440 1120 {lab=lsnk2}
 N -440 1150 -400 1150 {lab=lsnk2}
 N -400 1100 -400 1150 {lab=lsnk2}
 N -440 1100 -400 1100 {lab=lsnk2}
-N -440 1180 -440 1200 {lab=snk2}
-N -480 1150 -480 1200 {lab=snk2}
-N -480 1200 -440 1200 {lab=snk2}
+N -440 1180 -440 1200 {lab=psnk2}
+N -480 1150 -480 1200 {lab=psnk2}
+N -480 1200 -440 1200 {lab=psnk2}
 N -280 1000 -280 1020 {lab=vdd}
 N -280 1080 -280 1100 {lab=lsnk3}
 N -280 1100 -280 1120 {lab=lsnk3}
 N -280 1150 -240 1150 {lab=lsnk3}
 N -240 1100 -240 1150 {lab=lsnk3}
 N -280 1100 -240 1100 {lab=lsnk3}
-N -280 1180 -280 1200 {lab=snk3}
-N -320 1150 -320 1200 {lab=snk3}
-N -320 1200 -280 1200 {lab=snk3}
-N -80 1000 -80 1020 {lab=src0}
-N -80 1020 -80 1040 {lab=src0}
-N -120 1020 -80 1020 {lab=src0}
-N -120 1020 -120 1070 {lab=src0}
+N -280 1180 -280 1200 {lab=psnk3}
+N -320 1150 -320 1200 {lab=psnk3}
+N -320 1200 -280 1200 {lab=psnk3}
+N -80 1000 -80 1020 {lab=psrc0}
+N -80 1020 -80 1040 {lab=psrc0}
+N -120 1020 -80 1020 {lab=psrc0}
+N -120 1020 -120 1070 {lab=psrc0}
 N -80 1070 -20 1070 {lab=GND}
 N -20 1070 -20 1120 {lab=GND}
 N -80 1100 -80 1140 {lab=lsrc0}
 N -80 1200 -80 1220 {lab=GND}
-N 80 1000 80 1020 {lab=src1}
-N 80 1020 80 1040 {lab=src1}
-N 40 1020 80 1020 {lab=src1}
-N 40 1020 40 1070 {lab=src1}
+N 80 1000 80 1020 {lab=psrc1}
+N 80 1020 80 1040 {lab=psrc1}
+N 40 1020 80 1020 {lab=psrc1}
+N 40 1020 40 1070 {lab=psrc1}
 N 80 1070 140 1070 {lab=GND}
 N 140 1070 140 1120 {lab=GND}
 N 80 1100 80 1140 {lab=lsrc1}
 N 80 1200 80 1220 {lab=GND}
+N -760 1300 -760 1320 {lab=snk0}
+N -760 1380 -760 1400 {lab=psnk0}
+N -600 1300 -600 1320 {lab=snk1}
+N -600 1380 -600 1400 {lab=psnk1}
+N -440 1300 -440 1320 {lab=snk2}
+N -440 1380 -440 1400 {lab=psnk2}
+N -280 1300 -280 1320 {lab=snk3}
+N -280 1380 -280 1400 {lab=psnk3}
+N -80 1300 -80 1320 {lab=src0}
+N -80 1380 -80 1400 {lab=psrc0}
+N 80 1300 80 1320 {lab=src1}
+N 80 1380 80 1400 {lab=psrc1}
 C {pohsib.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} -140 -140 0 0 {name=p1 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} -140 -120 0 0 {name=p2 sig_type=std_logic lab=range}
@@ -203,7 +215,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -760 1200 0 1 {name=p52 sig_type=std_logic lab=snk0}
+C {devices/lab_pin.sym} -760 1200 0 1 {name=p52 sig_type=std_logic lab=psnk0}
 C {devices/lab_pin.sym} -600 1000 3 1 {name=p53 sig_type=std_logic lab=vdd}
 C {devices/ammeter.sym} -600 1050 0 0 {name=Vsnk1 savecurrent=false spice_ignore=0}
 C {devices/lab_pin.sym} -600 1100 0 1 {name=p54 sig_type=std_logic lab=lsnk1}
@@ -215,7 +227,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -600 1200 0 1 {name=p55 sig_type=std_logic lab=snk1}
+C {devices/lab_pin.sym} -600 1200 0 1 {name=p55 sig_type=std_logic lab=psnk1}
 C {devices/lab_pin.sym} -440 1000 3 1 {name=p56 sig_type=std_logic lab=vdd}
 C {devices/ammeter.sym} -440 1050 0 0 {name=Vsnk2 savecurrent=false spice_ignore=0}
 C {devices/lab_pin.sym} -440 1100 0 1 {name=p57 sig_type=std_logic lab=lsnk2}
@@ -227,7 +239,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -440 1200 0 1 {name=p58 sig_type=std_logic lab=snk2}
+C {devices/lab_pin.sym} -440 1200 0 1 {name=p58 sig_type=std_logic lab=psnk2}
 C {devices/lab_pin.sym} -280 1000 3 1 {name=p59 sig_type=std_logic lab=vdd}
 C {devices/ammeter.sym} -280 1050 0 0 {name=Vsnk3 savecurrent=false spice_ignore=0}
 C {devices/lab_pin.sym} -280 1100 0 1 {name=p60 sig_type=std_logic lab=lsnk3}
@@ -239,8 +251,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -280 1200 0 1 {name=p61 sig_type=std_logic lab=snk3}
-C {devices/lab_pin.sym} -80 1000 3 1 {name=p62 sig_type=std_logic lab=src0}
+C {devices/lab_pin.sym} -280 1200 0 1 {name=p61 sig_type=std_logic lab=psnk3}
+C {devices/lab_pin.sym} -80 1000 3 1 {name=p62 sig_type=std_logic lab=psrc0}
 C {sg13g2_pr/sg13_hv_nmos.sym} -100 1070 0 0 {name=LSRC0
 l=4u
 w=2.5u
@@ -253,7 +265,7 @@ C {devices/gnd.sym} -20 1120 0 0 {name=l18 lab=GND}
 C {devices/lab_pin.sym} -80 1120 0 1 {name=p63 sig_type=std_logic lab=lsrc0}
 C {devices/ammeter.sym} -80 1170 0 0 {name=Vsrc0 savecurrent=false spice_ignore=0}
 C {devices/gnd.sym} -80 1220 0 0 {name=l19 lab=GND}
-C {devices/lab_pin.sym} 80 1000 3 1 {name=p64 sig_type=std_logic lab=src1}
+C {devices/lab_pin.sym} 80 1000 3 1 {name=p64 sig_type=std_logic lab=psrc1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 1070 0 0 {name=LSRC1
 l=4u
 w=2.5u
@@ -282,3 +294,21 @@ value="
 .include [file normalize [xschem get current_dirname]/../ip/bias_array.sp]
 .include [file normalize [xschem get current_dirname]/../ip/bias_trim.sp]
 "}
+C {devices/lab_pin.sym} -760 1300 3 1 {name=p100 sig_type=std_logic lab=snk0}
+C {devices/vsource.sym} -760 1350 0 0 {name=Vpsnk0 value=0 savecurrent=false}
+C {devices/lab_pin.sym} -760 1400 0 1 {name=p101 sig_type=std_logic lab=psnk0}
+C {devices/lab_pin.sym} -600 1300 3 1 {name=p102 sig_type=std_logic lab=snk1}
+C {devices/vsource.sym} -600 1350 0 0 {name=Vpsnk1 value=0 savecurrent=false}
+C {devices/lab_pin.sym} -600 1400 0 1 {name=p103 sig_type=std_logic lab=psnk1}
+C {devices/lab_pin.sym} -440 1300 3 1 {name=p104 sig_type=std_logic lab=snk2}
+C {devices/vsource.sym} -440 1350 0 0 {name=Vpsnk2 value=0 savecurrent=false}
+C {devices/lab_pin.sym} -440 1400 0 1 {name=p105 sig_type=std_logic lab=psnk2}
+C {devices/lab_pin.sym} -280 1300 3 1 {name=p106 sig_type=std_logic lab=snk3}
+C {devices/vsource.sym} -280 1350 0 0 {name=Vpsnk3 value=0 savecurrent=false}
+C {devices/lab_pin.sym} -280 1400 0 1 {name=p107 sig_type=std_logic lab=psnk3}
+C {devices/lab_pin.sym} -80 1300 3 1 {name=p108 sig_type=std_logic lab=src0}
+C {devices/vsource.sym} -80 1350 0 0 {name=Vpsrc0 value=0 savecurrent=false}
+C {devices/lab_pin.sym} -80 1400 0 1 {name=p109 sig_type=std_logic lab=psrc0}
+C {devices/lab_pin.sym} 80 1300 3 1 {name=p110 sig_type=std_logic lab=src1}
+C {devices/vsource.sym} 80 1350 0 0 {name=Vpsrc1 value=0 savecurrent=false}
+C {devices/lab_pin.sym} 80 1400 0 1 {name=p111 sig_type=std_logic lab=psrc1}
