@@ -90,9 +90,9 @@ residual:
 		grep "^residual $$corner:" build/residual/$$corner.log || exit 1; \
 	done
 
-# every row at three corners, on the schematic and on the extracted macro, and the switch
-# bench for the datasheet
-ROW_BENCHES := enable ramp line loopgain match supply ripple model switch trim
+# every row at three corners, on the schematic and on the extracted macro, and the switch and
+# compliance benches for the datasheet
+ROW_BENCHES := enable ramp line loopgain match supply ripple model switch trim compliance
 
 results: layout
 	@rm -rf build/results

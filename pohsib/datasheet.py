@@ -10,7 +10,7 @@ from matplotlib.figure import Figure
 
 from pohsib import measure
 from pohsib.crossings import CrossingError, load_config, worst
-from pohsib.measure import MeasureError
+from pohsib.measure import MeasureError, narrowest
 from pohsib.model import (CODES, DESIGN_CURVE, DESIGN_SENSE, DESIGN_WEIGHTS, OUTPUTS, SINKS, SOURCES, UNITS, V_REF,
                           Model, ModelError, bits, diode_units)
 from pohsib.records import (GROUPS, SUPPLIES, SUPPLY_COLORS, TEMPERATURES, RecordError, curve_spread_pct, group_curves,
@@ -338,6 +338,7 @@ def collect(inputs, config_path):
                       for corner in names}
     data["leakage"] = {corner: max(inputs.figure("supply", corner, "iout_off_na", outputs), key=abs)
                        for corner in bench_corners("supply", rows, corners)}
+    data["compliance"] = {corner: compliance_ends(inputs, corner) for corner in bench_corners("compliance", rows, corners)}
 
     # the switch bench prints the step to sleep before the step to fast, and the other five
     # outputs at each of its four output-enable steps
@@ -375,6 +376,23 @@ def collect(inputs, config_path):
     data["lost"] = {corner["name"]: lost_times(inputs, corner) for corner in corners}
     data["sources"] = inputs.sources(config_path)
     return data
+
+
+def compliance_ends(inputs, corner):
+    """{(group, range): (low, high)}, the narrowest band of each group, in V from its load's rail.
+
+    The compliance bench prints each end for every output in the fast range, then in the sleep range.
+    """
+    outputs = len(OUTPUTS)
+    ends = [inputs.figure("compliance", corner, name, len(RANGES) * outputs)
+            for name in ("compliance_low_v", "compliance_high_v")]
+    found = {}
+    for index, mode in enumerate(RANGES):
+        for group, members in GROUPS.items():
+            pairs = [(ends[0][index * outputs + OUTPUTS.index(k)], ends[1][index * outputs + OUTPUTS.index(k)])
+                     for k in members]
+            found[group, mode] = narrowest(pairs)
+    return found
 
 
 def check_temperature(inputs, corner):
@@ -828,6 +846,35 @@ def ripple_section(data):
     ] + high_lines(data)
 
 
+def compliance_section(data):
+    lines = [
+        "### Output compliance", "",
+        "Each output holds its current within 1 % of its value with the standard diode load over the range of pin "
+        "voltage below, given from the rail of its load, VDD for a sink (negative below it) and VSS for a source. "
+        "The compliance bench moves each pin by a source between the pin and its load, 5 V either way, and each "
+        "end is the one nearest the nominal load over the group's outputs. Extracted, compliance bench, "
+        f"{results_run(data)}. The bench holds no row, so it runs at the typical corner alone there.",
+        "",
+        "| Outputs | Range | Corner | Low end (V) | High end (V) |", "|---|---|---|---|---|",
+    ]
+    for corner, ends in data["compliance"].items():
+        for group in GROUPS:
+            for mode in RANGES:
+                low, high = ends[group, mode]
+                lines.append(f"| {group} | {mode} | {corner} | {low:+.2f} | {high:+.2f} |")
+    return lines + [
+        "",
+        "A sink's low end lies a few tenths of a volt above VSS, where its NMOS units leave saturation, and a "
+        "source's high end a few tenths of a volt below VDD, where its PMOS units do. Toward its load's rail an "
+        "output loses nothing, because its drain switches saturate and act as cascodes once the pin passes their "
+        "gate drive. The end on that side comes only from the drain-to-body current of the switches more than 2 V "
+        f"beyond the rail, where they see more than the {KIT_VDS_MAX:g} V that the kit's model file states and "
+        "where no load tied to that rail can take the pin. Every output therefore holds its current from its "
+        "load's rail to its end on the far side.",
+        "",
+    ]
+
+
 def mismatch_section(data):
     spread = data["spread"]
     text = [
@@ -1027,8 +1074,8 @@ def records_section(data):
 
 
 SECTIONS = [introduction, pins_section, conditions_section, control_section, specification_section,
-            supply_section, temperature_section, enable_section, switch_section, ripple_section, mismatch_section,
-            trim_section, model_section, layout_section, records_section]
+            supply_section, temperature_section, enable_section, switch_section, ripple_section, compliance_section,
+            mismatch_section, trim_section, model_section, layout_section, records_section]
 
 
 def document(data, note):

@@ -260,6 +260,7 @@ Every bench is a plain ngspice deck or a command. The fixture instantiates the m
 | ripple | 100 mV peak to peak on the supply at 10 kHz, 100 kHz and 1 MHz | ripple_10k_pct, ripple_pct, ripple_1m_pct |
 | switch | RANGE and output-enable steps while running, fast range | range_settle_us, range_peak_pct, range_charge_fc, oe_dip_pct, oe_recovery_us |
 | residual | the injector's current while running, schematic only (no row) | startup_residual_na |
+| compliance | transient running point, then each pin moved 5 V either way by a source between it and its load, both ranges (no row) | iout_nominal_ua, pin_nominal_v, compliance_low_v, compliance_high_v for each output |
 | trim | a command at 27 C and 3.3 V with the corner's process and passives: each trim bit alone and the codes at every carry into TRIM4 to TRIM6, the production procedure, and the end codes swept from 2.7 to 3.6 V at the corner's temperature (see Trim) | step_max_pct, step_min_pct, carry_error_pct, code, code_margin, mean_error_pct, output_error_pct, line_end_pct_per_v |
 | model | a command: the core and unit runs that fit the model, the whole circuit swept in both ranges, a check at an unfitted temperature and .noise (see Model) | error_pct, sens_error_pct_per_v, sens_pct_per_v, temp_error_pct, noise_na_rms |
 
