@@ -366,6 +366,16 @@ def test_compliance_refuses_an_end_beyond_the_sweep(tmp_path):
         post.compliance(tmp_path, VDD)
 
 
+def test_compliance_refuses_a_pin_that_falls_as_the_source_rises(tmp_path):
+    compliance_files(tmp_path)
+    path = tmp_path / "compliance_fast_snk1.txt"
+    table = np.loadtxt(path)
+    table[:, 1] = 2 * (VDD - 1.15) - table[:, 1]
+    np.savetxt(path, table, fmt="%.10e")
+    with pytest.raises(MeasureError, match="snk1, fast: the pin does not rise"):
+        post.compliance(tmp_path, VDD)
+
+
 def test_compliance_refuses_a_missing_or_garbled_file(tmp_path):
     compliance_files(tmp_path)
     (tmp_path / "compliance_sleep_snk3.txt").unlink()
