@@ -90,9 +90,10 @@ residual:
 		grep "^residual $$corner:" build/residual/$$corner.log || exit 1; \
 	done
 
-# every row at three corners, on the schematic and on the extracted macro, and the switch and
-# compliance benches for the datasheet
-ROW_BENCHES := enable ramp line loopgain match supply ripple model switch trim compliance
+# every row at three corners, on the schematic and on the extracted macro, the switch bench
+# for the datasheet, and the compliance bench, which holds no row, at the two extremes
+ROW_BENCHES := enable ramp line loopgain match supply ripple model switch trim
+COMPLIANCE_CORNERS := ss_cold ff_hot
 
 results: layout
 	@rm -rf build/results
@@ -102,6 +103,12 @@ results: layout
 		signoff sim $(CONFIG) $(ROW_BENCHES) --out build/results/$$netlist $$([ $$netlist = schematic ] && echo --schematic) \
 			> build/results/$$netlist.log 2>&1; \
 		test -s build/results/$$netlist/spec/values.csv || { tail -n 20 build/results/$$netlist.log; exit 1; }; \
+	done
+	@for corner in $(COMPLIANCE_CORNERS); do \
+		signoff sim $(CONFIG) compliance --corner $$corner --out build/results/compliance \
+			> build/results/compliance_$$corner.log 2>&1 || { tail -n 20 build/results/compliance_$$corner.log; exit 1; }; \
+		mkdir -p build/results/extracted/spec/compliance; \
+		cp -r build/results/compliance/spec/compliance/$$corner build/results/extracted/spec/compliance/; \
 	done
 	@$(PYTHON) -m pohsib.results $(CONFIG) build/results/schematic/spec/values.csv build/results/extracted/spec/values.csv \
 		| tee build/results/table.md

@@ -17,12 +17,17 @@ Ven en_drv 0 dc {vdd} pwl(0 0 1u 0 1.01u {vdd})
 save v(vdd) v(snk0) v(snk1) v(snk2) v(snk3) v(src0) v(src1) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1)
 
 * fast range: running point from a transient, to check each sweep against, then one sweep an
-* output; the sinks hold their current to about 2.4 V above VDD and the sources to about 3 V
-* below VSS, so each pin is moved by 5 V either way to find both ends
+* output that takes its pin a little past both rails; the load's own drop is about 1 V
 tran 20n 16u
 wrdata compliance_fast_tran.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1)
-foreach output snk0 snk1 snk2 snk3 src0 src1
-  dc vp{$output} -5 5 0.025
+let top = vecmax(v(vdd))
+set top = "$&top"
+foreach output snk0 snk1 snk2 snk3
+  dc vp{$output} -$top 1.5 0.025
+  wrdata compliance_fast_{$output}.txt v({$output}) v(vdd) i(v{$output})
+end
+foreach output src0 src1
+  dc vp{$output} -1.5 $top 0.025
   wrdata compliance_fast_{$output}.txt v({$output}) v(vdd) i(v{$output})
 end
 
@@ -30,8 +35,12 @@ end
 alter vrange dc = 0
 tran 20n 16u
 wrdata compliance_sleep_tran.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1)
-foreach output snk0 snk1 snk2 snk3 src0 src1
-  dc vp{$output} -5 5 0.025
+foreach output snk0 snk1 snk2 snk3
+  dc vp{$output} -$top 1.5 0.025
+  wrdata compliance_sleep_{$output}.txt v({$output}) v(vdd) i(v{$output})
+end
+foreach output src0 src1
+  dc vp{$output} -1.5 $top 0.025
   wrdata compliance_sleep_{$output}.txt v({$output}) v(vdd) i(v{$output})
 end
 .endc

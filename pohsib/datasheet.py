@@ -24,6 +24,9 @@ NOMINAL_UA = {"fast": 5.0, "sleep": 0.5}
 # the highest drain-source voltage of sg13_hv in the kit's model file
 KIT_VDS_MAX = 3.3
 
+# `make results` runs the compliance bench, which holds no row, at the two extremes
+COMPLIANCE_CORNERS = ["ss_cold", "ff_hot"]
+
 # switch bench events, as bench/switch.sp drives them
 SWITCH_EVENTS = [(10e-6, "RANGE low"), (20e-6, "RANGE high"), (30e-6, "OESNK0 low"), (40e-6, "OESNK0 high"),
                  (50e-6, "OESRC1 low"), (60e-6, "OESRC1 high")]
@@ -338,7 +341,7 @@ def collect(inputs, config_path):
                       for corner in names}
     data["leakage"] = {corner: max(inputs.figure("supply", corner, "iout_off_na", outputs), key=abs)
                        for corner in bench_corners("supply", rows, corners)}
-    data["compliance"] = {corner: compliance_ends(inputs, corner) for corner in bench_corners("compliance", rows, corners)}
+    data["compliance"] = {corner: compliance_ends(inputs, corner) for corner in COMPLIANCE_CORNERS}
 
     # the switch bench prints the step to sleep before the step to fast, and the other five
     # outputs at each of its four output-enable steps
@@ -851,9 +854,9 @@ def compliance_section(data):
         "### Output compliance", "",
         "Each output holds its current within 1 % of its value with the standard diode load over the range of pin "
         "voltage below, given from the rail of its load, VDD for a sink (negative below it) and VSS for a source. "
-        "The compliance bench moves each pin by a source between the pin and its load, 5 V either way, and each "
-        "end is the one nearest the nominal load over the group's outputs. Extracted, compliance bench, "
-        f"{results_run(data)}. The bench holds no row, so it runs at the typical corner alone there.",
+        "The compliance bench moves each pin between the rails by a source between the pin and its load, and each "
+        "end is the one nearest the nominal load over the group's outputs. An end at 0 V means that the output "
+        f"holds its current up to its load's rail. Extracted, compliance bench, {results_run(data)}.",
         "",
         "| Outputs | Range | Corner | Low end (V) | High end (V) |", "|---|---|---|---|---|",
     ]
@@ -866,11 +869,9 @@ def compliance_section(data):
         "",
         "A sink's low end lies a few tenths of a volt above VSS, where its NMOS units leave saturation, and a "
         "source's high end a few tenths of a volt below VDD, where its PMOS units do. Toward its load's rail an "
-        "output loses nothing, because its drain switches saturate and act as cascodes once the pin passes their "
-        "gate drive. The end on that side comes only from the drain-to-body current of the switches more than 2 V "
-        f"beyond the rail, where they see more than the {KIT_VDS_MAX:g} V that the kit's model file states and "
-        "where no load tied to that rail can take the pin. Every output therefore holds its current from its "
-        "load's rail to its end on the far side.",
+        "output loses nothing: a sink's drain switches have only about 1 V of gate drive with the diode load, "
+        "because the pin sits about 1 V below VDD, but as the pin rises toward VDD the switches saturate and act "
+        "as cascodes, so a load that needs less headroom does not set an upper end below VDD.",
         "",
     ]
 

@@ -295,11 +295,12 @@ def pair_pct(a, b):
     return 100 * (a - b) / mean
 
 
-def band_ends(x, y, x_ref, band=0.01):
+def band_ends(x, y, x_ref, band=0.01, to_edge=False):
     """Lowest and highest x around x_ref between which y stays within band of y(x_ref).
 
     x must be monotonic, in either direction. A side on which y never leaves the band
-    within the sweep, and a curve with no sample inside the band, raise MeasureError.
+    within the sweep gives the sweep's end where to_edge is set, and raises MeasureError
+    otherwise; a curve with no sample inside the band always raises it.
     """
     x = _array(x, "sweep")
     y = _array(y, "curve")
@@ -338,7 +339,9 @@ def band_ends(x, y, x_ref, band=0.01):
             previous_x, previous = x[index], deviation[index]
         else:
             end = x[0] if side == "low" else x[-1]
-            raise MeasureError(f"the curve stays within {band * 100:g} % on the {side} side to the sweep's end at {end:g}")
+            if not to_edge:
+                raise MeasureError(f"the curve stays within {band * 100:g} % on the {side} side to the sweep's end at {end:g}")
+            ends.append(float(end))
     return ends[0], ends[1]
 
 

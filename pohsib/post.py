@@ -180,7 +180,8 @@ def compliance(folder, vdd):
         for output, current in zip(OUTPUTS, CURRENTS):
             pin = f"v({output})"
             sweep, columns = measure.read_table(folder / f"compliance_{mode}_{output}.txt", [pin, "v(vdd)", current])
-            rail = columns["v(vdd)"] if output.startswith("snk") else 0.0
+            supply = float(np.median(columns["v(vdd)"]))
+            rail = supply if output.startswith("snk") else 0.0
             from_rail = columns[pin] - rail
 
             # the nominal load point, checked against the transient as the line bench does
@@ -193,13 +194,24 @@ def compliance(folder, vdd):
                 raise MeasureError(f"{output}, {mode}: {static * 1e6:.3g} uA at the nominal load, below half its nominal current")
             nominal[mode, output] = (static, float(np.interp(0.0, sweep, from_rail)))
 
-            # the band is walked along the sweep, because a pin that its output no longer drives
-            # stops at a junction beside the rail while the source moves on
+            # the band is walked along the sweep, between the rails only, because a pin that its
+            # output no longer drives stops at a junction beside the rail while the source moves
+            # on; a side that holds to the rail ends there
+            inside = (columns[pin] >= -1e-9) & (columns[pin] <= supply + 1e-9)
+            if not np.all(np.diff(np.flatnonzero(inside)) == 1):
+                raise MeasureError(f"{output}, {mode}: the pin leaves the rails and comes back")
+            window = sweep[inside]
             try:
-                low, high = measure.band_ends(sweep, columns[current], 0.0)
+                low, high = measure.band_ends(window, columns[current][inside], 0.0, to_edge=True)
             except MeasureError as error:
                 raise MeasureError(f"{output}, {mode}: {error}") from None
-            ends[mode, output] = tuple(float(np.interp(end, sweep, from_rail)) for end in (low, high))
+            found = []
+            for end in (low, high):
+                at = float(np.interp(end, sweep, from_rail))
+                if end in (window[0], window[-1]):
+                    at = min((-rail, supply - rail), key=lambda edge: abs(edge - at)) + 0.0
+                found.append(at)
+            ends[mode, output] = tuple(found)
             if not ends[mode, output][0] < nominal[mode, output][1] < ends[mode, output][1]:
                 raise MeasureError(f"{output}, {mode}: the pin does not rise with the series source")
 

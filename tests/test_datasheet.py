@@ -80,7 +80,8 @@ def results(tmp_path):
             source = current * np.array([0, 0, 0, 1, 1, 1])
             write_table(spec / "enable" / corner / f"enable_{mode}.txt", t, [en] + [sink] * 4 + [source] * 2)
 
-    shutil.copy(CASES / "compliance.post.log", run_folder(spec, "compliance", "tt") / "post.log")
+    for corner in ("ss_cold", "ff_hot"):
+        shutil.copy(CASES / "compliance.post.log", run_folder(spec, "compliance", corner) / "post.log")
 
     switch = run_folder(spec, "switch", "tt")
     shutil.copy(CASES / "switch.post.log", switch / "post.log")
@@ -229,21 +230,22 @@ def test_compliance_section_takes_the_narrowest_of_each_group(results, output):
     # narrowest source in SRC1 in the fast range and in SRC0 in the sleep range
     assert generate(results, output) == 0
     text = (output / "datasheet.md").read_text()
+    rows = ("| sinks | fast | {0} | -2.25 | +0.00 |\n| sinks | sleep | {0} | -2.19 | -0.05 |\n"
+            "| sources | fast | {0} | +0.00 | +2.30 |\n| sources | sleep | {0} | +0.00 | +2.28 |\n")
     assert ("| Outputs | Range | Corner | Low end (V) | High end (V) |\n|---|---|---|---|---|\n"
-            "| sinks | fast | tt | -2.25 | +2.17 |\n| sinks | sleep | tt | -2.19 | +2.21 |\n"
-            "| sources | fast | tt | -2.85 | +2.30 |\n| sources | sleep | tt | -2.80 | +2.28 |\n") in text
-    assert "ss_cold |" not in text.split("### Output compliance")[1].split("###")[0]
+            + rows.format("ss_cold") + rows.format("ff_hot")) in text
+    assert "| tt |" not in text.split("### Output compliance")[1].split("###")[0]
 
 
 def test_a_short_or_garbled_compliance_log_fails(results, output, capsys):
-    log = results / "extracted" / "spec" / "compliance" / "tt" / "post.log"
+    log = results / "extracted" / "spec" / "compliance" / "ff_hot" / "post.log"
     text = log.read_text()
     log.write_text(text.replace("compliance_high_v = 2.33\n", ""))
     assert generate(results, output) == 1
-    assert "compliance at tt printed 11 values of compliance_high_v, 12 expected" in capsys.readouterr().err
-    log.write_text(text.replace("compliance_low_v = -2.95", "compliance_low_v = -2.9.5"))
+    assert "compliance at ff_hot printed 11 values of compliance_high_v, 12 expected" in capsys.readouterr().err
+    log.write_text(text.replace("compliance_low_v = -2.19", "compliance_low_v = -2.1.9"))
     assert generate(results, output) == 1
-    assert "compliance/tt/post.log:" in capsys.readouterr().err
+    assert "compliance/ff_hot/post.log:" in capsys.readouterr().err
 
 
 def test_layout_section_shows_the_macro_and_its_pin_placement(results, output):
@@ -309,7 +311,7 @@ def test_records_take_precedence_and_name_their_revision(results, output, tmp_pa
 
 @pytest.mark.parametrize("path, message", [
     ("extracted/spec/switch/tt/post.log", "switch/tt holds no post.log or command.log"),
-    ("extracted/spec/compliance/tt/post.log", "compliance/tt holds no post.log or command.log"),
+    ("extracted/spec/compliance/ss_cold/post.log", "compliance/ss_cold holds no post.log or command.log"),
     ("extracted/spec/values.csv", "cannot read"),
     ("revision.txt", "revision.txt"),
     ("extracted/spec/line/ss_cold/line_dc.txt", "line_dc.txt"),

@@ -466,6 +466,18 @@ def test_band_ends_refuse_a_curve_that_never_leaves(side, curve):
         band_ends(pin, curve(pin), 1.0)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_ends_to_the_edge_of_the_sweep(order):
+    # flat below the reference and falling 50 %/V above 2.0 V: the low end is the sweep's own
+    pin = np.linspace(0.0, 3.0, 301)[::order]
+    curve = np.where(pin > 2.0, 1.0 - 0.5 * (pin - 2.0), 1.0)
+    low, high = band_ends(pin, curve, 1.0, to_edge=True)
+    assert low == pytest.approx(0.0, abs=1e-12)
+    assert high == pytest.approx(2.02, abs=1e-9)
+    with pytest.raises(MeasureError, match="low side"):
+        band_ends(pin, curve, 1.0)
+
+
 def test_band_ends_refuse_a_curve_that_never_enters():
     # a steep curve whose reference lies between two samples 20 % apart
     pin = np.linspace(0.0, 2.0, 3)

@@ -311,19 +311,20 @@ def test_line_refuses_a_sweep_at_another_operating_point(tmp_path):
 # compliance
 
 def compliance_files(folder, shifts=None, settled=None):
-    """Sweeps whose band ends lie at known pin voltages from each load's rail, both ranges."""
+    """Sweeps whose band ends lie at known pin voltages from each load's rail, both ranges;
+    a sink holds to VDD and a source to VSS unless a shift moves that end inside the rails."""
     shifts = shifts or {}
-    sweep = np.round(np.arange(-4.0, 4.0001, 0.02), 10)
     for mode, nominal in (("fast", 5.2e-6), ("sleep", 0.52e-6)):
         t = np.linspace(0, 16e-6, 801)
         write_table(folder / f"compliance_{mode}_tran.txt", t,
                     [np.full_like(t, nominal if settled is None else settled)] * 6)
         for output in post.OUTPUTS:
             sink = output.startswith("snk")
+            sweep = np.round(np.arange(-VDD, 1.5001, 0.02) if sink else np.arange(-1.5, VDD + 0.0001, 0.02), 10)
             load = VDD - 1.15 if sink else 1.1
             pin = load + sweep
             rail = VDD if sink else 0.0
-            low, high = np.array([-2.3, 2.0]) if sink else np.array([-2.0, 2.9])
+            low, high = np.array([-2.3, 0.5]) if sink else np.array([-0.5, 2.9])
             low, high = np.array([low, high]) + shifts.get((mode, output), (0.0, 0.0))
 
             # flat, falling 50 %/V past the low end and rising 10 %/V past the high end
@@ -336,7 +337,9 @@ def test_compliance_known_ends(tmp_path, capsys):
     compliance_files(tmp_path)
     post.compliance(tmp_path, VDD)
     found = figures(capsys)
-    sinks, sources = [-2.3 - 0.02, 2.0 + 0.1], [-2.0 - 0.02, 2.9 + 0.1]
+
+    # a sink holds to VDD and a source to VSS, so those ends are the rails themselves
+    sinks, sources = [-2.3 - 0.02, 0.0], [0.0, 2.9 + 0.1]
     for index in range(2):
         block = slice(6 * index, 6 * index + 6)
         assert found["compliance_low_v"][block] == pytest.approx([sinks[0]] * 4 + [sources[0]] * 2, abs=1e-6)
@@ -346,12 +349,15 @@ def test_compliance_known_ends(tmp_path, capsys):
 
 
 def test_compliance_keeps_each_output_and_range_apart(tmp_path, capsys):
-    compliance_files(tmp_path, shifts={("fast", "snk2"): (0.3, 0.0), ("sleep", "src1"): (0.0, -0.4)})
+    compliance_files(tmp_path, shifts={("fast", "snk2"): (0.3, -0.8), ("sleep", "src1"): (0.8, -0.4)})
     post.compliance(tmp_path, VDD)
     found = figures(capsys)
     assert found["compliance_low_v"][2] == pytest.approx(-2.32 + 0.3, abs=1e-6)
+    assert found["compliance_high_v"][2] == pytest.approx(-0.3 + 0.1, abs=1e-6)
     assert found["compliance_high_v"][11] == pytest.approx(3.0 - 0.4, abs=1e-6)
+    assert found["compliance_low_v"][11] == pytest.approx(0.3 - 0.02, abs=1e-6)
     assert found["compliance_low_v"][:2] + found["compliance_low_v"][3:4] == pytest.approx([-2.32] * 3, abs=1e-6)
+    assert found["compliance_high_v"][:2] == pytest.approx([0.0] * 2, abs=1e-9)
 
 
 def test_compliance_refuses_a_sweep_at_another_operating_point(tmp_path):
@@ -360,10 +366,12 @@ def test_compliance_refuses_a_sweep_at_another_operating_point(tmp_path):
         post.compliance(tmp_path, VDD)
 
 
-def test_compliance_refuses_an_end_beyond_the_sweep(tmp_path):
+def test_compliance_stops_at_the_rail_though_the_band_holds_beyond_it(tmp_path, capsys):
+    # a sleep source whose current holds 5 V past VDD still ends at VDD, where its pin stops
     compliance_files(tmp_path, shifts={("sleep", "src0"): (0.0, 5.0)})
-    with pytest.raises(MeasureError, match="src0, sleep: .*high side"):
-        post.compliance(tmp_path, VDD)
+    post.compliance(tmp_path, VDD)
+    found = figures(capsys)
+    assert found["compliance_high_v"][10] == pytest.approx(VDD, abs=1e-9)
 
 
 def test_compliance_refuses_a_pin_that_falls_as_the_source_rises(tmp_path):
