@@ -36,6 +36,16 @@ TRIM_FIGURES = ["untrimmed_ua", "code", "code_margin", "mean_error_pct", "output
                 "step_min_pct", "range_low", "range_high", "carry_error_pct", "design_error_pct", "line_end_pct_per_v"]
 SAMPLE_FIGURES = ["code", "mean_error_pct"]
 
+# the ripple bench's fast-range figures, each printed for the six outputs
+RIPPLE_FREQUENCIES = [(10e3, "10 kHz", "ripple_10k_pct"), (100e3, "100 kHz", "ripple_pct"), (1e6, "1 MHz", "ripple_1m_pct"),
+                      (3e6, "3 MHz", "ripple_3m_pct")]
+NETLISTS = ["extracted", "schematic"]
+
+# the enabled outputs of the ripple bench's runs at 1 MHz, in nA: every output in the sleep range,
+# and in the fast range all but SNK0 and SRC0
+RIPPLE_IDLE = {"sleep": ("ripple_sleep_na", {"sinks": SINKS, "sources": SOURCES}),
+               "off": ("ripple_off_na", {"sinks": SINKS[1:], "sources": SOURCES[1:]})}
+
 # enable plots span this long after the EN edge, twice the fast-range settling limit
 ENABLE_SPAN = 10e-6
 
@@ -49,6 +59,7 @@ COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(r"^\s*(error|traceback|fatal)\b", re.I)
 EXTRACTED_CELLS = re.compile(r"^\*\s*pohsib, extracted\b", re.M)
+SCHEMATIC_CELLS = re.compile(r"^\*\s*pohsib\s*$", re.M)
 CHECK_TEMPERATURE = re.compile(r"^temperature check at ([-+]?\d+(?:\.\d*)?) C\b", re.M)
 
 
@@ -102,6 +113,7 @@ class Inputs:
         self.records = Path(records)
         self.root = Path(root)
         self.spec = self.results / "extracted" / "spec"
+        self.schematic = self.results / "schematic" / "spec"
         self.read = []
         self.cache = {}
 
@@ -121,32 +133,39 @@ class Inputs:
             raise DatasheetError(f"{shown(path)} does not hold one revision")
         return revision
 
-    def run(self, bench, corner):
-        """The folder of one bench run, refused unless it simulated the extracted macro."""
+    def run(self, bench, corner, netlist="extracted"):
+        """The folder of one bench run, refused unless it simulated the extracted macro, or the schematic."""
+        if netlist == "schematic":
+            folder = self.schematic / bench / corner
+            cells = self.text(folder / "cells.spice")
+            if EXTRACTED_CELLS.search(cells) or not SCHEMATIC_CELLS.search(cells):
+                raise DatasheetError(f"{shown(folder)} did not simulate the schematic of pohsib")
+            return folder
         folder = self.spec / bench / corner
         if not EXTRACTED_CELLS.search(self.text(folder / "cells.spice")):
             raise DatasheetError(f"{shown(folder)} did not simulate the extracted macro pohsib")
         return folder
 
-    def log(self, bench, corner):
-        folder = self.run(bench, corner)
+    def log(self, bench, corner, netlist="extracted"):
+        folder = self.run(bench, corner, netlist)
         logs = [folder / name for name in ("post.log", "command.log") if (folder / name).exists()]
         if not logs:
             raise DatasheetError(f"{shown(folder)} holds no post.log or command.log")
         return logs
 
-    def figures(self, bench, corner):
+    def figures(self, bench, corner, netlist="extracted"):
         found = {}
-        for path in self.log(bench, corner):
+        for path in self.log(bench, corner, netlist):
             for name, values in read_figures(path, self.text(path)).items():
                 found.setdefault(name, []).extend(values)
         return found
 
-    def figure(self, bench, corner, name, count):
+    def figure(self, bench, corner, name, count, netlist="extracted"):
         """The values of one figure, refused unless the run printed exactly count of them."""
-        values = self.figures(bench, corner).get(name, [])
+        values = self.figures(bench, corner, netlist).get(name, [])
         if len(values) != count:
-            raise DatasheetError(f"{bench} at {corner} printed {len(values)} values of {name}, {count} expected")
+            where = f"{corner}, {netlist}," if netlist == "schematic" else corner
+            raise DatasheetError(f"{bench} at {where} printed {len(values)} values of {name}, {count} expected")
         return values
 
     def values(self):
@@ -195,14 +214,18 @@ class Inputs:
 
     def sources(self, config):
         """One line naming what was read, grouped by folder."""
-        benches, records = set(), {}
+        benches, schematic, records = set(), set(), {}
         for path in self.read:
             if path.is_relative_to(self.records) and path.name in ("model.json", "trim.json"):
                 parts = path.relative_to(self.records).parts
                 records.setdefault(path.stem, set()).add(parts[1] if path.name == "trim.json" else parts[0])
             elif path.is_relative_to(self.spec) and path.name != "values.csv":
                 benches.add(path.parts[len(self.spec.parts)])
+            elif path.is_relative_to(self.schematic):
+                schematic.add(path.parts[len(self.schematic.parts)])
         parts = [f"{shown(self.spec / 'values.csv')} and the {words(sorted(benches))} runs beside it"]
+        if schematic:
+            parts.append(f"the {words(sorted(schematic))} runs of the schematic in {shown(self.schematic)}")
         kinds = {}
         for kind, corners in sorted(records.items()):
             kinds.setdefault(tuple(sorted(corners)), []).append(kind)
@@ -332,10 +355,9 @@ def collect(inputs, config_path):
     data["enable"] = {corner: {mode: max(inputs.figure("enable", corner, f"peak_{mode}_pct", outputs))
                                for mode in RANGES}
                       for corner in names}
-    data["ripple"] = {corner: {frequency: max(inputs.figure("ripple", corner, name, outputs))
-                               for frequency, name in ((10e3, "ripple_10k_pct"), (100e3, "ripple_pct"),
-                                                       (1e6, "ripple_1m_pct"))}
-                      for corner in names}
+    data["ripple"] = {netlist: {corner: ripple_groups(inputs, corner, netlist) for corner in names}
+                      for netlist in NETLISTS}
+    data["ripple_idle"] = {corner: ripple_idle(inputs, corner) for corner in names}
     data["leakage"] = {corner: max(inputs.figure("supply", corner, "iout_off_na", outputs), key=abs)
                        for corner in bench_corners("supply", rows, corners)}
 
@@ -432,6 +454,26 @@ def collect_trim(inputs, data, corners, top, count):
         data["trimmed"][corner] = {group: worst_trimmed(model, trim.factor(code), outputs)
                                    for group, outputs in GROUPS.items()}
         data["trimmed_runs"][corner] = " and ".join(dict.fromkeys([data["fits"][corner], data["trim_fits"][corner]]))
+
+
+def ripple_groups(inputs, corner, netlist):
+    """{group: {frequency: %}}, the greatest fast-range ripple of the sinks and of the sources."""
+    found = {"sinks": {}, "sources": {}}
+    for frequency, _, name in RIPPLE_FREQUENCIES:
+        values = inputs.figure("ripple", corner, name, len(OUTPUTS), netlist)
+        for group, members in (("sinks", SINKS), ("sources", SOURCES)):
+            found[group][frequency] = max(values[OUTPUTS.index(k)] for k in members)
+    return found
+
+
+def ripple_idle(inputs, corner):
+    """{mode: {group: nA}}, the greatest ripple of the enabled sinks and sources in the sleep and partly-off runs."""
+    found = {}
+    for mode, (name, groups) in RIPPLE_IDLE.items():
+        enabled = [k for k in OUTPUTS if any(k in members for members in groups.values())]
+        values = dict(zip(enabled, inputs.figure("ripple", corner, name, len(enabled))))
+        found[mode] = {group: max(values[k] for k in members) for group, members in groups.items()}
+    return found
 
 
 def run_of(inputs, data, path):
@@ -548,17 +590,22 @@ def plot_switch(data, path, note, limit_ua):
 
 
 def plot_ripple(data, path, note):
-    plot, (axes,) = canvas()
-    for corner, figures in data["ripple"].items():
-        frequencies = sorted(figures)
-        axes.plot(frequencies, [figures[frequency] for frequency in frequencies], "o-", color=COLORS.get(corner),
-                  label=corner)
-    axes.set_xscale("log")
-    axes.set_yscale("log")
-    axes.set_xlabel("ripple frequency (Hz)")
-    axes.set_ylabel("output ripple, peak to peak (%)")
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=7)
+    plot = Figure(figsize=FIGURE_SIZE, dpi=DPI)
+    FigureCanvasAgg(plot)
+    panels = list(plot.subplots(1, 2, sharey=True, squeeze=False)[0])
+    for axes, group in zip(panels, ("sinks", "sources")):
+        for netlist, style in (("extracted", "o-"), ("schematic", "s--")):
+            for corner, figures in data["ripple"][netlist].items():
+                frequencies = sorted(figures[group])
+                axes.plot(frequencies, [figures[group][frequency] for frequency in frequencies], style,
+                          color=COLORS.get(corner), markersize=4, linewidth=1.0, label=f"{corner}, {netlist}")
+        axes.set_title(group, fontsize=9)
+        axes.set_xscale("log")
+        axes.set_yscale("log")
+        axes.set_xlabel("ripple frequency (Hz)")
+        axes.grid(alpha=0.3, which="both")
+    panels[0].set_ylabel("output ripple, peak to peak (%)")
+    panels[0].legend(fontsize=7)
     save(plot, path, note)
 
 
@@ -813,17 +860,34 @@ def switch_section(data):
 
 
 def ripple_section(data):
+    extracted = data["ripple"]["extracted"]
+    idle = data["ripple_idle"]
+    cells = [(f"Ripple at {label}, {group} (%)", {c: number(v[group][frequency]) for c, v in extracted.items()},
+              f"ripple, {name}")
+             for frequency, label, name in RIPPLE_FREQUENCIES for group in ("sinks", "sources")]
+    cells += [
+        ("Ripple at 1 MHz, sleep range, sinks (nA)", {c: number(v["sleep"]["sinks"]) for c, v in idle.items()},
+         "ripple, ripple_sleep_na"),
+        ("Ripple at 1 MHz, sleep range, sources (nA)", {c: number(v["sleep"]["sources"]) for c, v in idle.items()},
+         "ripple, ripple_sleep_na"),
+        ("Ripple at 1 MHz, SNK0 and SRC0 off, SNK1 to SNK3 (nA)",
+         {c: number(v["off"]["sinks"]) for c, v in idle.items()}, "ripple, ripple_off_na"),
+        ("Ripple at 1 MHz, SNK0 and SRC0 off, SRC1 (nA)", {c: number(v["off"]["sources"]) for c, v in idle.items()},
+         "ripple, ripple_off_na"),
+    ]
     return [
         "### Supply ripple", "",
         "![Output ripple against ripple frequency](datasheet_ripple.png)", "",
-        "Output ripple, peak to peak, for 100 mV peak to peak on the supply in the fast range, the greatest over "
-        f"the six outputs at each corner. Extracted, ripple bench, {results_run(data)}.",
+        "Output ripple, peak to peak, for 100 mV peak to peak on the supply in the fast range with every output "
+        "enabled, the greatest of the sinks on the left and of the sources on the right, at each corner. Extracted "
+        f"(solid) and schematic (dashed), ripple bench, {results_run(data)}.",
         "",
-        corner_table(data, [
-            (f"Ripple at {label} (%)", {c: number(v[frequency]) for c, v in data["ripple"].items()}, f"ripple, {name}")
-            for frequency, label, name in ((10e3, "10 kHz", "ripple_10k_pct"), (100e3, "100 kHz", "ripple_pct"),
-                                           (1e6, "1 MHz", "ripple_1m_pct"))
-        ]),
+        "The table gives the extracted figures. The ripple bench also runs at 1 MHz in the sleep range with every "
+        "output enabled, and in the fast range with OESNK0 and OESRC0 low, and there it gives the peak to peak of "
+        "each enabled output in nA. Each figure is read over whole periods of the ripple, a few microseconds after "
+        "the last range or output-enable step.",
+        "",
+        corner_table(data, cells),
         "",
     ] + high_lines(data)
 

@@ -274,15 +274,37 @@ def peak_pct(t, y, start, reference=None):
     return float(values.max() / reference * 100)
 
 
-def peak_to_peak_pct(t, y, start):
-    """Peak-to-peak of y from start on, in % of its time-average."""
-    t, y = _trace(t, y)
-    times, values = _window(t, y, _start(t, start), t[-1])
+def ripple(t, y, start, frequency, periods, density=20):
+    """Peak-to-peak, time-average and drift of y over `periods` whole ripple periods from start.
 
-    average = _time_average(times, values)
-    if average == 0:
-        raise MeasureError("time-average is zero")
-    return float((values.max() - values.min()) / abs(average) * 100)
+    The drift is the average over the second half of the window less that over the first.
+    An even count of periods puts whole periods in each half, so a settled output has
+    none. A window that leaves the trace, or holds fewer than `density` samples a
+    period, fails.
+    """
+    t, y = _trace(t, y)
+    start = _number(start, "start")
+    frequency = _number(frequency, "frequency")
+    if frequency <= 0:
+        raise MeasureError(f"frequency must be positive, got {frequency:g}")
+    if not isinstance(periods, int) or periods < 2 or periods % 2:
+        raise MeasureError(f"the window needs an even count of periods, got {periods!r}")
+
+    # a window may end on the last sample, which the simulator prints a few digits short
+    stop = start + periods / frequency
+    if t[-1] < stop <= t[-1] * (1 + 1e-9):
+        stop = float(t[-1])
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"the window [{start:g}, {stop:g}] is not inside the trace [{t[0]:g}, {t[-1]:g}]")
+    inside = int(np.count_nonzero((t > start) & (t < stop)))
+    if inside < density * periods:
+        raise MeasureError(f"the window [{start:g}, {stop:g}] holds {inside} samples, "
+                           f"fewer than {density} a period")
+
+    times, values = _window(t, y, start, stop)
+    middle = (start + stop) / 2
+    drift = _time_average(*_window(t, y, middle, stop)) - _time_average(*_window(t, y, start, middle))
+    return float(values.max() - values.min()), _time_average(times, values), float(drift)
 
 
 def pair_pct(a, b):

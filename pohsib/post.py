@@ -12,6 +12,27 @@ CURRENTS = [f"i(v{name})" for name in OUTPUTS]
 NOMINAL = {"fast": 5.0e-6, "sleep": 0.5e-6}
 INJECTOR = "@n.xdut.xcore.xstartup.xminj.nsg13_hv_nmos[ids]"
 
+# ripple windows as bench/ripple.sp runs them: figure, label, file, mode, start, frequency and
+# whole periods, an even count so that the halves of a window can be compared
+RIPPLE = [
+    ("ripple_pct", "100k", "ripple.txt", "fast", 22e-6, 100e3, 2),
+    ("ripple_10k_pct", "10k", "ripple_10k.txt", "fast", 22e-6, 10e3, 2),
+    ("ripple_1m_pct", "1m", "ripple_modes.txt", "fast", 10e-6, 1e6, 4),
+    ("ripple_sleep_na", "sleep", "ripple_modes.txt", "sleep", 20e-6, 1e6, 4),
+    ("ripple_off_na", "off", "ripple_modes.txt", "off", 30e-6, 1e6, 4),
+    ("ripple_3m_pct", "3m", "ripple_modes.txt", "fast", 40e-6, 3e6, 12),
+]
+RIPPLE_FILES = {"ripple.txt": [], "ripple_10k.txt": [], "ripple_modes.txt": ["v(range)", "v(oesnk0)", "v(oesrc0)"]}
+RIPPLE_MODES = {
+    "fast": {"range": "fast", "pins": {"v(range)": True, "v(oesnk0)": True, "v(oesrc0)": True}, "off": []},
+    "sleep": {"range": "sleep", "pins": {"v(range)": False, "v(oesnk0)": True, "v(oesrc0)": True}, "off": []},
+    "off": {"range": "fast", "pins": {"v(range)": True, "v(oesnk0)": False, "v(oesrc0)": False},
+            "off": ["i(vsnk0)", "i(vsrc0)"]},
+}
+
+# largest move of an output's average across its window, as a share of its peak to peak
+RIPPLE_DRIFT = 0.05
+
 # settling windows, four times the enable limits of 5 us and 50 us
 WINDOW = {"fast": 20e-6, "sleep": 200e-6}
 
@@ -85,11 +106,49 @@ def line(folder, vdd):
         emit("sens_pct_per_v", measure.line_sensitivity(sweep, swept[current], 3.3))
 
 
+def ripple_window(t, columns, pins, window, vdd):
+    """Print the ripple of each enabled output over one window, refused unless the window is in its mode and settled.
+
+    Returns the largest drift of an output's average over the window, in % of its peak to peak.
+    """
+    figure, _, _, mode, start, frequency, periods = window
+    levels = RIPPLE_MODES[mode]
+    inside = (t >= start) & (t <= start + periods / frequency)
+    for pin in pins:
+        high = levels["pins"][pin]
+        voltage = columns[pin][inside]
+        if voltage.size == 0 or (voltage.min() < vdd / 2 if high else voltage.max() > vdd / 2):
+            raise MeasureError(f"{pin[2:-1].upper()} is not {'high' if high else 'low'} all through the {figure} window")
+
+    nominal = NOMINAL[levels["range"]]
+    drifts = []
+    for current in CURRENTS:
+        peak_to_peak, mean, drift = measure.ripple(t, columns[current], start, frequency, periods)
+        if current in levels["off"]:
+            if abs(mean) > nominal / 2:
+                raise MeasureError(f"{current} carries {mean * 1e6:.3g} uA in the {figure} window, where it is off")
+            continue
+        if abs(mean) < nominal / 2:
+            raise MeasureError(f"{current} carries {mean * 1e6:.3g} uA in the {figure} window, "
+                               "below half its nominal current")
+
+        # an output still settling moves its own average by more than a small share of its ripple
+        if abs(drift) > RIPPLE_DRIFT * peak_to_peak:
+            raise MeasureError(f"{current} has not settled in the {figure} window: its average moves by "
+                               f"{drift * 1e9:.3g} nA against {peak_to_peak * 1e9:.3g} nA peak to peak")
+        drifts.append(abs(drift) / peak_to_peak * 100)
+        emit(figure, peak_to_peak * 1e9 if figure.endswith("_na") else peak_to_peak / abs(mean) * 100)
+    return max(drifts)
+
+
 def ripple(folder, vdd):
-    for suffix, name in (("", "ripple_pct"), ("_10k", "ripple_10k_pct"), ("_1m", "ripple_1m_pct")):
-        t, columns = measure.read_table(folder / f"ripple{suffix}.txt", CURRENTS)
-        for current in CURRENTS:
-            emit(name, measure.peak_to_peak_pct(t, columns[current], 22e-6))
+    tables = {name: measure.read_table(folder / name, pins + CURRENTS) for name, pins in RIPPLE_FILES.items()}
+    drifts = {}
+    for window in RIPPLE:
+        name = window[2]
+        drifts[window[1]] = ripple_window(*tables[name], RIPPLE_FILES[name], window, vdd)
+    for label, drift in drifts.items():
+        emit(f"drift_{label}_pct", drift)
 
 
 def supply(folder, vdd):

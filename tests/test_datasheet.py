@@ -17,6 +17,7 @@ FIXTURES = Path(__file__).parent / "fixtures"
 CONFIG = "tests/cases/datasheet/config.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CELLS = "* The cells of bench {bench}\n* pohsib, extracted by Magic\n"
+SCHEMATIC_CELLS = "* The cells of bench {bench}\n* pohsib\n.subckt bias_enable VDD VSS EN ENB\n"
 
 MAX_ROW = {"name": "line_fast", "max": 1.0}
 MIN_ROW = {"name": "enable_started", "min": 50.0}
@@ -31,10 +32,10 @@ def write_table(path, scale, columns):
     np.savetxt(path, np.column_stack([array for column in columns for array in (scale, column)]), fmt="%.10e")
 
 
-def run_folder(spec, bench, corner):
+def run_folder(spec, bench, corner, cells=CELLS):
     folder = spec / bench / corner
     folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text(CELLS.format(bench=bench))
+    (folder / "cells.spice").write_text(cells.format(bench=bench))
     return folder
 
 
@@ -58,8 +59,16 @@ def results(tmp_path):
         vbat = np.array([2.7, 3.0, 3.3, 3.6])
         write_table(run_folder(spec, "line", corner) / "line_dc.txt", vbat, [5e-6 * (1 + 1e-3 * (vbat - 3.3))] * 6)
 
-        ripple = printed("ripple_10k_pct", [0.01] * 6) + printed("ripple_pct", [0.1] * 6)
-        (run_folder(spec, "ripple", corner) / "post.log").write_text(ripple + printed("ripple_1m_pct", [0.9] * 6))
+        # sinks above sources, and the schematic below the extraction at 1 and 3 MHz
+        (run_folder(spec, "ripple", corner) / "post.log").write_text(
+            printed("ripple_pct", [0.1, 0.12, 0.1, 0.1, 0.05, 0.04]) + printed("ripple_10k_pct", [0.01] * 6)
+            + printed("ripple_1m_pct", [1.26, 1.28, 1.27, 1.26, 0.5, 0.67])
+            + printed("ripple_sleep_na", [41.8, 42.8, 42.4, 42.9, 24.2, 18.4])
+            + printed("ripple_off_na", [78.1, 79.4, 69.1, 32.9]) + printed("ripple_3m_pct", [3.2, 3.3, 3.1, 3.0, 1.4, 0.95])
+            + printed("drift_100k_pct", [0.01]))
+        (run_folder(folder / "schematic" / "spec", "ripple", corner, SCHEMATIC_CELLS) / "post.log").write_text(
+            printed("ripple_pct", [0.06] * 6) + printed("ripple_10k_pct", [0.01] * 6)
+            + printed("ripple_1m_pct", [0.5] * 6) + printed("ripple_3m_pct", [1.5] * 6))
 
         model = run_folder(spec, "model", corner)
         shutil.copy(CASES / "model.command.log", model / "command.log")
@@ -303,9 +312,9 @@ def test_a_missing_file_fails(results, output, capsys, path, message):
 
 def test_a_garbled_line_fails(results, output, capsys):
     log = results / "extracted" / "spec" / "ripple" / "ff_hot" / "post.log"
-    log.write_text(log.read_text().replace("ripple_pct = 0.1", "ripple_pct = 0.1e", 1))
+    log.write_text(log.read_text().replace("ripple_sleep_na = 42.8", "ripple_sleep_na = 42.8e", 1))
     assert generate(results, output) == 1
-    assert "ripple/ff_hot/post.log:7: cannot read 'ripple_pct = 0.1e'" in capsys.readouterr().err
+    assert "ripple/ff_hot/post.log:20: cannot read 'ripple_sleep_na = 42.8e'" in capsys.readouterr().err
 
 
 def test_a_short_count_of_values_fails(results, output, capsys):
@@ -336,3 +345,66 @@ def test_an_enable_run_without_an_edge_fails(results, output, capsys):
     np.savetxt(path, table)
     assert generate(results, output) == 1
     assert "enable_fast.txt at ss_cold: no rising crossing" in capsys.readouterr().err
+
+
+# ripple
+
+def test_ripple_section_gives_sinks_and_sources_and_the_idle_runs(results, output):
+    assert generate(results, output) == 0
+    text = (output / "datasheet.md").read_text()
+    assert "| Ripple at 100 kHz, sinks (%) | 0.12 | 0.12 | 0.12 | ripple, ripple_pct |" in text
+    assert "| Ripple at 100 kHz, sources (%) | 0.05 | 0.05 | 0.05 | ripple, ripple_pct |" in text
+    assert "| Ripple at 1 MHz, sources (%) | 0.67 | 0.67 | 0.67 | ripple, ripple_1m_pct |" in text
+    assert "| Ripple at 3 MHz, sinks (%) | 3.3 | 3.3 | 3.3 | ripple, ripple_3m_pct |" in text
+    assert "| Ripple at 1 MHz, sleep range, sinks (nA) | 42.9 | 42.9 | 42.9 | ripple, ripple_sleep_na |" in text
+    assert "| Ripple at 1 MHz, sleep range, sources (nA) | 24.2 | 24.2 | 24.2 | ripple, ripple_sleep_na |" in text
+    assert "| Ripple at 1 MHz, SNK0 and SRC0 off, SNK1 to SNK3 (nA) | 79.4 | 79.4 | 79.4 | ripple, ripple_off_na |" in text
+    assert "| Ripple at 1 MHz, SNK0 and SRC0 off, SRC1 (nA) | 32.9 | 32.9 | 32.9 | ripple, ripple_off_na |" in text
+    assert "the ripple runs of the schematic in " in text.split("\n")[0]
+
+
+def test_ripple_groups_take_the_greatest_in_both_orders(results):
+    inputs = datasheet.Inputs(results, results.parent / "records", ROOT)
+    for values, sinks, sources in (([1.0, 4.0, 2.0, 3.0, 0.5, 0.7], 4.0, 0.7), ([4.0, 1.0, 3.0, 2.0, 0.7, 0.5], 4.0, 0.7)):
+        log = results / "schematic" / "spec" / "ripple" / "tt" / "post.log"
+        log.write_text("".join(printed(name, values) for _, _, name in datasheet.RIPPLE_FREQUENCIES))
+        inputs.cache.clear()
+        found = datasheet.ripple_groups(inputs, "tt", "schematic")
+        assert found["sinks"] == {frequency: sinks for frequency, _, _ in datasheet.RIPPLE_FREQUENCIES}
+        assert found["sources"] == {frequency: sources for frequency, _, _ in datasheet.RIPPLE_FREQUENCIES}
+
+
+def test_the_off_run_takes_the_enabled_outputs_in_order(results):
+    log = results / "extracted" / "spec" / "ripple" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("ripple_off_na = 79.4", "ripple_off_na = 12.0")
+                   .replace("ripple_off_na = 32.9", "ripple_off_na = 90.0"))
+    inputs = datasheet.Inputs(results, results.parent / "records", ROOT)
+    assert datasheet.ripple_idle(inputs, "tt")["off"] == {"sinks": 78.1, "sources": 90.0}
+
+
+@pytest.mark.parametrize("cells", ["* pohsib, extracted by Magic\n", "* pohsib_core\n"])
+def test_a_schematic_ripple_run_of_anything_but_the_schematic_is_refused(results, output, capsys, cells):
+    (results / "schematic" / "spec" / "ripple" / "ss_cold" / "cells.spice").write_text(
+        f"* The cells of bench ripple\n{cells}")
+    assert generate(results, output) == 1
+    assert "ripple/ss_cold did not simulate the schematic of pohsib" in capsys.readouterr().err
+
+
+def test_a_missing_schematic_ripple_run_fails(results, output, capsys):
+    shutil.rmtree(results / "schematic" / "spec" / "ripple" / "ff_hot")
+    assert generate(results, output) == 1
+    assert "schematic/spec/ripple/ff_hot/cells.spice" in capsys.readouterr().err
+
+
+def test_a_short_count_of_idle_values_fails(results, output, capsys):
+    log = results / "extracted" / "spec" / "ripple" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("ripple_off_na = 32.9\n", ""))
+    assert generate(results, output) == 1
+    assert "ripple at tt printed 3 values of ripple_off_na, 4 expected" in capsys.readouterr().err
+
+
+def test_a_short_count_of_schematic_values_fails(results, output, capsys):
+    log = results / "schematic" / "spec" / "ripple" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("ripple_3m_pct = 1.5\n", "", 1))
+    assert generate(results, output) == 1
+    assert "ripple at tt, schematic, printed 5 values of ripple_3m_pct, 6 expected" in capsys.readouterr().err

@@ -13,8 +13,8 @@ from pohsib.measure import (
     on_time_ends,
     pair_pct,
     peak_pct,
-    peak_to_peak_pct,
     read_table,
+    ripple,
     settle_time,
 )
 
@@ -295,21 +295,62 @@ def test_line_sensitivity_rejects(vdd, current, v_ref):
         line_sensitivity(vdd, current, v_ref)
 
 
-# peak_to_peak_pct
+# ripple
+
+def rippled(sign=1.0, amplitude=0.1, frequency=1e6, slope=0.0, stop=10e-6, points=10001):
+    t = np.linspace(0, stop, points)
+    return t, sign * (5.0 + amplitude * np.sin(2 * np.pi * frequency * t) + slope * t)
+
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_peak_to_peak(sign):
-    # spike before start must be left out
-    t = np.linspace(0, 4, 1601)
-    y = sign * (5 + 0.1 * np.sin(2 * np.pi * t))
-    y[t < 1] = sign * 50
-    assert peak_to_peak_pct(t, y, 2.0) == pytest.approx(4.0, rel=1e-6)
+def test_ripple_of_a_sine(sign):
+    # a spike outside the window is left out
+    t, y = rippled(sign)
+    y[(t > 1e-6) & (t < 1.5e-6)] = sign * 50
+    peak_to_peak, mean, drift = ripple(t, y, 2e-6, 1e6, 4)
+    assert peak_to_peak == pytest.approx(0.2, rel=1e-4)
+    assert mean == pytest.approx(sign * 5.0, rel=1e-6)
+    assert drift == pytest.approx(0, abs=1e-9)
 
 
-def test_peak_to_peak_zero_average():
-    t = np.linspace(0, 4, 1601)
-    with pytest.raises(MeasureError):
-        peak_to_peak_pct(t, np.sin(2 * np.pi * t), 0.0)
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_ripple_drift_of_a_slope(sign):
+    # halves of 2 us, so a slope of 1e4 /s moves the average by 0.02, up for a rising output
+    t, y = rippled(sign, slope=1e4)
+    peak_to_peak, _, drift = ripple(t, y, 2e-6, 1e6, 4)
+    assert drift == pytest.approx(sign * 0.02, rel=1e-3)
+    assert peak_to_peak > 0.2
+
+
+def test_ripple_window_ends_on_the_last_sample():
+    t, y = rippled()
+    assert ripple(t, y, 6e-6, 1e6, 4)[0] == pytest.approx(0.2, rel=1e-4)
+
+
+@pytest.mark.parametrize("start, frequency, periods, message", [
+    (7e-6, 1e6, 4, "not inside"),
+    (-1e-6, 1e6, 4, "not inside"),
+    (2e-6, 1e6, 3, "even count"),
+    (2e-6, 1e6, 0, "even count"),
+    (2e-6, 1e6, 4.0, "even count"),
+    (2e-6, 0.0, 4, "positive"),
+    (2e-6, "garbled", 4, "not a number"),
+])
+def test_ripple_rejects_windows(start, frequency, periods, message):
+    t, y = rippled()
+    with pytest.raises(MeasureError, match=message):
+        ripple(t, y, start, frequency, periods)
+
+
+def test_ripple_rejects_a_sparse_or_garbled_trace():
+    t, y = rippled(points=151)
+    with pytest.raises(MeasureError, match="fewer than 20 a period"):
+        ripple(t, y, 2e-6, 1e6, 4)
+    t, y = rippled()
+    with pytest.raises(MeasureError, match="nan"):
+        ripple(t, np.where(t > 3e-6, np.nan, y), 2e-6, 1e6, 4)
+    with pytest.raises(MeasureError, match="increasing"):
+        ripple(t[::-1], y, 2e-6, 1e6, 4)
 
 
 # pair_pct

@@ -191,26 +191,120 @@ def test_residual_fails_without_its_file(tmp_path):
 
 # ripple
 
-def ripple_files(folder, amplitudes):
-    for suffix, stop, frequency in (("", 42e-6, 100e3), ("_10k", 122e-6, 10e3), ("_1m", 26e-6, 1e6)):
-        t = np.linspace(0, stop, 40001)
-        outputs = [5e-6 * (1 + amplitudes[suffix] * np.sin(2 * np.pi * frequency * t)) for _ in post.CURRENTS]
-        write_table(folder / f"ripple{suffix}.txt", t, outputs)
+def rippled(t, level, amplitude, frequency):
+    return level + amplitude * np.sin(2 * np.pi * frequency * t)
 
 
-def test_ripple_known_amplitude_at_each_frequency(tmp_path, capsys):
-    ripple_files(tmp_path, {"": 0.004, "_10k": 0.001, "_1m": 0.02})
+def ripple_files(folder, amplitudes=None, drift=None, stop=44e-6):
+    """The three ripple files with ripple amplitudes in A for each window label and output.
+
+    The modes file follows the deck: RANGE low from 14 to 24 us, OESNK0 and OESRC0 low from
+    24 to 34 us, 1 MHz up to 34 us and 3 MHz after. drift adds a slope in A/s to one output
+    in one window, as (label, index, slope).
+    """
+    amplitudes = amplitudes or {}
+
+    def amplitude(label, index):
+        return amplitudes.get(label, [1e-9 * (index + 1)] * 6)[index]
+
+    for name, label, end, frequency in (("ripple.txt", "100k", 42e-6, 100e3), ("ripple_10k.txt", "10k", 222e-6, 10e3)):
+        t = np.linspace(0, end, 11001)
+        write_table(folder / name, t, [rippled(t, 5e-6, amplitude(label, index), frequency) for index in range(6)])
+
+    t = np.linspace(0, stop, int(round(stop / 2e-9)) + 1)
+    sleep = (t >= 14.1e-6) & (t < 24.1e-6)
+    off = (t >= 24.1e-6) & (t < 34.1e-6)
+    windows = [("1m", t < 14.1e-6), ("sleep", sleep), ("off", off), ("3m", t >= 34.1e-6)]
+    outputs = []
+    for index in range(6):
+        level = np.where(sleep, 0.5e-6, 5e-6)
+        if index in (0, 4):
+            level = np.where(off, 1e-12, level)
+        current = level.copy()
+        for label, inside in windows:
+            frequency = 3e6 if label == "3m" else 1e6
+            current[inside] = rippled(t, level, amplitude(label, index), frequency)[inside]
+        if drift and drift[1] == index:
+            inside = dict(windows)[drift[0]]
+            current[inside] += drift[2] * (t[inside] - t[inside][0])
+        outputs.append(-current if index >= 4 else current)
+    vdd = np.full_like(t, VDD)
+    pins = [np.where(sleep, 0.0, vdd), np.where(off, 0.0, vdd), np.where(off, 0.0, vdd)]
+    write_table(folder / "ripple_modes.txt", t, pins + outputs)
+
+
+def test_ripple_known_amplitude_in_each_window(tmp_path, capsys):
+    ripple_files(tmp_path, {"100k": [10e-9] * 6, "10k": [2.5e-9] * 6, "1m": [30e-9] * 4 + [15e-9, 10e-9],
+                            "sleep": [20e-9, 21e-9, 22e-9, 23e-9, 12e-9, 9e-9], "off": [0, 40e-9, 39e-9, 38e-9, 0, 16e-9],
+                            "3m": [80e-9] * 4 + [35e-9, 25e-9]})
     post.ripple(tmp_path, VDD)
     found = figures(capsys)
-    assert found["ripple_pct"] == pytest.approx([0.8] * 6, rel=1e-3)
-    assert found["ripple_10k_pct"] == pytest.approx([0.2] * 6, rel=1e-3)
-    assert found["ripple_1m_pct"] == pytest.approx([4.0] * 6, rel=1e-3)
+    assert found["ripple_pct"] == pytest.approx([0.4] * 6, rel=1e-3)
+    assert found["ripple_10k_pct"] == pytest.approx([0.1] * 6, rel=1e-3)
+    assert found["ripple_1m_pct"] == pytest.approx([1.2] * 4 + [0.6, 0.4], rel=1e-3)
+    assert found["ripple_sleep_na"] == pytest.approx([40, 42, 44, 46, 24, 18], rel=1e-3)
+    assert found["ripple_off_na"] == pytest.approx([80, 78, 76, 32], rel=1e-3)
+    assert found["ripple_3m_pct"] == pytest.approx([3.2] * 4 + [1.4, 1.0], rel=1e-3)
+    for label in ("100k", "10k", "1m", "sleep", "off", "3m"):
+        assert found[f"drift_{label}_pct"] == pytest.approx([0], abs=0.01)
 
 
-def test_ripple_fails_on_a_missing_frequency(tmp_path):
-    ripple_files(tmp_path, {"": 0.004, "_10k": 0.001, "_1m": 0.02})
-    (tmp_path / "ripple_1m.txt").unlink()
+@pytest.mark.parametrize("index", [1, 5])
+def test_ripple_reports_the_largest_drift(tmp_path, capsys, index):
+    # halves of 2 us, so a slope of 2.5 uA/s moves the average by 5 pA, 2.5 % of 0.2 nA peak to peak
+    amplitudes = {"sleep": [0.1e-9] * 6}
+    ripple_files(tmp_path, amplitudes, drift=("sleep", index, 2.5e-6))
+    post.ripple(tmp_path, VDD)
+    found = figures(capsys)
+    assert found["drift_sleep_pct"] == pytest.approx([2.5], rel=0.05)
+
+
+def test_ripple_fails_on_an_unsettled_window(tmp_path):
+    ripple_files(tmp_path, drift=("3m", 2, 1e-3))
+    with pytest.raises(MeasureError, match="i\\(vsnk2\\) has not settled in the ripple_3m_pct window"):
+        post.ripple(tmp_path, VDD)
+
+
+def test_ripple_fails_on_a_missing_file(tmp_path):
+    ripple_files(tmp_path)
+    (tmp_path / "ripple_modes.txt").unlink()
     with pytest.raises(MeasureError, match="cannot read"):
+        post.ripple(tmp_path, VDD)
+
+
+def test_ripple_fails_on_a_short_run(tmp_path):
+    ripple_files(tmp_path, stop=43.9e-6)
+    with pytest.raises(MeasureError, match="not inside the trace"):
+        post.ripple(tmp_path, VDD)
+
+
+def test_ripple_fails_on_a_garbled_file(tmp_path):
+    ripple_files(tmp_path)
+    path = tmp_path / "ripple_10k.txt"
+    lines = path.read_text().split("\n")
+    lines[100] = lines[100].replace("e-06", "e-0x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match="ripple_10k.txt:101: value is not a number"):
+        post.ripple(tmp_path, VDD)
+
+
+def test_ripple_fails_where_a_pin_is_not_in_its_mode(tmp_path):
+    ripple_files(tmp_path)
+    path = tmp_path / "ripple_modes.txt"
+    table = np.loadtxt(path)
+    table[:, 1] = VDD
+    np.savetxt(path, table)
+    with pytest.raises(MeasureError, match="RANGE is not low all through the ripple_sleep_na window"):
+        post.ripple(tmp_path, VDD)
+
+
+def test_ripple_fails_on_a_dead_output(tmp_path):
+    ripple_files(tmp_path)
+    path = tmp_path / "ripple_modes.txt"
+    table = np.loadtxt(path)
+    table[:, 17] *= 1e-3
+    np.savetxt(path, table)
+    with pytest.raises(MeasureError, match="i\\(vsrc1\\) carries .* below half its nominal current"):
         post.ripple(tmp_path, VDD)
 
 
