@@ -37,8 +37,8 @@ TRIM_FIGURES = ["untrimmed_ua", "code", "code_margin", "mean_error_pct", "output
 SAMPLE_FIGURES = ["code", "mean_error_pct"]
 
 # the ripple bench's fast-range figures, each printed for the six outputs
-RIPPLE_FREQUENCIES = [(10e3, "10 kHz", "ripple_10k_pct"), (100e3, "100 kHz", "ripple_pct"), (1e6, "1 MHz", "ripple_1m_pct"),
-                      (3e6, "3 MHz", "ripple_3m_pct")]
+RIPPLE_FREQUENCIES = [(10e3, "10 kHz", "ripple_10k_pct"), (100e3, "100 kHz", "ripple_pct"),
+                      (1e6, "1 MHz", "ripple_1m_pct"), (3e6, "3 MHz", "ripple_3m_pct")]
 NETLISTS = ["extracted", "schematic"]
 
 # the enabled outputs of the ripple bench's runs at 1 MHz, in nA: every output in the sleep range,

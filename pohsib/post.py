@@ -132,6 +132,10 @@ def ripple_window(t, columns, pins, window, vdd):
             raise MeasureError(f"{current} carries {mean * 1e6:.3g} uA in the {figure} window, "
                                "below half its nominal current")
 
+        # a flat output means that the supply did not move
+        if peak_to_peak == 0:
+            raise MeasureError(f"{current} does not move at all in the {figure} window")
+
         # an output still settling moves its own average by more than a small share of its ripple
         if abs(drift) > RIPPLE_DRIFT * peak_to_peak:
             raise MeasureError(f"{current} has not settled in the {figure} window: its average moves by "

@@ -195,12 +195,12 @@ def rippled(t, level, amplitude, frequency):
     return level + amplitude * np.sin(2 * np.pi * frequency * t)
 
 
-def ripple_files(folder, amplitudes=None, drift=None, stop=44e-6):
+def ripple_files(folder, amplitudes=None, drifts=(), stop=44e-6):
     """The three ripple files with ripple amplitudes in A for each window label and output.
 
-    The modes file follows the deck: RANGE low from 14 to 24 us, OESNK0 and OESRC0 low from
-    24 to 34 us, 1 MHz up to 34 us and 3 MHz after. drift adds a slope in A/s to one output
-    in one window, as (label, index, slope).
+    The modes file follows the deck: RANGE low from 14.1 to 24.1 us, OESNK0 and OESRC0 low
+    from 24.1 to 34.1 us, 1 MHz before and 3 MHz after. Each of drifts adds a slope in A/s to
+    one output in one mode, as (label, index, slope).
     """
     amplitudes = amplitudes or {}
 
@@ -224,9 +224,10 @@ def ripple_files(folder, amplitudes=None, drift=None, stop=44e-6):
         for label, inside in windows:
             frequency = 3e6 if label == "3m" else 1e6
             current[inside] = rippled(t, level, amplitude(label, index), frequency)[inside]
-        if drift and drift[1] == index:
-            inside = dict(windows)[drift[0]]
-            current[inside] += drift[2] * (t[inside] - t[inside][0])
+        for label, drifting, slope in drifts:
+            if drifting == index:
+                inside = dict(windows)[label]
+                current[inside] += slope * (t[inside] - t[inside][0])
         outputs.append(-current if index >= 4 else current)
     vdd = np.full_like(t, VDD)
     pins = [np.where(sleep, 0.0, vdd), np.where(off, 0.0, vdd), np.where(off, 0.0, vdd)]
@@ -249,19 +250,27 @@ def test_ripple_known_amplitude_in_each_window(tmp_path, capsys):
         assert found[f"drift_{label}_pct"] == pytest.approx([0], abs=0.01)
 
 
-@pytest.mark.parametrize("index", [1, 5])
-def test_ripple_reports_the_largest_drift(tmp_path, capsys, index):
-    # halves of 2 us, so a slope of 2.5 uA/s moves the average by 5 pA, 2.5 % of 0.2 nA peak to peak
+@pytest.mark.parametrize("first, second", [(1, 5), (5, 1)])
+def test_ripple_reports_the_largest_drift(tmp_path, capsys, first, second):
+    # halves of 2 us, so a slope of 2.5 uA/s moves the average by 5 pA, against 0.206 nA peak to
+    # peak, the sine's 0.2 nA and part of the ramp's 10 pA
     amplitudes = {"sleep": [0.1e-9] * 6}
-    ripple_files(tmp_path, amplitudes, drift=("sleep", index, 2.5e-6))
+    ripple_files(tmp_path, amplitudes, drifts=[("sleep", first, 2.5e-6), ("sleep", second, 1e-6)])
     post.ripple(tmp_path, VDD)
     found = figures(capsys)
-    assert found["drift_sleep_pct"] == pytest.approx([2.5], rel=0.05)
+    assert found["ripple_sleep_na"][first] == pytest.approx(0.206, rel=0.01)
+    assert found["drift_sleep_pct"] == pytest.approx([100 * 0.005 / 0.206], rel=0.01)
 
 
 def test_ripple_fails_on_an_unsettled_window(tmp_path):
-    ripple_files(tmp_path, drift=("3m", 2, 1e-3))
+    ripple_files(tmp_path, drifts=[("3m", 2, 1e-3)])
     with pytest.raises(MeasureError, match="i\\(vsnk2\\) has not settled in the ripple_3m_pct window"):
+        post.ripple(tmp_path, VDD)
+
+
+def test_ripple_fails_on_a_flat_output(tmp_path):
+    ripple_files(tmp_path, {"100k": [10e-9, 10e-9, 0, 10e-9, 10e-9, 10e-9]})
+    with pytest.raises(MeasureError, match="i\\(vsnk2\\) does not move at all in the ripple_pct window"):
         post.ripple(tmp_path, VDD)
 
 

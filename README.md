@@ -257,7 +257,7 @@ Every bench is a plain ngspice deck or a command. The fixture instantiates the m
 | loopgain | Tian probe at X and the loop opened at the mirror, in three modes | gain, phase_margin_deg |
 | match | EN step, then each output enable low in turn in both ranges | iout_fast_ua, ratio, pair figures, iout_disabled_na, enabled_shift_pct |
 | supply | powered down, then running in the fast range | idd_off_na, iout_off_na, overhead_ua |
-| ripple | 100 mV peak to peak on the supply at 10 kHz and 100 kHz, each in its own run, then one run that steps from 1 MHz in the fast range to 1 MHz in the sleep range, to 1 MHz with OESNK0 and OESRC0 low and to 3 MHz, each read over whole periods once settled | ripple_10k_pct, ripple_pct, ripple_1m_pct, ripple_3m_pct (% of the mean), ripple_sleep_na, ripple_off_na (nA, the enabled outputs), drift_10k_pct and the like |
+| ripple | 100 mV peak to peak on the supply at 10 kHz and at 100 kHz in the fast range, then in one run at 1 MHz in the fast range, in the sleep range and with OESNK0 and OESRC0 low, and at 3 MHz in the fast range, each read over whole periods after the outputs settle | ripple_10k_pct, ripple_pct, ripple_1m_pct, ripple_3m_pct (each output's peak to peak over its mean), ripple_sleep_na, ripple_off_na (peak to peak of each enabled output), drift_100k_pct to drift_3m_pct |
 | switch | RANGE and output-enable steps while running, fast range | range_settle_us, range_peak_pct, range_charge_fc, oe_dip_pct, oe_recovery_us |
 | residual | the injector's current while running, schematic only (no row) | startup_residual_na |
 | trim | a command at 27 C and 3.3 V with the corner's process and passives: each trim bit alone and the codes at every carry into TRIM4 to TRIM6, the production procedure, and the end codes swept from 2.7 to 3.6 V at the corner's temperature (see Trim) | step_max_pct, step_min_pct, carry_error_pct, code, code_margin, mean_error_pct, output_error_pct, line_end_pct_per_v |
