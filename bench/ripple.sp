@@ -2,8 +2,8 @@ pohsib supply ripple, 100 mV peak to peak from 10 kHz to 3 MHz, fast range, and 
 
 .include fixture.sp
 
-* control pins at the rippled battery when high and at 0 V when low; with modes=1, RANGE is
-* low from 14.1 to 24.1 us and OESNK0 and OESRC0 from 24.1 to 34.1 us, each step 0.1 us
+* control pins sit at the rippled battery when high and at 0 V when low. With modes=1, RANGE
+* is low from 14.1 to 24.1 us and OESNK0 and OESRC0 from 24.1 to 34.1 us, each step 0.1 us
 * after the window before it
 .param modes=0 tedge=10n tsleep=14.1u tpart=24.1u tfull=34.1u
 Vrange_level range_level 0 pwl(0 1 {tsleep} 1 {tsleep+tedge} {1-modes} {tpart} {1-modes} {tpart+tedge} 1)
@@ -44,6 +44,8 @@ alterparam tripple=0
 alterparam tnext=34u
 alterparam modes=1
 reset
+
+* a save after a reset replaces the list, so the currents are named again
 save v(range) v(oesnk0) v(oesrc0) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1)
 tran 2n 44u
 wrdata ripple_modes.txt v(range) v(oesnk0) v(oesrc0) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1)
