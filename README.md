@@ -257,7 +257,7 @@ Every bench is a plain ngspice deck or a command. The fixture instantiates the m
 | loopgain | Tian probe at X and the loop opened at the mirror, in three modes | gain, phase_margin_deg |
 | match | EN step, then each output enable low in turn in both ranges | iout_fast_ua, ratio, pair figures, iout_disabled_na, enabled_shift_pct |
 | supply | powered down, then running in the fast range | idd_off_na, iout_off_na, overhead_ua |
-| ripple | 100 mV peak to peak on the supply at 10 kHz, 100 kHz and 1 MHz | ripple_10k_pct, ripple_pct, ripple_1m_pct |
+| ripple | 100 mV peak to peak on the supply at 10 kHz and at 100 kHz in the fast range, then in one run at 1 MHz in the fast range, in the sleep range and with OESNK0 and OESRC0 low, and at 3 MHz in the fast range, each read over whole periods after the outputs settle | ripple_10k_pct, ripple_pct, ripple_1m_pct, ripple_3m_pct (each output's peak to peak over its mean), ripple_sleep_na, ripple_off_na (peak to peak of each enabled output), drift_100k_pct to drift_3m_pct |
 | switch | RANGE and output-enable steps while running, fast range | range_settle_us, range_peak_pct, range_charge_fc, oe_dip_pct, oe_recovery_us |
 | residual | the injector's current while running, schematic only (no row) | startup_residual_na |
 | compliance | transient running point, then each pin moved 5 V either way by a source between it and its load, both ranges (no row) | iout_nominal_ua, pin_nominal_v, compliance_low_v, compliance_high_v for each output |
