@@ -637,9 +637,12 @@ if x > spine_x - 0.5:
 # straps that bring PG and NGD over the switch region from their first gate taps, on Metal5,
 # two levels above the risers that cross them, because every crossing of a riser that
 # follows the other rail carries supply ripple into the line
-straps = {"PG": track_y("PG"), "NGD": track_y("NGD"), "EN": track_y("EN"), "ENB": track_y("ENB")}
+# NGD's strap runs low, under the sink pins' n-well, and PG's high, over the n-well of the top
+# rows, so that the risers of their gates and capacitors stay short and cross few of the nets
+# that follow the other rail
+straps = {"PG": track_y("DRR_1"), "NGD": track_y("OESNK3") - 1.2, "EN": track_y("EN"), "ENB": track_y("ENB")}
 strap_right = {"PG": gap_x(tap_gaps(PMOS_ROW)[0], PMOS_ROW), "NGD": gap_x(tap_gaps(NMOS_ROW)[0])}
-stack(strap_right["PG"], straps["PG"], 2, STRAP_METAL["PG"], "PG")
+stack(strap_right["PG"], straps["PG"], 1, STRAP_METAL["PG"], "PG")
 stack(strap_right["NGD"], straps["NGD"], 3, STRAP_METAL["NGD"], "NGD")
 
 # EN and ENB come over the array from their gate drops in the loop region
@@ -779,8 +782,7 @@ port(1, "VDD", edge_left + 0.15, NTAP_Y + 0.5)
 port(1, "VSS", edge_left + 0.15, RAIL_Y + 0.5)
 # n-well under the nets that follow VDD and under the PMOS, substrate under those that
 # follow VSS: the source tracks and pins run on the substrate, over the array and in the
-# switch region, and so does NGD's strap; the sink tracks and pins and PG's strap keep the
-# n-well, whose parts meet at the left edge
+# switch region; the sink tracks and pins keep the n-well, whose parts meet at the left edge
 source_floor = track_y("QS0") + 0.5
 switch_floor = track_y("QR1") + 0.5
 switch_right = array_left - 2.0
@@ -788,10 +790,8 @@ rect("nwell", switch_right, source_floor, core_right + 0.62, NTAP_Y + 1.62)
 rect("nwell", core_left - 0.62, switch_floor, switch_right, NTAP_Y + 1.62)
 rect("nwell", array_right, track_y("QF1") - 0.35, core_right + 0.62, source_floor)
 rect("nwell", trim_x - 0.62, inverter_tie - 0.62, core_right + 0.62, track_y("QF1") - 0.35)
-rect("nwell", core_left - 0.62, track_y("OESNK3") - 1.0, switch_right, straps["NGD"] - 1.2)
-rect("nwell", core_left - 0.62, straps["NGD"] + 1.2, switch_right, track_y("DS0") + 1.0)
-rect("nwell", core_left - 0.62, track_y("OESNK3") - 1.0, core_left + 0.5, switch_floor)
-rect("nwell", core_left - 0.62, straps["PG"] - 0.8, switch_right - 1.5, straps["PG"] + 0.8)
+rect("nwell", core_left - 0.62, track_y("OESNK3") - 0.8, switch_right, track_y("DS0") + 1.0)
+rect("nwell", core_left - 0.62, track_y("OESNK3") - 0.8, core_left + 0.5, switch_floor)
 rect("tgo", edge_left, RAIL_Y - 1.0, edge_right, NTAP_Y + 2.0)
 
 # inputs that cross the core, each from a riser on its track to the right edge
