@@ -57,6 +57,11 @@ for k in range(4):
     TRACK.update({f"OESNKB{k}": -19 - 4 * k, f"OESNKD{k}": -20 - 4 * k, f"CNS{k}": -21 - 4 * k,
                   f"DRS{k}_1": 31 + k % 2, f"CNS{k}_2": 33 + k % 2, f"CNS{k}_1": -37 - k % 2})
 
+# the tracks from NC up stand 0.22 um higher, which makes room for a narrow VSS shield between
+# QS0 and NC, because NC follows VDD and coupled 6.7 fF of supply ripple into source 0
+NC_GAP = 0.22 / 0.7
+TRACK.update({net: track + NC_GAP for net, track in TRACK.items() if track >= 19})
+
 # shield tracks between the nets of different outputs, each as long as the nets it
 # separates, with the place of its tie: the right end of the array, the gap between the
 # two rows of switches (from there on alone, where its track serves other nets further
@@ -69,8 +74,8 @@ SHIELD = {
     4: ("VDD", "switches", ["DS3", "DF2"]), 7: ("VDD", "switches", ["DS2", "DF1"]),
     10: ("VDD", "switches", ["DS1", "DF0"]),
     12.657: ("VDD", "switches", ["DS0", "QF1"], 0.2), 13.343: ("VSS", "array", ["DS0", "QF1"], 0.2),
-    16: ("VSS", "array", ["QS1", "QF0"]),
-    23: ("VDD", "switches", ["QR0", "SRC0", "OESRCB0", "OESRC0", "OESRC1", "OESRCB1", "SRC1", "QR1"]),
+    16: ("VSS", "array", ["QS1", "QF0"]), 18 + 0.657: ("VSS", "array", ["QS0", "NC"], 0.2),
+    23 + NC_GAP: ("VDD", "switches", ["QR0", "SRC0", "OESRCB0", "OESRC0", "OESRC1", "OESRCB1", "SRC1", "QR1"]),
     -3: ("VDD", "switches", ["DR1", "DR2", "DR3", "SNK0", "OESNK0"]),
     -6: ("VDD", "XSWF0", ["SNK0", "OESNK0", "SNK1", "OESNK1"]),
     -9: ("VDD", "XSWF1", ["SNK1", "OESNK1", "SNK2", "OESNK2"]),
@@ -783,7 +788,7 @@ port(1, "VSS", edge_left + 0.15, RAIL_Y + 0.5)
 # n-well under the nets that follow VDD and under the PMOS, substrate under those that
 # follow VSS: the source tracks and pins run on the substrate, over the array and in the
 # switch region; the sink tracks and pins keep the n-well, whose parts meet at the left edge
-source_floor = track_y("QS0") + 0.5
+source_floor = track_y("QS0") + 0.69
 switch_floor = track_y("QR1") + 0.5
 switch_right = array_left - 2.0
 rect("nwell", switch_right, source_floor, core_right + 0.62, NTAP_Y + 1.62)
