@@ -488,3 +488,34 @@ drawn, so nothing in the layout, the schematic or the benches can remove them. T
 belongs to signoff's extraction, which should put a resistor body's capacitance on the
 device's ends or leave out the part that the model holds. Until then a singular matrix on
 a join of R, followed by converged gmin stepping, is this one.
+
+Supply ripple through the shields
+---------------------------------
+
+With 100 mV peak to peak on the supply at 1 MHz the sinks of the extracted macro moved by
+1.26 to 1.28 % peak to peak at tt and the sources by 0.50 to 0.67 %, against 0.29 and
+0.25 % on the schematic (ripple bench at commit 56ab930). A sink's pin and buses follow
+VDD about 1 V below it, and the grounded shields beside them held about 60 fF of their
+81 fF to VSS: with the shields left floating in a trial extraction the sinks kept 11 to 25
+fF to VSS. The shields beside the sinks now sit on VDD and those beside the sources on
+VSS, with a pair of narrow shields where the two meet, and that alone took the sinks to
+0.49 % at tt.
+
+Plain ngspice runs of the 1 MHz part of the deck with groups of the extraction's
+capacitors removed then ranked what was left. Taking out NGD's 41 fF to the nets that
+follow VDD halved the sinks' ripple, and taking out PG's 31 fF to the nets that follow VSS
+took the sources from 0.62 to 0.39 %. NGD's track now lies below a VSS track, EN's strap
+above ENB's, and the PG and NGD straps run on Metal5, NGD's under the sink pins' n-well and
+PG's over the top rows, so that their risers stay short. The source tracks and pins run on
+the substrate and the sink tracks and pins over the n-well, and a narrow VSS shield
+separates QS0 from NC, which follows VDD and held 6.7 fF of QS0. That shield raised the
+tracks above it by 0.22 um and the macro to 29854 um2. Note that NC's own capacitance to
+VSS works against the sinks' other paths, because removing it in the trial runs raised
+their ripple from 0.44 to 0.60 %.
+
+At commit 875907a the 1 MHz ripple is 0.16 to 0.28 % on the sinks and 0.08 to 0.38 % on the
+sources over tt, ss_cold and ff_hot, and 100 kHz fell to 0.04 % or less (signoff sim of
+the ripple bench at each corner). The output-enable kick rose from 6.98 to 9.32 % at
+ff_hot (switch bench), still within 10 %. The idle cancellation plates of the sinks still
+rest at VDD, so the ripple with one sink off and in the sleep range misses its budget
+(signoff/pending).

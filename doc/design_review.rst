@@ -10,7 +10,8 @@ the start-up of the core was at stake.
 A second reading of the revised plan added case S1. A review of the layout, crossings
 and model plan added R12 to R17, and a review of the first circuit added C1 to C3. A
 review of the plan for the work past the specification (cleaner dynamics, the production
-trim and the whole macro) added T1 to T5.
+trim and the whole macro) added T1 to T5, and a review of the plan for supply rejection at
+the converter's switching frequency added P1 to P5.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +228,39 @@ trim and the whole macro) added T1 to T5.
      - MP3 is cascoded from a bias that follows VDD, which removes its slope, and the
        sense device is resized for the new mean.
      - line_flat (line bench, 0.12 %/V at every corner on the extraction)
+   * - P1
+     - serious
+     - A sink's pin and buses follow VDD about 1 V below it, so each fF from them to VSS
+       draws 0.63 nA peak to peak at 1 MHz through the load, and the grounded shields
+       beside the sinks explained most of their 1.04 to 1.30 %.
+     - Each polarity's shields sit on the rail that its pins follow, and each output's
+       nets hold 25 fF or less to the other rail, junctions included.
+     - ripple_1m at every corner on the extraction (ripple bench), and the coupling table
+       of ``make wiring``
+   * - P2
+     - serious
+     - Only the fast range with every output on was run. An idle sink's cancellation plate
+       rests at VDD and ties 55 fF of NGD to it, 220 fF in the sleep range.
+     - The ripple bench runs the sleep range and the fast range with SNK0 and SRC0 off, to
+       25 nA peak to peak; the idle plates are to be held on the rail of their line.
+     - ripple_sleep_na and ripple_off_na (ripple bench); both budgets and the idle plates
+       stand in signoff/pending
+   * - P3
+     - serious
+     - A budget on a line's capacitance to the other rail alone misses its capacitance to
+       X, the enable straps and the buses, and each fF from PG to a net that does not
+       follow VDD costs the sources about 0.01 %.
+     - PG holds 10 fF or less and NGD 30 fF or less to every net that does not follow its
+       rail, in every mode.
+     - the coupling table of ``make wiring``; PG's figure stands in signoff/pending
+   * - P4
+     - serious
+     - A MIM from a line to its rail cannot reach 0.5 %, costs about 0.24 us of enable
+       settling per pF on NGD and about 650 um2 a pF.
+     - No MIM on the lines, and X is left alone.
+     - settle_fast and settle_sleep (enable bench) and the macro's area
+   * - P5
+     - serious
+     - The macro's wiring budgets named no rail, and 50 fF from PG to VSS is 0.5 % alone.
+     - The macro's budgets are stated by rail (PG 5 fF, NGD 10 fF, each pin 10 fF).
+     - the macro table of ``make wiring``

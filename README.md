@@ -108,11 +108,25 @@ Three crossings of the ranges were also run by `make crossings` at commit 9d8a7a
 
 The macro pohsib is drawn by layout/pohsib.py around the core's cell and measures 458.9 by 64.8 um (29753 um2, signoff's area figure from `signoff run signoff/pohsib_macro.toml` at commit fbd1348). The core is placed as drawn, with the macro's lower-left corner at the origin. bias_enable is drawn in the free corner right of the trim block, its NMOS on the substrate below the core's n-well and its PMOS inside it, and its gate and drain rise on Metal3 to the EN and ENB tracks. VDD and VSS run as Metal5 straps along the top and bottom edges, stitched to the core's Metal1 rails by stacked vias wherever the core's own metal leaves room (43 on VDD and 45 on VSS, as `make layout` prints at commit 7dc98f6). Every pin lies on the boundary, the outputs on the left beside their switches and the inputs on the right. Each is a pin shape with its text on datatype 2, from which Magic makes the LEF's ports.
 
-pohsib_core is drawn by layout/pohsib_core.py from the kit's PCells. A PMOS row of 55 units (MP2, MP3, SRC0 and SRC1, ten each, MP1 with six, the trim's whole units, four for TRIM6, two for TRIM5 and one for TRIM4, and a dummy at each end) sits in one n-well at the top, centred over the NMOS array of 52 three-device stacks (MND and SNK0 to SNK3) at the bottom, and one horizontal Metal2 track for each drain net between them. The loop (MN1, MN2, R as eight rppd strips, the MIM at X, the sense and start-up devices, the MP3 cascode with its bias, and the clamps) is on the right. The rest of the trim sits right of the loop: the 0.47/10 stacks of TRIM0 to TRIM3 in four rows with their power-down pull-ups, the seven drain switches under the loop's top row and the six inverters on the bottom rail. TRIM0 to TRIM5 leave their inverters for the right edge on Metal2 tracks above the n-well tie. The output enables, RANGE and TRIM6 rise from their tracks to Metal4 lines over the tie, which cross the core to Metal3 stubs at the right edge. The lines keep clear of the rail's middle, where the VDD stitches land, and stay above PG's gates but for the two lowest. On the left, next to the arrays, are the switch drivers and the cancellation gates, PMOS above and NMOS below, with the six cancellation capacitors over the NMOS drivers, where only driven nodes lie beneath them, and beyond them the drain switches with their inverters. PG, NGD, EN and ENB reach the gates on the left over Metal4 straps, and grounded shield tracks run between the driver tracks of different sinks, because a driver's falling edge otherwise coupled into the next sink's switch gate. PG runs over the n-well beside a VDD track, so its wiring goes to the rail that it follows, and NGD runs beside a VSS track away from the switched buses. Grounded shield tracks separate the buses, pins and enables of different outputs, because a bus swings by about 2 V when its output is enabled and would otherwise kick its neighbour.
+pohsib_core is drawn by layout/pohsib_core.py from the kit's PCells. A PMOS row of 55 units (MP2, MP3, SRC0 and SRC1, ten each, MP1 with six, the trim's whole units, four for TRIM6, two for TRIM5 and one for TRIM4, and a dummy at each end) sits in one n-well at the top, centred over the NMOS array of 52 three-device stacks (MND and SNK0 to SNK3) at the bottom, and one horizontal Metal2 track for each drain net between them. The loop (MN1, MN2, R as eight rppd strips, the MIM at X, the sense and start-up devices, the MP3 cascode with its bias, and the clamps) is on the right. The rest of the trim sits right of the loop: the 0.47/10 stacks of TRIM0 to TRIM3 in four rows with their power-down pull-ups, the seven drain switches under the loop's top row and the six inverters on the bottom rail. TRIM0 to TRIM5 leave their inverters for the right edge on Metal2 tracks above the n-well tie. The output enables, RANGE and TRIM6 rise from their tracks to Metal4 lines over the tie, which cross the core to Metal3 stubs at the right edge. The lines keep clear of the rail's middle, where the VDD stitches land, and stay above PG's gates but for the two lowest. On the left, next to the arrays, are the switch drivers and the cancellation gates, PMOS above and NMOS below, with the six cancellation capacitors over the NMOS drivers, where only driven nodes lie beneath them, and beyond them the drain switches with their inverters. EN and ENB reach the gates on the left over Metal4 straps, and PG and NGD over Metal5 straps, PG's high over the top rows and NGD's low under the sink pins, so that their risers stay short. Grounded shield tracks run between the driver tracks of different sinks, because a driver's falling edge otherwise coupled into the next sink's switch gate. Shield tracks also separate the buses, pins and enables of different outputs, because a bus swings by about 2 V when its output is enabled and would otherwise kick its neighbour. Each shield sits on the rail that its outputs' pins follow, VDD beside the sinks and VSS beside the sources, and the sinks meet the sources across a pair of narrow shields, one on each rail. A narrow VSS shield also separates QS0 from NC, which follows VDD. The sink tracks and pins run over n-well and the source tracks and pins over the substrate, and NGD lies below a VSS track. A sink's pin and buses follow VDD about 1 V below it, so every fF from them to a net on the other rail draws 0.63 nA peak to peak through the load for 100 mV of supply ripple at 1 MHz. The grounded shields beside the sinks carried about 60 fF of that, and the sinks moved by 1.26 % peak to peak at 1 MHz before (design note "Supply ripple through the shields").
 
 The unit order is common-centroid, as the placement table at the top of the script reads: every group has its centroid at the centre of its row, the sleep units sit beside the centre, TRIM4's unit on it, and the diode's units (MP1 and TRIM6) alternate with MP2. The script refuses a table that breaks these rules. Note that the kit's mismatch model has no position term, so the order cannot move any mismatch row in simulation, and it can only be judged by reading the table.
 
-The extracted wiring of the heavy lines and what the macro adds to them, from `make wiring` at commit 8d8e6f3. The first table is the core's own extraction. The second compares the macro's flat extraction with it, and counts as off its rail everything but VDD for PG, everything but VSS for NGD, and VSS for a sink's pin or VDD for a source's, the rail that its load does not follow.
+The capacitance of each running output's pin and buses, and of PG and NGD, to the nets that follow the other rail at the converter's frequency, in each mode, from `make wiring` at commit 875907a. Junctions are at zero bias, an upper bound. The fast-range figures meet the design's 25 fF on every output, while PG, the sleep range and the idle plates miss their budgets (signoff/pending).
+
+| Mode | Net | Other rail | Wiring fF | Junctions fF | Total fF | Budget fF |
+|---|---|---|---|---|---|---|
+| fast | SNK0 to SNK3 | VSS | 15.0 to 17.0 | 6.9 | 21.9 to 23.8 | 25 |
+| fast | SRC0, SRC1 | VDD | 10.2, 10.3 | 7.4 | 17.7 | 25 |
+| fast | PG | VSS | 28.8 | | 28.8 | 10 |
+| fast | NGD | VDD | 26.9 | | 26.9 | 30 |
+| sleep | SNK0 to SNK3 | VSS | 33.3 to 38.4 | 3.1 | 36.4 to 41.5 | 25 |
+| sleep | SRC0, SRC1 | VDD | 25.6, 29.7 | 3.3 | 29.0, 33.0 | 25 |
+| sleep | NGD | VDD | 22.3 | | 242.1 with 220 of idle plates | 30 |
+| SNK0, SRC0 off | SNK1 to SNK3 | VSS | 16.9 to 18.5 | 6.9 | 23.8 to 25.3 | 25 |
+| SNK0, SRC0 off | NGD | VDD | 25.3 | | 80.2 with 55 of idle plate | 30 |
+
+The tables below are from `make wiring` at commit 8d8e6f3, before the supply-rejection layout, and give the extracted wiring of the heavy lines and what the macro adds to them. The first table is the core's own extraction. The second compares the macro's flat extraction with it, and counts as off its rail everything but VDD for PG, everything but VSS for NGD, and VSS for a sink's pin or VDD for a source's, the rail that its load does not follow.
 
 | Net | Wiring fF | To VDD fF | To VSS fF | Budget fF |
 |---|---|---|---|---|
@@ -236,13 +250,13 @@ The smallest step is the carry into TRIM4, where the four narrow segments add up
 
 ## Verification
 
-The project needs `signoff`, the sign-off command installed on the machine. Three configurations are signed off, and only a run whose last line is SIGNOFF PASS is signed off. A check that is not met stands in `signoff/pending` with its reason, and a run with such a row ends in SIGNOFF OPEN. Every row of the specification is met, and no row of the three configurations is on the list. The list holds the design budgets still missed (enable settling of 2.5 us at tt in the sleep range, at ff_hot and at two crossings, the output-enable kick and recovery at one crossing, the trim's range at code 63 at one crossing, the range-step charge, the output-enable kick in the sleep range) and one item whose reason starts with 'tool:'. That item records that signoff does not fail a plain deck whose node set names a node that does not exist, and tests/test_benches.py stands in for that check.
+The project needs `signoff`, the sign-off command installed on the machine. Three configurations are signed off, and only a run whose last line is SIGNOFF PASS is signed off. A check that is not met stands in `signoff/pending` with its reason, and a run with such a row ends in SIGNOFF OPEN. Every row of the specification is met, and no row of the three configurations is on the list. The list holds the design budgets still missed (enable settling of 2.5 us, the output-enable kick and recovery at one crossing, the trim's range at code 63 at one crossing, the range-step charge, the output-enable kick in the sleep range, the 1 MHz ripple of 25 nA in the sleep range and with one sink and one source off, and the coupling of PG and the idle plates), the runs not yet repeated on the supply-rejection layout (the crossings, and the results, records and datasheet), and two items whose reason starts with 'tool:'. One records that signoff does not fail a plain deck whose node set names a node that does not exist, and tests/test_benches.py stands in for that check. The other records that signoff's extraction keeps the body of each rppd strip as a net of its own, whose capacitance the model already holds.
 
 | Configuration | Kind | What it checks |
 |---|---|---|
 | signoff/pohsib_core.toml | analog | the drawn core alone: zero DRC errors in the kit's deck, an LVS match against the schematic, capacitance extraction, the row core_line at every corner, and the planted layout fault |
 | signoff/pohsib_macro.toml | analog | the drawn macro pohsib: DRC, LVS, extraction, the LEF against the layout, and the row macro_line (the line sweep on the extracted macro) at every corner |
-| signoff/pohsib.toml | models | the whole circuit from the extracted macro: every row of the specification at tt, ss_cold and ff_hot, the mismatch samples, the project's rows (oe_isolation, line_flat, oe_kick, oe_recovery, enable_peak_fast, enable_peak_sleep, the model's rows model_slope, model_temperature, model_line and model_line_typ, and the trim's rows trim_error, trim_error_mismatch, trim_step, trim_monotonic, trim_margin, trim_line and trim_line_typ), and the planted circuit faults |
+| signoff/pohsib.toml | models | the whole circuit from the extracted macro: every row of the specification at tt, ss_cold and ff_hot, the mismatch samples, the project's rows (oe_isolation, line_flat, ripple_1m, oe_kick, oe_recovery, enable_peak_fast, enable_peak_sleep, the model's rows model_slope, model_temperature, model_line and model_line_typ, and the trim's rows trim_error, trim_error_mismatch, trim_step, trim_monotonic, trim_margin, trim_line and trim_line_typ), and the planted circuit faults |
 
 Each configuration includes its locked limits (`signoff/pohsib_core.limits.toml`, `signoff/pohsib_macro.limits.toml`, `signoff/pohsib.limits.toml`). The GDS and the LEF are not committed, so `make layout lef` builds them before any run.
 
@@ -260,7 +274,7 @@ Every bench is a plain ngspice deck or a command. The fixture instantiates the m
 | ripple | 100 mV peak to peak on the supply at 10 kHz and at 100 kHz in the fast range, then in one run at 1 MHz in the fast range, in the sleep range and with OESNK0 and OESRC0 low, and at 3 MHz in the fast range, each read over whole periods after the outputs settle | ripple_10k_pct, ripple_pct, ripple_1m_pct, ripple_3m_pct (each output's peak to peak over its mean), ripple_sleep_na, ripple_off_na (peak to peak of each enabled output), drift_100k_pct to drift_3m_pct |
 | switch | RANGE and output-enable steps while running, fast range | range_settle_us, range_peak_pct, range_charge_fc, oe_dip_pct, oe_recovery_us |
 | residual | the injector's current while running, schematic only (no row) | startup_residual_na |
-| compliance | transient running point, then each pin moved 5 V either way by a source between it and its load, both ranges (no row) | iout_nominal_ua, pin_nominal_v, compliance_low_v, compliance_high_v for each output |
+| compliance | transient running point, then each pin moved between the rails by a source between it and its load, both ranges, at ss_cold and ff_hot in `make results` (no row) | iout_nominal_ua, pin_nominal_v, compliance_low_v, compliance_high_v for each output |
 | trim | a command at 27 C and 3.3 V with the corner's process and passives: each trim bit alone and the codes at every carry into TRIM4 to TRIM6, the production procedure, and the end codes swept from 2.7 to 3.6 V at the corner's temperature (see Trim) | step_max_pct, step_min_pct, carry_error_pct, code, code_margin, mean_error_pct, output_error_pct, line_end_pct_per_v |
 | model | a command: the core and unit runs that fit the model, the whole circuit swept in both ranges, a check at an unfitted temperature and .noise (see Model) | error_pct, sens_error_pct_per_v, sens_pct_per_v, temp_error_pct, noise_na_rms |
 
@@ -293,7 +307,7 @@ The time of one run on one thread, from the extracted half of `make results` at 
 | loopgain | 168 to 188 | 3 | 540 |
 | match | 78 to 85, 76 to 89 a sample | 3 corners and 30 samples, and 3 for the crossed-enable fault | 2900 |
 | supply | 22 to 25 | 2 | 47 |
-| ripple | 265 to 268 | 3 | 800 |
+| ripple | 148 to 153 (`signoff sim` at commit 875907a) | 3 | 450 |
 | switch | 65 to 69 | 3 | 200 |
 | model | 276 to 289 | 3, and 1 for the sense-length fault | 1120 |
 | trim | 232 to 242, 40 to 52 a sample | 3 corners and 30 samples, and 3 for the swapped-bits fault | 2800 |
