@@ -312,7 +312,7 @@ The time of one run on one thread, from the extracted half of `make results` at 
 | model | 276 to 289 | 3, and 1 for the sense-length fault | 1120 |
 | trim | 232 to 242, 40 to 52 a sample | 3 corners and 30 samples, and 3 for the swapped-bits fault | 2800 |
 
-That is about 9600 CPU seconds, or about 20 minutes on 8 cores and well over an hour on 2, plus the unit tests, the installs and the copies that the faults make. The longest single run, the model bench at ff_hot, takes under 5 minutes. Before the least pivot was lowered (see the design notes) the runs at ss_cold took three to six times as long. The whole `.ci/run` took 1440 s on a clean clone at commit 7dc98f6, on 8 cores.
+That is about 9600 CPU seconds, or about 20 minutes on 8 cores and well over an hour on 2, plus the unit tests, the installs and the copies that the faults make. The longest single run, the model bench at ff_hot, takes under 5 minutes. Before the least pivot was lowered (see the design notes) the runs at ss_cold took three to six times as long. The whole `.ci/run` took 1440 s on a clean clone at commit 7dc98f6, on 8 cores. At commit ba7552a, with the ripple bench's idle modes and the row ripple_1m, it took 705 s on a clean clone with an empty HOME, on 8 cores (spec 40 of 40 in 431 s, faults 4 of 4 in 194 s, 441 unit tests).
 
 ## Use
 
