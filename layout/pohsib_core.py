@@ -639,12 +639,10 @@ for k, (low, high) in enumerate(TRIM_INVERTERS):
 if x > spine_x - 0.5:
     fail(f"trim inverters run to {x:.2f}, into the tie spine")
 
-# straps that bring PG and NGD over the switch region from their first gate taps, on Metal5,
-# two levels above the risers that cross them, because every crossing of a riser that
-# follows the other rail carries supply ripple into the line
-# NGD's strap runs low, under the sink pins' n-well, and PG's high, over the n-well of the top
-# rows, so that the risers of their gates and capacitors stay short and cross few of the nets
-# that follow the other rail
+# straps that bring PG and NGD over the switch region from their first gate taps, on Metal5
+# above the risers that cross them; NGD's runs low, under the sink pins' n-well, and PG's
+# high, over the top rows, so that the risers of their gates and capacitors stay short,
+# because every riser that follows the other rail carries supply ripple into the line
 straps = {"PG": track_y("DRR_1"), "NGD": track_y("OESNK3") - 1.2, "EN": track_y("EN"), "ENB": track_y("ENB")}
 strap_right = {"PG": gap_x(tap_gaps(PMOS_ROW)[0], PMOS_ROW), "NGD": gap_x(tap_gaps(NMOS_ROW)[0])}
 stack(strap_right["PG"], straps["PG"], 1, STRAP_METAL["PG"], "PG")
