@@ -242,14 +242,14 @@ The edges are now paced by copies of the bias current. Each sink switch has a dr
 whose pull-up is starved by a 1/1 PMOS on PG, the source complements have their
 pull-downs starved by a 0.3/2.5 NMOS on NGD, and a slow copy of RANGE drives the sink
 range switches. The NAND of each sink's fast-group switch gates drives 55 fF of MIM into
-NGD, and the AND of each source's drives 18 fF into PG, both through starved devices
-of their own, so the cancelling charge arrives as the bus moves. Since the units'
-discharge and these edges follow the same bias current, the timing holds over the
-corners. The fast group's capacitor is sized for all ten units, so in the sleep range,
-where only the sleep unit switches, nothing is cancelled and the kick stays as small as
-one unit makes it. The largest kick is 6.4 % at tt, 5.2 % at ss_cold and 6.6 % at
-ff_hot, back within 1 % in 0.24, 0.22 and 0.20 us (switch bench on the extraction of
-commit 31d18f9).
+NGD, and the AND of each source's drives 18 fF into PG, both through starved devices of
+their own, so that for control edges of about 10 ns or slower the cancelling charge
+arrives as the bus moves. Since the units' discharge and these edges follow the same
+bias current, the timing holds over the corners. The fast group's capacitor is sized for
+all ten units, so in the sleep range, where only the sleep unit switches, nothing is
+cancelled and the kick stays as small as one unit makes it. The largest kick is 6.4 % at
+tt, 5.2 % at ss_cold and 6.6 % at ff_hot, back within 1 % in 0.24, 0.22 and 0.20 us
+(switch bench on the extraction of commit 31d18f9).
 
 Starved nodes in power-down
 ---------------------------

@@ -264,3 +264,9 @@ the converter's switching frequency added P1 to P5.
      - The macro's wiring budgets named no rail, and 50 fF from PG to VSS is 0.5 % alone.
      - The macro's budgets are stated by rail (PG 5 fF, NGD 10 fF, each pin 10 fF).
      - the macro table of ``make wiring``
+   * - K1
+     - minor
+     - Output-enable edges of a few ns kick other outputs 14 to 33 %; the switch bench
+       ran 10 ns edges only.
+     - The README and datasheet name the drive, 10 ns edges through 1 kOhm.
+     - oe_kick (switch bench)

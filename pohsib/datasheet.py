@@ -773,7 +773,9 @@ def control_section(data):
         "source on VDD. An EN high level that stays a PMOS threshold or more below VDD therefore turns the clamp on "
         "while the generator runs, so it pulls PG toward VDD and every output loses current. RANGE and the output "
         "enables drive the drain switches and the inverters that make their complements, which are fully on or "
-        "off only at the rails.",
+        "off only at the rails. The output-enable figures hold for control edges of 10 ns through 1 kOhm. An "
+        "output enable driven with edges of a few ns, as a CMOS gate drives it directly, kicks the other outputs "
+        "past the design's 10 % budget for a few ns.",
         "",
     ]
 
@@ -868,7 +870,8 @@ def switch_section(data):
         "| switch, range_peak_pct |",
         f"| Excess charge of a sleep-to-fast range step, each output | {span(switch['charge_fc'])} fC "
         "| switch, range_charge_fc |",
-        f"| Largest shift of the other outputs when an output enable steps | {number(switch['dip_pct'])} % "
+        "| Largest shift of the other outputs when an output enable steps, control edges of 10 ns through 1 kOhm "
+        f"| {number(switch['dip_pct'])} % "
         "| switch, oe_dip_pct |",
         f"| Return of the other outputs to within 1 % | {number(switch['recovery_us'])} us "
         "| switch, oe_recovery_us |",

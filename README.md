@@ -4,7 +4,7 @@ POHSIB is a duty-cycled bias generator for a battery-charger and buck PMIC on IH
 
 The core is a VGS-over-rppd self-biased loop with a simple PMOS mirror. A sense PMOS tied to the supply injects a current into the top of the resistor whose supply slope cancels the mean channel-length slope of the output mirrors, so the delivered current stays flat while the battery rail moves. MP3, the PMOS copy that feeds the sinks' NMOS diode, is cascoded from a bias that follows VDD, so the sinks carry no slope of its own and both polarities stay within about 0.1 %/V.
 
-Range and output enables switch the drains of the output units, never their gates. A group that is switched off takes gate-channel charge from its line (PG or NGD) as its bus falls to the rail, and gives it back when it is switched on. Each fast group therefore has a MIM capacitor into its line, driven by the complement of the group's two switches, that returns about the same charge, and the switch and capacitor edges are paced by copies of the bias current (starved drivers), so the charge is returned while the bus moves. A step of one output enable moves the other outputs by 7.0 % at most, back within 1 % in 0.30 us (extracted macro, `make results` at commit 3362b7d). This nonlinear current compensation follows Zawawi, Choi and Kim, "High PSRR Wide Supply Range Dual-Voltage Reference Circuit for Bio-Implantable Applications" (Section 2 and Appendix A).
+Range and output enables switch the drains of the output units, never their gates. A group that is switched off takes gate-channel charge from its line (PG or NGD) as its bus falls to the rail, and gives it back when it is switched on. Each fast group therefore has a MIM capacitor into its line, driven by the complement of the group's two switches, that returns about the same charge. For control edges of about 10 ns or slower, the switch and capacitor edges are paced by copies of the bias current (starved drivers), so the charge is returned while the bus moves. With control edges of 10 ns through 1 kOhm, a step of one output enable moves the other outputs by less than the design's 10 % budget, and they return within 1 % inside its 0.5 us, at tt, ss_cold and ff_hot (extracted macro, the oe_kick and oe_recovery rows of the landed CI run at commit 60f47ea). A pin driven directly by a CMOS gate, with edges of a few ns, moves them past that budget for a few ns. This nonlinear current compensation follows Zawawi, Choi and Kim, "High PSRR Wide Supply Range Dual-Voltage Reference Circuit for Bio-Implantable Applications" (Section 2 and Appendix A).
 
 ## Block diagram
 

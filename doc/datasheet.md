@@ -41,7 +41,7 @@ The figures are simulated at the corners below. rppd and the MIM capacitor take 
 
 ## Control inputs
 
-Every control pin (EN, RANGE, OESNK0 to OESNK3, OESRC0 and OESRC1) must be driven all the way to its rail, VSS or VDD. EN drives the gate of the power-down clamp on PG directly, and that clamp is a PMOS with its source on VDD. An EN high level that stays a PMOS threshold or more below VDD therefore turns the clamp on while the generator runs, so it pulls PG toward VDD and every output loses current. RANGE and the output enables drive the drain switches and the inverters that make their complements, which are fully on or off only at the rails.
+Every control pin (EN, RANGE, OESNK0 to OESNK3, OESRC0 and OESRC1) must be driven all the way to its rail, VSS or VDD. EN drives the gate of the power-down clamp on PG directly, and that clamp is a PMOS with its source on VDD. An EN high level that stays a PMOS threshold or more below VDD therefore turns the clamp on while the generator runs, so it pulls PG toward VDD and every output loses current. RANGE and the output enables drive the drain switches and the inverters that make their complements, which are fully on or off only at the rails. The output-enable figures hold for control edges of 10 ns through 1 kOhm. An output enable driven with edges of a few ns, as a CMOS gate drives it directly, kicks the other outputs past the design's 10 % budget for a few ns.
 
 ## Specification
 
@@ -76,7 +76,7 @@ The table gives every row of the specification and of the project's own configur
 | noise_estimate (stretch) | Output noise, 0.1 Hz to 100 kHz, an estimate from .noise | none | 0.1481 to 1.364 | 0.1456 to 1.348 | 0.1464 to 1.344 | model |
 | oe_isolation | Largest current shift of an enabled output while another output enable is low, both ranges | at most 1 % | 0.009272 | 0.002069 | 0.01534 | extracted |
 | line_flat | Line sensitivity, fast range, each output, 2.7 to 3.6 V, against the design's budget | at most 0.12 %/V | 0.07575 | 0.09261 | 0.07265 | extracted |
-| oe_kick | Largest excursion of an enabled output while another output enable steps, fast range | at most 10 % | 6.738 | 4.958 | 6.982 | extracted |
+| oe_kick | Largest excursion of an enabled output while another output enable steps, control edges of 10 ns through 1 kOhm, fast range | at most 10 % | 6.738 | 4.958 | 6.982 | extracted |
 | oe_recovery | Time for an enabled output to return within 1 % after another output enable steps, fast range | at most 0.5 us | 0.2999 | 0.2748 | 0.2209 | extracted |
 | enable_peak_fast | Largest output current after an enable step over its final value, fast range | at most 130 % | 100 | 100.2 | 100 | extracted |
 | enable_peak_sleep | Largest output current after an enable step over its final value, sleep range | at most 130 % | 101.9 | 103.5 | 100 | extracted |
@@ -141,7 +141,7 @@ Output currents at tt after EN rises at 1 us, as RANGE falls at 10 us and rises 
 | Settling to 1 % after a sleep-to-fast range step | 0.8088 us | switch, range_settle_us |
 | Peak after a sleep-to-fast range step, each output | 141.1 to 229.4 % | switch, range_peak_pct |
 | Excess charge of a sleep-to-fast range step, each output | -350.8 to -84.56 fC | switch, range_charge_fc |
-| Largest shift of the other outputs when an output enable steps | 6.738 % | switch, oe_dip_pct |
+| Largest shift of the other outputs when an output enable steps, control edges of 10 ns through 1 kOhm | 6.738 % | switch, oe_dip_pct |
 | Return of the other outputs to within 1 % | 0.2999 us | switch, oe_recovery_us |
 
 The excess charge is the integral of the pin current less its final fast-range value, from the step until the output stays within 1 % of that value. Sinks and sources alike are taken in the direction of their settled current, so a current above its final value counts positive and a dip negative.
