@@ -266,7 +266,7 @@ the converter's switching frequency added P1 to P5.
      - the macro table of ``make wiring``
    * - K1
      - minor
-     - Output-enable edges of a few ns kick other outputs 14 to 33 %; the switch bench
-       ran 10 ns edges only.
-     - The README and datasheet name the drive, 10 ns edges through 1 kOhm.
+     - Few-ns edges kick other outputs 14 to 33 % (switch deck, extraction of commit
+       60f47ea); the bench ran only 10 ns edges.
+     - README and datasheet name the drive: 10 ns through 1 kOhm.
      - oe_kick (switch bench)
